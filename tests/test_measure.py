@@ -1,0 +1,366 @@
+"""Tests of the woomix measurement code and bench post steps on synthetic signals."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from woomix import measure  # noqa: E402
+from woomix.measure import MeasureError  # noqa: E402
+
+F_RF = 2.44e9
+F_LO = 2.43e9
+F_IF = 10e6
+
+
+def uneven_time(stop, step, seed=7):
+    """Time points like a transient's, with steps between half and one and a half of step."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, size=int(2 * stop / step)) * step
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < stop]
+    return np.append(t, stop)
+
+
+def cosine(t, amplitude, f, phase_deg=0.0):
+    return amplitude * np.cos(2 * np.pi * f * t + np.radians(phase_deg))
+
+
+# tone
+
+def test_tone_amplitude_and_phase_on_uneven_steps():
+    t = uneven_time(300e-9, 20e-12)
+    v = 0.7 + cosine(t, 0.25, F_IF, 37.0) + cosine(t, 0.4, F_LO) + cosine(t, 0.05, 3 * F_IF, -80.0)
+
+    amplitude, phase = measure.tone(t, v, F_IF)
+
+    assert amplitude == pytest.approx(0.25, rel=1e-3)
+    assert phase == pytest.approx(37.0, abs=0.05)
+
+
+def test_tone_at_rf_within_the_same_record():
+    t = uneven_time(100e-9, 4e-12)
+    v = cosine(t, 0.1, F_RF, -120.0) + cosine(t, 0.3, F_LO, 15.0)
+
+    amplitude, phase = measure.tone(t, v, F_RF)
+
+    assert amplitude == pytest.approx(0.1, rel=1e-3)
+    assert phase == pytest.approx(-120.0, abs=0.2)
+
+
+def test_tone_takes_the_last_whole_periods_by_default():
+    # a step at 40 ns lies outside the last two whole periods of a 250 ns record
+    t = uneven_time(250e-9, 50e-12)
+    v = cosine(t, 0.2, F_IF) + np.where(t < 40e-9, 1.0, 0.0)
+
+    amplitude, _ = measure.tone(t, v, F_IF)
+
+    assert amplitude == pytest.approx(0.2, rel=1e-3)
+
+
+def test_tone_in_a_given_window():
+    t = uneven_time(300e-9, 50e-12)
+    v = np.where(t < 100e-9, cosine(t, 0.5, F_IF), cosine(t, 0.1, F_IF, 90.0))
+
+    early = measure.tone(t, v, F_IF, start=0.0, periods=1)
+    late = measure.tone(t, v, F_IF, start=150e-9, periods=1)
+
+    assert early[0] == pytest.approx(0.5, rel=1e-3)
+    assert early[1] == pytest.approx(0.0, abs=0.1)
+    assert late[0] == pytest.approx(0.1, rel=1e-3)
+    assert late[1] == pytest.approx(90.0, abs=0.1)
+
+
+def test_tone_rejects_bad_records():
+    t = uneven_time(200e-9, 100e-12)
+    v = cosine(t, 0.1, F_IF)
+
+    with pytest.raises(MeasureError, match="whole period"):
+        measure.tone(t[t < 90e-9], v[t < 90e-9], F_IF)
+    with pytest.raises(MeasureError, match="whole period"):
+        measure.tone(t, v, F_IF, start=150e-9, periods=1)
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.tone(t, np.where(t > 50e-9, np.nan, v), F_IF)
+    with pytest.raises(MeasureError, match="increasing"):
+        measure.tone(t[::-1], v, F_IF)
+    with pytest.raises(MeasureError, match="shapes"):
+        measure.tone(t, v[:-1], F_IF)
+    with pytest.raises(MeasureError, match="points"):
+        measure.tone(t[:3], v[:3], F_IF)
+    with pytest.raises(MeasureError, match="positive"):
+        measure.tone(t, v, 0.0)
+
+
+# gain and phase
+
+def test_gain_is_differential_if_over_rf_port():
+    t = uneven_time(100e-9, 4e-12)
+    rf = cosine(t, 0.1, F_RF)
+    if_p = 0.9 + cosine(t, 0.25, F_IF, 10.0) + cosine(t, 0.02, F_LO)
+    if_n = 0.9 - cosine(t, 0.25, F_IF, 10.0) + cosine(t, 0.02, F_LO)
+
+    # 0.5 V differential over 0.1 V at the port
+    assert measure.gain_db(t, rf, if_p, if_n, F_RF, F_IF) == pytest.approx(20 * np.log10(5.0), abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "phase_i, phase_q, error",
+    [
+        (0.0, 90.0, 0.0),
+        (0.0, -90.0, 0.0),
+        (10.0, -83.0, 3.0),
+        (-83.0, 10.0, 3.0),
+        (10.0, -77.5, 2.5),
+        (-170.0, 97.0, 3.0),
+        (97.0, -170.0, 3.0),
+        (175.0, -92.0, 3.0),
+        (0.0, 0.0, 90.0),
+    ],
+)
+def test_iq_phase_error(phase_i, phase_q, error):
+    assert measure.iq_phase_error_deg(phase_i, phase_q) == pytest.approx(error, abs=1e-9)
+
+
+# worst of paths
+
+@pytest.mark.parametrize("values", [[-5.0, 3.0], [3.0, -5.0], [5.0, -3.0], [-3.0, 5.0]])
+def test_worst_abs_takes_magnitudes_first(values):
+    assert measure.worst_abs(values) == 5.0
+
+
+@pytest.mark.parametrize("values", [[12.5, 14.0], [14.0, 12.5]])
+def test_lowest_gain(values):
+    assert measure.lowest(values) == 12.5
+
+
+@pytest.mark.parametrize("pick", [measure.worst_abs, measure.lowest])
+def test_worst_rejects_empty_or_nan(pick):
+    with pytest.raises(MeasureError):
+        pick([])
+    with pytest.raises(MeasureError):
+        pick([1.0, np.nan])
+
+
+@pytest.mark.parametrize("small, large", [(20.0, 19.3), (19.3, 20.0)])
+def test_gain_change_is_a_magnitude(small, large):
+    assert measure.gain_change_db(small, large) == pytest.approx(0.7)
+
+
+# cubic signals
+
+A1 = 4.0
+
+
+def cubic(x, a3):
+    return A1 * x + a3 * x**3
+
+
+def iip3_amplitude(a3):
+    return np.sqrt(4.0 / 3.0 * abs(A1 / a3))
+
+
+def compression_db(a3, amplitude):
+    return 20 * np.log10(1 + 0.75 * (a3 / A1) * amplitude**2)
+
+
+def test_iip3_formula():
+    assert measure.iip3_dbm(-30.0, -10.0, -70.0) == pytest.approx(0.0)
+    assert measure.iip3_dbm(-40.0, -25.0, -85.0) == pytest.approx(-10.0)
+
+
+def test_dbm_of_a_sine_in_50_ohm():
+    # 1 mW in 50 ohm is 0.3162 V peak
+    assert measure.dbm(np.sqrt(0.1)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("a3", [-0.5, 0.5, -0.05])
+def test_two_tone_iip3_of_a_cubic(a3):
+    amplitude = iip3_amplitude(a3) / 30
+    t = uneven_time(2e-6, 0.2e-9)
+    x = cosine(t, amplitude, 10e6) + cosine(t, amplitude, 11e6, 30.0)
+
+    result = measure.two_tone_iip3_dbm(t, cubic(x, a3), 10e6, 11e6, measure.dbm(amplitude))
+
+    # exact for the tones given, then the small-signal intercept within the fundamental's own compression
+    fundamental = A1 * amplitude + 9 / 4 * a3 * amplitude**3
+    im3 = 0.75 * abs(a3) * amplitude**3
+    assert result == pytest.approx(measure.dbm(amplitude) + 10 * np.log10(fundamental / im3), abs=0.002)
+    assert result == pytest.approx(measure.dbm(iip3_amplitude(a3)), abs=0.02)
+
+
+def test_two_tone_rejects_tones_off_the_spacing_grid():
+    t = uneven_time(2e-6, 1e-9)
+    with pytest.raises(MeasureError, match="multiple"):
+        measure.two_tone_iip3_dbm(t, np.sin(t), 10.3e6, 11e6, -30.0)
+    with pytest.raises(MeasureError, match="order"):
+        measure.two_tone_iip3_dbm(t, np.sin(t), 11e6, 10e6, -30.0)
+
+
+@pytest.mark.parametrize("a3", [-0.5, 0.2])
+def test_compression_of_a_cubic(a3):
+    t = uneven_time(200e-9, 0.2e-9)
+    small, large = 0.01, 1.0
+    gains = [measure.db20(measure.tone(t, cubic(cosine(t, a, F_IF), a3), F_IF)[0] / a) for a in (small, large)]
+
+    expected = abs(compression_db(a3, large) - compression_db(a3, small))
+    assert measure.gain_change_db(*gains) == pytest.approx(expected, abs=0.002)
+    assert gains[0] == pytest.approx(20 * np.log10(A1), abs=0.002)
+
+
+# noise figure
+
+def source_noise(g_emf):
+    return 2 * abs(g_emf) ** 2 * 4 * 1.380649e-23 * 290 * 50
+
+
+def test_nf_dsb_averages_over_phases():
+    g_emf = 5.0
+    n_dev = np.array([4.0, 12.0]) * source_noise(g_emf)
+
+    # F = 1 + 1 + 8 at T = T0
+    assert measure.nf_dsb_db(n_dev, g_emf, 290.0) == pytest.approx(10.0, abs=1e-9)
+
+
+def test_nf_dsb_termination_term_follows_temperature():
+    g_emf = 2.0 + 1.0j
+    n_dev = 3.0 * source_noise(g_emf)
+
+    assert measure.nf_dsb_db(n_dev, g_emf, 358.15) == pytest.approx(10 * np.log10(4.0 + 358.15 / 290), abs=1e-9)
+
+
+def test_nf_dsb_rejects_bad_input():
+    with pytest.raises(MeasureError):
+        measure.nf_dsb_db([], 5.0, 290.0)
+    with pytest.raises(MeasureError):
+        measure.nf_dsb_db([1e-15, np.nan], 5.0, 290.0)
+    with pytest.raises(MeasureError):
+        measure.nf_dsb_db([-1e-15], 5.0, 290.0)
+    with pytest.raises(MeasureError):
+        measure.nf_dsb_db([1e-15], 0.0, 290.0)
+
+
+# bench post steps
+
+HEADER = "time v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)"
+
+
+def tone_record(rf_amplitude, gains, phases, ratios=(0.0, 0.0)):
+    """RF tone and both IF outputs, each path the fundamental of a cubic with a3/a1 = ratio."""
+    t = uneven_time(100e-9, 4e-12)
+    columns = [t, cosine(t, rf_amplitude, F_RF)]
+    for gain, phase, ratio in zip(gains, phases, ratios):
+        amplitude = rf_amplitude * gain * (1 + 0.75 * ratio * rf_amplitude**2)
+        half = cosine(t, amplitude / 2, F_IF, phase)
+        columns += [0.9 + half + cosine(t, 0.01, F_LO), 0.9 - half + cosine(t, 0.01, F_LO)]
+    return np.column_stack(columns)
+
+
+def write_record(path, data, header=HEADER):
+    np.savetxt(path, data, header=header, comments="", fmt="%.12e")
+
+
+def run_post(bench, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run(
+        [sys.executable, "-m", "woomix.post", bench], cwd=ROOT, env=env, capture_output=True, text=True
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+@pytest.mark.parametrize("gain_i, gain_q", [(4.0, 5.0), (5.0, 4.0)])
+@pytest.mark.parametrize("phase_i, phase_q", [(20.0, -72.0), (-72.0, 20.0), (20.0, 112.0)])
+def test_post_system(tmp_path, gain_i, gain_q, phase_i, phase_q):
+    write_record(tmp_path / "system_tone.txt", tone_record(0.01, (gain_i, gain_q), (phase_i, phase_q)))
+
+    result, figures = run_post("system", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(4.0), abs=0.01)
+    assert figures["gain_i_db"] == pytest.approx(20 * np.log10(gain_i), abs=0.01)
+    assert figures["gain_q_db"] == pytest.approx(20 * np.log10(gain_q), abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("ratio_i, ratio_q", [(-12.0, -5.0), (-5.0, -12.0), (5.0, -12.0), (-12.0, 5.0)])
+def test_post_compression(tmp_path, ratio_i, ratio_q):
+    small, large = 0.001, 0.1
+    for name, amplitude in (("small", small), ("large", large)):
+        data = tone_record(amplitude, (6.0, 5.0), (0.0, 90.0), (ratio_i, ratio_q))
+        write_record(tmp_path / f"compression_{name}.txt", data)
+
+    result, figures = run_post("compression", tmp_path)
+
+    # expansion by 0.32 dB in one path must not hide compression by 0.82 dB in the other
+    changes = [abs(compression_db(ratio * A1, large) - compression_db(ratio * A1, small)) for ratio in (ratio_i, ratio_q)]
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(5.0), abs=0.01)
+    assert figures["gain_change_i_db"] == pytest.approx(changes[0], abs=0.005)
+    assert figures["gain_change_q_db"] == pytest.approx(changes[1], abs=0.005)
+    assert figures["gain_change_db"] == pytest.approx(max(changes), abs=0.005)
+    assert figures["gain_change_db"] == pytest.approx(0.82, abs=0.01)
+
+
+def garble(path, how):
+    lines = path.read_text().splitlines()
+    if how == "missing column":
+        lines = [" ".join(line.split()[:-1]) for line in lines]
+    elif how == "nan":
+        lines[500] = " ".join(["nan"] * 6)
+    elif how == "text":
+        lines[500] = lines[500].replace("e", "x", 1)
+    elif how == "ragged":
+        lines[500] = " ".join(lines[500].split()[:4])
+    elif how == "short":
+        lines = lines[:3]
+    elif how == "time order":
+        lines[500], lines[501] = lines[501], lines[500]
+    elif how == "no header":
+        lines = lines[1:]
+    elif how == "empty":
+        lines = []
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize(
+    "how", ["missing column", "nan", "text", "ragged", "short", "time order", "no header", "empty"]
+)
+def test_post_system_fails_on_garbled_input(tmp_path, how):
+    path = tmp_path / "system_tone.txt"
+    write_record(path, tone_record(0.01, (4.0, 4.0), (0.0, 90.0)))
+    garble(path, how)
+
+    result, figures = run_post("system", tmp_path)
+
+    assert result.returncode != 0
+    assert "woomix.post system" in result.stderr
+    assert not figures
+
+
+def test_post_fails_on_missing_files(tmp_path):
+    result, _ = run_post("system", tmp_path)
+    assert result.returncode != 0 and "no such file" in result.stderr
+
+    write_record(tmp_path / "compression_small.txt", tone_record(0.001, (4.0, 4.0), (0.0, 90.0)))
+    result, _ = run_post("compression", tmp_path)
+    assert result.returncode != 0 and "compression_large.txt" in result.stderr
+
+
+def test_post_fails_without_run_folder_or_bench():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run(
+        [sys.executable, "-m", "woomix.post", "system"], cwd=ROOT, env=env, capture_output=True, text=True
+    )
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
+
+    result, _ = run_post("nonesuch", ROOT)
+    assert result.returncode != 0

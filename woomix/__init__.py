@@ -1,0 +1,1 @@
+"""woomix measurement code for the bench post steps."""

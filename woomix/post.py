@@ -1,0 +1,138 @@
+"""Figures of the woomix benches from the data their decks write: python3 -m woomix.post BENCH."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from woomix import measure
+
+F_RF = 2.44e9
+F_IF = 10e6
+
+TONE_COLUMNS = ("rf", "if_ip", "if_in", "if_qp", "if_qn")
+
+
+class PostError(Exception):
+    pass
+
+
+def column_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_wrdata(path, columns, minimum_rows=4):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames), with time or frequency first."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+
+    with open(path) as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, dtype=float, ndmin=2)
+        except ValueError as error:
+            raise PostError(f"{path}: unreadable data ({error})") from None
+
+    names = [column_name(name) for name in header]
+    if len(names) < 2 or len(set(names)) != len(names):
+        raise PostError(f"{path}: header {header} does not name distinct columns")
+    if data.shape[0] < minimum_rows:
+        raise PostError(f"{path}: {data.shape[0]} rows, needs at least {minimum_rows}")
+    if data.shape[1] != len(names):
+        raise PostError(f"{path}: {data.shape[1]} data columns under {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: NaN or infinite values")
+
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise PostError(f"{path}: no column {', '.join(missing)} in {header}")
+
+    table = {"scale": data[:, 0]}
+    table.update((name, data[:, names.index(name)]) for name in columns)
+    return table
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def path_gains(table):
+    t = table["scale"]
+    return {
+        path: measure.gain_db(t, table["rf"], table[f"if_{path}p"], table[f"if_{path}n"], F_RF, F_IF)
+        for path in ("i", "q")
+    }
+
+
+def system():
+    table = read_wrdata(run_folder() / "system_tone.txt", TONE_COLUMNS)
+    t = table["scale"]
+    gains = path_gains(table)
+
+    phases = {}
+    for path in ("i", "q"):
+        _, phases[path] = measure.tone(t, table[f"if_{path}p"] - table[f"if_{path}n"], F_IF)
+
+    return {
+        "gain_db": measure.lowest(list(gains.values())),
+        "phase_error_deg": measure.iq_phase_error_deg(phases["i"], phases["q"]),
+        "gain_i_db": gains["i"],
+        "gain_q_db": gains["q"],
+        "phase_i_deg": phases["i"],
+        "phase_q_deg": phases["q"],
+    }
+
+
+def compression():
+    folder = run_folder()
+    small = path_gains(read_wrdata(folder / "compression_small.txt", TONE_COLUMNS))
+    large = path_gains(read_wrdata(folder / "compression_large.txt", TONE_COLUMNS))
+    change = {path: measure.gain_change_db(small[path], large[path]) for path in ("i", "q")}
+
+    return {
+        "gain_db": measure.lowest(list(small.values())),
+        "gain_change_db": measure.worst_abs(list(change.values())),
+        "gain_i_db": small["i"],
+        "gain_q_db": small["q"],
+        "gain_large_i_db": large["i"],
+        "gain_large_q_db": large["q"],
+        "gain_change_i_db": change["i"],
+        "gain_change_q_db": change["q"],
+    }
+
+
+BENCHES = {"system": system, "compression": compression}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m woomix.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+
+    try:
+        figures = BENCHES[argv[0]]()
+    except (PostError, measure.MeasureError) as error:
+        print(f"woomix.post {argv[0]}: {error}", file=sys.stderr)
+        return 1
+
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        print(f"woomix.post {argv[0]}: {', '.join(bad)} not finite", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
