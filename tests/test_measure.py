@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from woomix import measure  # noqa: E402
+from woomix import measure, post  # noqa: E402
 from woomix.measure import MeasureError  # noqa: E402
 
 F_RF = 2.44e9
@@ -247,7 +247,7 @@ def test_nf_dsb_rejects_bad_input():
 
 # bench post steps
 
-HEADER = "time v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)"
+HEADER = "time v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done)"
 
 
 def tone_record(rf_amplitude, gains, phases, ratios=(0.0, 0.0)):
@@ -258,6 +258,7 @@ def tone_record(rf_amplitude, gains, phases, ratios=(0.0, 0.0)):
         amplitude = rf_amplitude * gain * (1 + 0.75 * ratio * rf_amplitude**2)
         half = cosine(t, amplitude / 2, F_IF, phase)
         columns += [0.9 + half + cosine(t, 0.01, F_LO), 0.9 - half + cosine(t, 0.01, F_LO)]
+    columns.append(np.full_like(t, 1.8))
     return np.column_stack(columns)
 
 
@@ -265,10 +266,10 @@ def write_record(path, data, header=HEADER):
     np.savetxt(path, data, header=header, comments="", fmt="%.12e")
 
 
-def run_post(bench, folder):
+def run_post(bench, folder, *options):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run(
-        [sys.executable, "-m", "woomix.post", bench], cwd=ROOT, env=env, capture_output=True, text=True
+        [sys.executable, "-m", "woomix.post", bench, *options], cwd=ROOT, env=env, capture_output=True, text=True
     )
     figures = {}
     for line in result.stdout.splitlines():
@@ -289,6 +290,35 @@ def test_post_system(tmp_path, gain_i, gain_q, phase_i, phase_q):
     assert figures["gain_i_db"] == pytest.approx(20 * np.log10(gain_i), abs=0.01)
     assert figures["gain_q_db"] == pytest.approx(20 * np.log10(gain_q), abs=0.01)
     assert figures["phase_error_deg"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_post_system_measures_only_after_start(tmp_path):
+    data = tone_record(0.01, (4.0, 5.0), (20.0, -72.0))
+
+    # a search transient ahead of the window would move both gains
+    data[:, 0] += 400e-9
+    early = data.copy()
+    early[:, 0] -= 100e-9
+    early[:, 2] += 0.3
+    early[:, 6] = 0.0
+    write_record(tmp_path / "system_tone.txt", np.vstack([early[:-1], data]))
+
+    result, figures = run_post("system", tmp_path, "--from", "400e-9")
+
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_i_db"] == pytest.approx(20 * np.log10(4.0), abs=0.01)
+    assert figures["gain_q_db"] == pytest.approx(20 * np.log10(5.0), abs=0.01)
+
+
+def test_post_system_fails_when_done_is_low(tmp_path):
+    data = tone_record(0.01, (4.0, 4.0), (0.0, 90.0))
+    data[: len(data) // 2, 6] = 0.0
+    write_record(tmp_path / "system_tone.txt", data)
+
+    result, figures = run_post("system", tmp_path)
+
+    assert result.returncode != 0 and "done" in result.stderr
+    assert not figures
 
 
 @pytest.mark.parametrize("ratio_i, ratio_q", [(-12.0, -5.0), (-5.0, -12.0), (5.0, -12.0), (-12.0, 5.0)])
@@ -315,7 +345,7 @@ def garble(path, how):
     if how == "missing column":
         lines = [" ".join(line.split()[:-1]) for line in lines]
     elif how == "nan":
-        lines[500] = " ".join(["nan"] * 6)
+        lines[500] = " ".join(["nan"] * 7)
     elif how == "text":
         lines[500] = lines[500].replace("e", "x", 1)
     elif how == "ragged":
@@ -364,3 +394,41 @@ def test_post_fails_without_run_folder_or_bench():
 
     result, _ = run_post("nonesuch", ROOT)
     assert result.returncode != 0
+
+
+# settling
+
+def settling_record(tau):
+    t = np.linspace(0.0, 3e-6, 3001)
+    return t, 1.1 * (1 - np.exp(-t / tau))
+
+
+def test_settle_time_of_an_exponential():
+    t, v = settling_record(100e-9)
+
+    # 1.1 V e^(-t/tau) falls under 10 mV at tau ln(110)
+    assert measure.settle_time(t, v, 0.01, 2.7e-6) == pytest.approx(100e-9 * np.log(110), abs=2e-9)
+
+
+@pytest.mark.parametrize("first, second", [(50e-9, 200e-9), (200e-9, 50e-9)])
+def test_post_startup_takes_the_slowest_node(tmp_path, first, second):
+    t, fast = settling_record(first)
+    _, slow = settling_record(second)
+    nodes = {name: fast for name in post.STARTUP_NODES}
+    nodes["vbp_q"] = slow
+    columns = [t, np.full_like(t, 1.8)] + [nodes[name] for name in post.STARTUP_NODES]
+    header = "time vdd " + " ".join(post.STARTUP_NODES)
+    np.savetxt(tmp_path / "startup.txt", np.column_stack(columns), header=header, comments="", fmt="%.12e")
+
+    result, figures = run_post("startup", tmp_path, "--from", "0")
+
+    assert result.returncode == 0, result.stderr
+    assert figures["settle_ns"] == pytest.approx(max(first, second) * np.log(110) * 1e9, abs=2.0)
+
+
+def test_settle_time_fails_when_still_moving():
+    t = np.linspace(0.0, 3e-6, 3001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, 0.1 * t / 1e-6, 0.01, 2.7e-6)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.ones_like(t), 0.01, 4e-6)

@@ -160,3 +160,23 @@ def nf_dsb_db(n_dev, g_emf, temp_k):
     n_source = 2.0 * abs(g_emf) ** 2 * 4.0 * BOLTZMANN * T0_KELVIN * SOURCE_OHM
     factor = 1.0 + temp_k / T0_KELVIN + float(np.mean(n_dev)) / n_source
     return float(10.0 * np.log10(factor))
+
+
+def settle_time(t, v, tolerance, final_from):
+    """Last time at which v lies further than tolerance from its final value.
+
+    The final value is the mean of v from final_from to the end of the record. A node that never
+    leaves the band gives the record's first time.
+    """
+    t, v = check_waveform(t, v)
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance must be positive, got {tolerance}")
+    tail = t >= final_from
+    if np.count_nonzero(tail) < 2 or final_from <= t[0]:
+        raise MeasureError(f"no final window from {final_from:g} s in a record of {t[0]:g} to {t[-1]:g} s")
+    final = float(np.mean(v[tail]))
+
+    outside = np.nonzero(np.abs(v - final) > tolerance)[0]
+    if outside.size and t[outside[-1]] >= final_from:
+        raise MeasureError(f"still outside the band in the final window at {t[outside[-1]]:g} s")
+    return float(t[outside[-1] + 1]) if outside.size else float(t[0])

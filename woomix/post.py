@@ -72,8 +72,22 @@ def path_gains(table):
     }
 
 
-def system():
-    table = read_wrdata(run_folder() / "system_tone.txt", TONE_COLUMNS)
+def from_time(table, start):
+    """The rows at and after start, so that a tone is measured only where it was on."""
+    if start is None:
+        return table
+    keep = table["scale"] >= start
+    if keep.sum() < 4:
+        raise PostError(f"fewer than four rows after {start:g} s")
+    return {name: values[keep] for name, values in table.items()}
+
+
+def system(start=None):
+    table = from_time(read_wrdata(run_folder() / "system_tone.txt", TONE_COLUMNS + ("done",)), start)
+
+    # no gain figure from a run whose search never finished
+    if table["done"].min() < 0.5 * table["done"].max() or table["done"].max() < 0.5:
+        raise PostError("done is not high over the whole tone window")
     t = table["scale"]
     gains = path_gains(table)
 
@@ -91,10 +105,10 @@ def system():
     }
 
 
-def compression():
+def compression(start=None):
     folder = run_folder()
-    small = path_gains(read_wrdata(folder / "compression_small.txt", TONE_COLUMNS))
-    large = path_gains(read_wrdata(folder / "compression_large.txt", TONE_COLUMNS))
+    small = path_gains(from_time(read_wrdata(folder / "compression_small.txt", TONE_COLUMNS), start))
+    large = path_gains(from_time(read_wrdata(folder / "compression_large.txt", TONE_COLUMNS), start))
     change = {path: measure.gain_change_db(small[path], large[path]) for path in ("i", "q")}
 
     return {
@@ -109,17 +123,40 @@ def compression():
     }
 
 
-BENCHES = {"system": system, "compression": compression}
+STARTUP_NODES = ("vocm", "vsum", "vbn", "vbrf", "vbpair", "vbdac", "vbp_i", "vbp_q",
+                 "sum_ip", "sum_in", "sum_qp", "sum_qn", "if_ip", "if_in", "if_qp", "if_qn")
+
+
+def startup(start=None):
+    """Settling after the supply has reached its final value, slowest node first."""
+    table = read_wrdata(run_folder() / "startup.txt", STARTUP_NODES + ("vdd",))
+    t = table["scale"]
+    if start is None:
+        raise PostError("startup needs --from, the time at which the supply ramp ends")
+    final_from = t[-1] - 0.1 * (t[-1] - start)
+    settled = {name: measure.settle_time(t, table[name], 0.01, final_from) for name in STARTUP_NODES}
+    slowest = max(settled, key=settled.get)
+    return {"settle_ns": max(0.0, settled[slowest] - start) * 1e9}
+
+
+BENCHES = {"system": system, "compression": compression, "startup": startup}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    start = None
+    if len(argv) == 3 and argv[1] == "--from":
+        try:
+            start = float(argv[2])
+        except ValueError:
+            start = None
+        argv = argv[:1] if start is not None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m woomix.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python3 -m woomix.post {{{','.join(BENCHES)}}} [--from SECONDS]", file=sys.stderr)
         return 2
 
     try:
-        figures = BENCHES[argv[0]]()
+        figures = BENCHES[argv[0]](start)
     except (PostError, measure.MeasureError) as error:
         print(f"woomix.post {argv[0]}: {error}", file=sys.stderr)
         return 1
