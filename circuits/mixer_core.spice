@@ -35,10 +35,11 @@ xpan sum_n ga xn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=
 xpbn sum_n gb xn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * PMOS bleeders with degeneration, gates from the TIA servo
-xbp sum_p vbp bsp vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-xbn sum_n vbp bsn vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-xrdp vdd bsp vss sky130_fd_pr__res_high_po w=2 l=6
-xrdn vdd bsn vss sky130_fd_pr__res_high_po w=2 l=6
+* 200 um2 and 290 ohm keep sigma(dI) near 1.4 uA at 0.6 mA
+xbp sum_p vbp bsp vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=63.8 pd=420 ps=460
+xbn sum_n vbp bsn vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=63.8 pd=420 ps=460
+xrdp vdd bsp vss sky130_fd_pr__res_high_po w=20 l=16.5
+xrdn vdd bsn vss sky130_fd_pr__res_high_po w=20 l=16.5
 
 * estimated wire loads
 cwla la vss 5f

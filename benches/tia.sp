@@ -1,0 +1,154 @@
+tia testbench: bandwidth and loop stability with mixer stand-in and comparator load
+.include ../circuits/tia.spice
+.include ../circuits/ota.spice
+
+* Stand-in for the mixer core's DC current and output impedance, until the core exists: an NMOS
+* sink of about 0.55 mA and 150 fF of pair-device capacitance on each summing node, and the
+* degenerated PMOS bleeders that move into the core.
+.subckt mixer_standin sum_p sum_n vbp sink_ref vdd vss
+xmref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+rgate sink_ref sink_gate 10k
+xmsink_p sum_p sink_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32
+xmsink_n sum_n sink_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=42.32 ps=62.32
+cdev_p sum_p vss 150f
+cdev_n sum_n vss 150f
+
+* bleeders
+xrs_p vdd bleed_p vss sky130_fd_pr__res_high_po w=20 l=16.5
+xrs_n vdd bleed_n vss sky130_fd_pr__res_high_po w=20 l=16.5
+xmb_p sum_p vbp bleed_p vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=116 as=116 pd=423.2 ps=443.2
+xmb_n sum_n vbp bleed_n vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=116 as=116 pd=423.2 ps=443.2
+.ends mixer_standin
+
+* supplies: the TIA alone on vdd_tia so that its power can be read
+vtia vdd_tia 0 {vdd}
+vmix vdd 0 {vdd}
+
+* bias stand-in: ideal 10 uA into the diode of the bias block
+ibias vdd vbn dc 10u
+xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* references
+rocm_top vdd vocm 100k
+rocm_bot vocm 0 100k
+rsum_top vdd vsum 39k
+rsum_bot vsum 0 61k
+
+* mixer: 50 uA reference for about 0.55 mA a side
+isink vdd sink_ref dc 50u
+xmix sum_p sum_n vbp_mix sink_ref vdd 0 mixer_standin
+
+* Servo loop break between the TIA's vbp and the bleeder gates
+vservo vbp_mix vbp dc 0 ac 0
+
+xtia sum_p sum_n if_p if_n vbp vocm vsum vbn vdd_tia 0 tia
+
+* comparator input (StrongARM device of about 30 um2) and estimated wire load
+cin_p if_p 0 100f
+cin_n if_n 0 100f
+cw_if_p if_p 0 20f
+cw_if_n if_n 0 20f
+
+* injections, all off until the control section turns one on
+isig_p sum_p 0 dc 0 ac 0
+isig_n 0 sum_n dc 0 ac 0
+idm_p 0 if_p dc 0 ac 0
+idm_n if_n 0 dc 0 ac 0
+isv 0 vbp_mix dc 0 ac 0
+* CMFB loop closes inside ota, where no source may sit. A current J across each sense resistor is
+* the Norton form of a series voltage J*R in that branch, so it injects the voltage; iicm_* injects
+* the current at the resistor's output end.
+ivcm_p xtia.out_p xtia.xota.sense dc 0 ac 0
+ivcm_n xtia.out_n xtia.xota.sense dc 0 ac 0
+iicm_p 0 xtia.out_p dc 0 ac 0
+iicm_n 0 xtia.out_n dc 0 ac 0
+
+.control
+set num_threads=1
+save vtia#branch v.xtia.vbreak_p#branch v.xtia.vbreak_n#branch vservo#branch if_p if_n vbp vbp_mix xtia.out_p xtia.out_n xtia.xota.sense
+op
+let tia_ua = -i(vtia)*1e6
+echo "TIA supply current (uA): $&tia_ua"
+
+* closed-loop transimpedance, 1 A differential
+alter @isig_p[acmag] = 0.5
+alter @isig_n[acmag] = 0.5
+ac dec 40 1k 10g
+alter @isig_p[acmag] = 0
+alter @isig_n[acmag] = 0
+let zt_db = db(v(if_p) - v(if_n))
+let zt_edge = zt_db[0] - 3
+let f_mhz = real(frequency)/1e6
+meas ac bw_mhz find f_mhz when zt_db = zt_edge fall=1
+
+* Each loop takes two runs (Middlebrook): a voltage injection gives tv = -v_return/v_forward,
+* a current injection gives ti = i_return/i_forward, and t = (tv*ti - 1)/(tv + ti + 2).
+* The margin uses the principal phase, so a loop that has passed -180 degrees reads negative.
+
+* differential loop, broken at the OTA outputs
+alter @v.xtia.vbreak_p[acmag] = 1
+alter @v.xtia.vbreak_n[acmag] = -1
+ac dec 40 1k 10g
+alter @v.xtia.vbreak_p[acmag] = 0
+alter @v.xtia.vbreak_n[acmag] = 0
+set voltage_run = $curplot
+let tv = -(v(xtia.out_p) - v(xtia.out_n))/(v(if_p) - v(if_n))
+alter @idm_p[acmag] = 1
+alter @idm_n[acmag] = 1
+ac dec 40 1k 10g
+alter @idm_p[acmag] = 0
+alter @idm_n[acmag] = 0
+let i_return = i(v.xtia.vbreak_p) - i(v.xtia.vbreak_n)
+let ti = i_return/(2 - i_return)
+let tv = {$voltage_run}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let phase = 180/pi*ph(loop)
+let margin = 180 + phase - 360*(phase gt 0)
+meas ac pm_dm_deg find margin when loop_db = 0 fall=1
+
+* output CMFB loop, broken at the sense resistors
+alter @ivcm_p[acmag] = 1
+alter @ivcm_n[acmag] = 1
+ac dec 40 1k 10g
+alter @ivcm_p[acmag] = 0
+alter @ivcm_n[acmag] = 0
+set voltage_run = $curplot
+let v_return = (v(xtia.out_p) + v(xtia.out_n))/2
+let drop = v_return - v(xtia.xota.sense)
+* The sense node draws no current at 1 kHz, so there each drop cancels J*R, which gives R.
+let r_sense = -real(drop[0])
+let tv = -v_return/(v_return + r_sense)
+alter @iicm_p[acmag] = 1
+alter @iicm_n[acmag] = 1
+ac dec 40 1k 10g
+alter @iicm_p[acmag] = 0
+alter @iicm_n[acmag] = 0
+let i_forward = ((v(xtia.out_p) + v(xtia.out_n))/2 - v(xtia.xota.sense))/{$voltage_run}.r_sense
+let ti = (1 - i_forward)/i_forward
+let tv = {$voltage_run}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let phase = 180/pi*ph(loop)
+let margin = 180 + phase - 360*(phase gt 0)
+meas ac pm_cm_deg find margin when loop_db = 0 fall=1
+
+* summing-node servo loop, broken at vbp
+alter @vservo[acmag] = 1
+ac dec 40 1k 10g
+alter @vservo[acmag] = 0
+set voltage_run = $curplot
+let tv = -v(vbp)/v(vbp_mix)
+alter @isv[acmag] = 1
+ac dec 40 1k 10g
+alter @isv[acmag] = 0
+let i_return = i(vservo)
+let ti = i_return/(1 - i_return)
+let tv = {$voltage_run}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let phase = 180/pi*ph(loop)
+let margin = 180 + phase - 360*(phase gt 0)
+meas ac pm_cm_deg find margin when loop_db = 0 fall=1
+.endc
+.end
