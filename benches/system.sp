@@ -46,12 +46,15 @@ set num_threads=1
 save v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done) v(vdd) i(vdd)
 tran 10p 570n 0 5p
 
+let if_i = v(if_ip) - v(if_in)
+let if_q = v(if_qp) - v(if_qn)
+
 * offset before and after the search, LO ripple averaged out
-meas tran before_i avg v(if_ip,if_in) from=100n to=120n
-meas tran before_q avg v(if_qp,if_qn) from=100n to=120n
+meas tran before_i avg if_i from=100n to=120n
+meas tran before_q avg if_q from=100n to=120n
 meas tran tdone when v(done)=0.8 rise=1
-meas tran after_i avg v(if_ip,if_in) from=430n to=450n
-meas tran after_q avg v(if_qp,if_qn) from=430n to=450n
+meas tran after_i avg if_i from=430n to=450n
+meas tran after_q avg if_q from=430n to=450n
 let before_mv = 500*(abs(before_i) + abs(before_q) + abs(abs(before_i) - abs(before_q)))
 let residual_mv = 500*(abs(after_i) + abs(after_q) + abs(abs(after_i) - abs(after_q))) + 0*tdone
 echo "before_mv = $&before_mv"

@@ -1,0 +1,76 @@
+woomix calibration with injected offsets of either sign
+.include ../circuits/balun.spice
+.include ../circuits/lo_driver.spice
+.include ../circuits/mixer_core.spice
+.include ../circuits/ota.spice
+.include ../circuits/tia.spice
+.include ../circuits/dac.spice
+.include ../circuits/comparator.spice
+.include ../circuits/bias.spice
+.include ../circuits/woomix.spice
+.include cal_logic.inc
+
+.param flo=1.215e9 tlo={1/flo} tedge=50p
+* about 40 mV at the IF output through R_f, either sign
+.param iinj=10u
+
+* supply ramps over 20 ns with the LO already running
+vdd vdd 0 pwl(0 0 20n {vdd})
+ibias vdd ibias dc 10u
+
+* synthesizer LO phases, 50 ohm lines
+vl0 s0 0 pulse(0 {vdd} {0*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vl45 s45 0 pulse(0 {vdd} {1*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vl180 s180 0 pulse(0 {vdd} {4*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vl225 s225 0 pulse(0 {vdd} {5*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+rl0 s0 lo0 50
+rl45 s45 lo45 50
+rl180 s180 lo180 50
+rl225 s225 lo225 50
+
+* RF port terminated and silent
+rrf rf 0 50
+
+* 25 MHz calibration clock, rising at 20 ns + k 40 ns, reset released at 120 ns
+vclk clk 0 pulse(0 {vdd} 20n 50p 50p {20n-50p} 40n)
+vrst rst_n 0 pwl(0 0 120n 0 120.05n {vdd})
+
+xdut rf lo0 lo45 lo180 lo225 ibias
++ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5
++ strobe if_ip if_in if_qp if_qn cmp_i cmp_q vdd 0 woomix
+
+* offset currents into one summing node of each path, opposite signs in I and Q
+iinj_i 0 xdut.sum_ip dc {iinj}
+iinj_q 0 xdut.sum_qn dc {iinj}
+
+.control
+set num_threads=1
+save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done)
+tran 10p 460n 0 5p
+let if_i = v(if_ip) - v(if_in)
+let if_q = v(if_qp) - v(if_qn)
+meas tran before_i avg if_i from=100n to=120n
+meas tran before_q avg if_q from=100n to=120n
+meas tran tdone when v(done)=0.8 rise=1
+meas tran after_i avg if_i from=430n to=450n
+meas tran after_q avg if_q from=430n to=450n
+let injected_mv = 1000*before_i
+let residual_mv = 500*(abs(after_i) + abs(after_q) + abs(abs(after_i) - abs(after_q))) + 0*tdone
+echo "injected_mv = $&injected_mv"
+echo "residual_mv = $&residual_mv"
+
+alterparam iinj=-10u
+reset
+tran 10p 460n 0 5p
+let if_i = v(if_ip) - v(if_in)
+let if_q = v(if_qp) - v(if_qn)
+meas tran before_i avg if_i from=100n to=120n
+meas tran tdone when v(done)=0.8 rise=1
+meas tran after_i avg if_i from=430n to=450n
+meas tran after_q avg if_q from=430n to=450n
+let injected_mv = 1000*before_i
+let residual_mv = 500*(abs(after_i) + abs(after_q) + abs(abs(after_i) - abs(after_q))) + 0*tdone
+echo "injected_mv = $&injected_mv"
+echo "residual_mv = $&residual_mv"
+.endc
+.end
