@@ -55,11 +55,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-tran 10p 200n 0 5p
+tran 10p 200n 0 10p
 wrdata compression_small.txt v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)
 alterparam prf_dbm=-20
 reset
-tran 10p 200n 0 5p
+tran 10p 200n 0 10p
 wrdata compression_large.txt v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)
 .endc
 .end

@@ -31,9 +31,9 @@ rl225 s225 lo225 50
 * RF port terminated and silent
 rrf rf 0 50
 
-* 25 MHz calibration clock, rising at 20 ns + k 40 ns, reset released at 120 ns
+* 25 MHz calibration clock, rising at 20 ns + k 40 ns, reset released at 160 ns
 vclk clk 0 pulse(0 {vdd} 20n 50p 50p {20n-50p} 40n)
-vrst rst_n 0 pwl(0 0 120n 0 120.05n {vdd})
+vrst rst_n 0 pwl(0 0 160n 0 160.05n {vdd})
 
 xdut rf lo0 lo45 lo180 lo225 ibias
 + dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5
@@ -46,14 +46,14 @@ iinj_q 0 xdut.sum_qn dc {iinj}
 .control
 set num_threads=1
 save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done)
-tran 10p 460n 0 5p
+tran 10p 490n 0 10p
 let if_i = v(if_ip) - v(if_in)
 let if_q = v(if_qp) - v(if_qn)
-meas tran before_i avg if_i from=100n to=120n
-meas tran before_q avg if_q from=100n to=120n
+meas tran before_i avg if_i from=140n to=160n
+meas tran before_q avg if_q from=140n to=160n
 meas tran tdone when v(done)=0.8 rise=1
-meas tran after_i avg if_i from=430n to=450n
-meas tran after_q avg if_q from=430n to=450n
+meas tran after_i avg if_i from=465n to=485n
+meas tran after_q avg if_q from=465n to=485n
 let injected_mv = 1000*before_i
 let residual_mv = 500*(abs(after_i) + abs(after_q) + abs(abs(after_i) - abs(after_q))) + 0*tdone
 echo "injected_mv = $&injected_mv"
@@ -61,13 +61,13 @@ echo "residual_mv = $&residual_mv"
 
 alterparam iinj=-10u
 reset
-tran 10p 460n 0 5p
+tran 10p 490n 0 10p
 let if_i = v(if_ip) - v(if_in)
 let if_q = v(if_qp) - v(if_qn)
-meas tran before_i avg if_i from=100n to=120n
+meas tran before_i avg if_i from=140n to=160n
 meas tran tdone when v(done)=0.8 rise=1
-meas tran after_i avg if_i from=430n to=450n
-meas tran after_q avg if_q from=430n to=450n
+meas tran after_i avg if_i from=465n to=485n
+meas tran after_q avg if_q from=465n to=485n
 let injected_mv = 1000*before_i
 let residual_mv = 500*(abs(after_i) + abs(after_q) + abs(abs(after_i) - abs(after_q))) + 0*tdone
 echo "injected_mv = $&injected_mv"

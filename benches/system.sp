@@ -11,7 +11,7 @@ woomix whole circuit: supply ramp, SAR offset search after reset, then a 2.44 GH
 .include cal_logic.inc
 
 .param flo=1.215e9 tlo={1/flo} tedge=50p
-.param frf=2.44e9 prf_dbm=-40 ton=450n
+.param frf=2.44e9 prf_dbm=-40 ton=490n
 * source EMF for the available power into 50 ohm
 .param vemf={sqrt(8*50*1e-3*pwr(10,prf_dbm/10))}
 
@@ -33,9 +33,9 @@ rl225 s225 lo225 50
 vrf srf 0 dc 0 sin(0 {vemf} {frf} {ton})
 rrf srf rf 50
 
-* 25 MHz calibration clock, rising at 20 ns + k 40 ns, reset released at 120 ns
+* 25 MHz calibration clock, rising at 20 ns + k 40 ns, reset released at 160 ns
 vclk clk 0 pulse(0 {vdd} 20n 50p 50p {20n-50p} 40n)
-vrst rst_n 0 pwl(0 0 120n 0 120.05n {vdd})
+vrst rst_n 0 pwl(0 0 160n 0 160.05n {vdd})
 
 xdut rf lo0 lo45 lo180 lo225 ibias
 + dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5
@@ -44,25 +44,25 @@ xdut rf lo0 lo45 lo180 lo225 ibias
 .control
 set num_threads=1
 save v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done) v(vdd) i(vdd)
-tran 10p 570n 0 5p
+tran 10p 610n 0 10p
 
 let if_i = v(if_ip) - v(if_in)
 let if_q = v(if_qp) - v(if_qn)
 
 * offset before and after the search, LO ripple averaged out
-meas tran before_i avg if_i from=100n to=120n
-meas tran before_q avg if_q from=100n to=120n
+meas tran before_i avg if_i from=140n to=160n
+meas tran before_q avg if_q from=140n to=160n
 meas tran tdone when v(done)=0.8 rise=1
-meas tran after_i avg if_i from=430n to=450n
-meas tran after_q avg if_q from=430n to=450n
+meas tran after_i avg if_i from=465n to=485n
+meas tran after_q avg if_q from=465n to=485n
 let before_mv = 500*(abs(before_i) + abs(before_q) + abs(abs(before_i) - abs(before_q)))
 let residual_mv = 500*(abs(after_i) + abs(after_q) + abs(abs(after_i) - abs(after_q))) + 0*tdone
 echo "before_mv = $&before_mv"
 echo "residual_mv = $&residual_mv"
 
 * supply power with the LO running, after calibration
-meas tran supply avg v(vdd) from=470n to=570n
-meas tran idd avg i(vdd) from=470n to=570n
+meas tran supply avg v(vdd) from=505n to=605n
+meas tran idd avg i(vdd) from=505n to=605n
 let power_mw = -1000*supply*idd
 echo "power_mw = $&power_mw"
 

@@ -1,6 +1,9 @@
-tia testbench: bandwidth and loop stability with mixer stand-in and comparator load
+tia testbench: bandwidth, loop stability and DAC span with the mixer stand-in, DAC, bias and comparator
 .include ../circuits/tia.spice
 .include ../circuits/ota.spice
+.include ../circuits/bias.spice
+.include ../circuits/dac.spice
+.include ../circuits/comparator.spice
 
 * Stand-in for the mixer core's DC current and output impedance, until the core exists: an NMOS
 * sink of about 0.55 mA and 150 fF of pair-device capacitance on each summing node, and the
@@ -24,15 +27,9 @@ xmb_n sum_n vbp bleed_n vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=116 as=
 vtia vdd_tia 0 {vdd}
 vmix vdd 0 {vdd}
 
-* bias stand-in: ideal 10 uA into the diode of the bias block
-ibias vdd vbn dc 10u
-xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* references
-rocm_top vdd vocm 100k
-rocm_bot vocm 0 100k
-rsum_top vdd vsum 39k
-rsum_bot vsum 0 61k
+* bias block from the 10 uA reference
+ibias vdd ibias dc 10u
+xbias ibias vbrf vbpair vbn vbdac vocm vsum vdd 0 bias
 
 * mixer: 50 uA reference for about 0.55 mA a side
 isink vdd sink_ref dc 50u
@@ -43,9 +40,24 @@ vservo vbp_mix vbp dc 0 ac 0
 
 xtia sum_p sum_n if_p if_n vbp vocm vsum vbn vdd_tia 0 tia
 
-* comparator input (StrongARM device of about 30 um2) and estimated wire load
-cin_p if_p 0 100f
-cin_n if_n 0 100f
+* offset DAC on the summing nodes, code from logic-level sources through 1 kohm
+vd0 d0s 0 dc 0
+vd1 d1s 0 dc 0
+vd2 d2s 0 dc 0
+vd3 d3s 0 dc 0
+vd4 d4s 0 dc 0
+vd5 d5s 0 dc {vdd}
+rd0 d0s d0 1k
+rd1 d1s d1 1k
+rd2 d2s d2 1k
+rd3 d3s d3 1k
+rd4 d4s d4 1k
+rd5 d5s d5 1k
+xdac d0 d1 d2 d3 d4 d5 sum_p sum_n vbdac vdd 0 dac
+
+* comparator on the outputs, strobe held low as after done, and estimated wire load
+rstb strobe 0 1k
+xcmp if_p if_n strobe cmp vdd 0 comparator
 cw_if_p if_p 0 20f
 cw_if_n if_n 0 20f
 
@@ -65,10 +77,43 @@ iicm_n 0 xtia.out_n dc 0 ac 0
 
 .control
 set num_threads=1
-save vtia#branch v.xtia.vbreak_p#branch v.xtia.vbreak_n#branch vservo#branch if_p if_n vbp vbp_mix xtia.out_p xtia.out_n xtia.xota.sense
+save vdd vtia#branch v.xtia.vbreak_p#branch v.xtia.vbreak_n#branch vservo#branch if_p if_n vbp vbp_mix xtia.out_p xtia.out_n xtia.xota.sense
 op
 let tia_ua = -i(vtia)*1e6
 echo "TIA supply current (uA): $&tia_ua"
+
+* DAC span at the IF output: mid code 100000 against 000000 and 111111
+* Each op starts a new plot, so the values travel in shell variables.
+let logic_high = v(vdd)
+set logic_high = "$&logic_high"
+let mid = v(if_p) - v(if_n)
+set mid = "$&mid"
+alter @vd5[dc] = 0
+op
+let low = v(if_p) - v(if_n)
+set low = "$&low"
+alter @vd0[dc] = $logic_high
+alter @vd1[dc] = $logic_high
+alter @vd2[dc] = $logic_high
+alter @vd3[dc] = $logic_high
+alter @vd4[dc] = $logic_high
+alter @vd5[dc] = $logic_high
+op
+let high = v(if_p) - v(if_n)
+let span_low = 1000*abs($mid - $low)
+let span_high = 1000*abs(high - $mid)
+let dac_span_mv = 500*(span_low + span_high - abs(span_low - span_high))
+echo "dac_span_low_mv = $&span_low"
+echo "dac_span_high_mv = $&span_high"
+echo "dac_span_mv = $&dac_span_mv"
+
+* back to mid code for the loop analyses
+alter @vd0[dc] = 0
+alter @vd1[dc] = 0
+alter @vd2[dc] = 0
+alter @vd3[dc] = 0
+alter @vd4[dc] = 0
+op
 
 * closed-loop transimpedance, 1 A differential
 alter @isig_p[acmag] = 0.5

@@ -23,8 +23,8 @@ xrtp rfp bias vss sky130_fd_pr__res_high_po w=6 l=2.42 $ 200 ohm, centre tap at 
 xrtn rfn bias vss sky130_fd_pr__res_high_po w=6 l=2.42 $ 200 ohm
 
 * gate bias
-xrfeed vbrf bias vss sky130_fd_pr__res_high_po w=1 l=5 $ 2 kohm, keeps the RF return off vbrf
-xcbypass bias vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF RF ground of the lattice, 3 ohm at 2.44 GHz
+xrfeed vbrf bias vss sky130_fd_pr__res_high_po w=2 l=2.5 $ about 500 ohm, keeps the RF return off vbrf and settles in 5 ns
+xcbypass bias vss sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pF RF ground of the lattice, 22 ohm at 2.44 GHz; kept small so vbrf rises within the supply ramp
 
 * estimated wire loads
 cwrf rf vss 30f $ estimated wire load, pad to balun

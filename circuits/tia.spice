@@ -22,36 +22,49 @@ xcs_n sum_n vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xra_p sum_p average vss sky130_fd_pr__res_high_po w=0.5 l=75
 xra_n sum_n average vss sky130_fd_pr__res_high_po w=0.5 l=75
 
-* Two stages, because the bleeder gates sit as low as 0.15 V at ss_cold (PMOS Vt near 1 V) and
-* only a common-source NMOS output reaches there. The 50 kohm degeneration and the 4 pF Miller
-* capacitor put the loop crossover near 2.5 MHz, below the summing-node pole (Rf with Cs + Cf).
+* Two stages. The PMOS common-source output reaches from about 0.1 V (bleeders at full
+* current, ss_cold) up to 1.5 V (bleeders off), and the 60 uA first stage slews the 5 pF
+* Miller capacitor at about 12 V/us, so the servo recovers within tens of ns when the
+* mixer current steps at power-up.
 
-* first stage, 3.7 uA. Two inversions, so vbp rises with the summing-node common mode.
+* first stage, 60 uA. Two inversions, so vbp rises with the summing-node common mode.
 xms1 mirror vsum deg_ref vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xms2 first average deg_sense vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd_ref deg_ref stail vss sky130_fd_pr__res_high_po w=0.5 l=76
-xrd_sense deg_sense stail vss sky130_fd_pr__res_high_po w=0.5 l=76
+xrd_ref deg_ref stail vss sky130_fd_pr__res_high_po w=1 l=30
+xrd_sense deg_sense stail vss sky130_fd_pr__res_high_po w=1 l=30
 xms3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 xms4 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-xms5 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms5 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* output stage, about 17 uA
-xmo vbp first vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-xml vbp sbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-xmsb sbias sbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsn sbias vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* output stage, PMOS pull-up against a 100 uA sink
+xmo vbp first vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
+xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Miller compensation: 3.6 kohm, 4 pF
-xrzs first szero vss sky130_fd_pr__res_high_po w=1 l=10
-xccs szero vbp sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* Miller compensation, nulling resistor near 1/gm of the output device
+xrzs first szero vss sky130_fd_pr__res_high_po w=1 l=4.5
+xccs szero vbp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* summing-node clamps
+* At power-up the mixer current arrives within tens of ns, faster than the servo can follow,
+* and the summing nodes would run to a rail and drag the OTA out of its input range. The
+* NMOS clamp holds them above about 0.85 V and the PMOS clamp below about 1.3 V at ff_hot
+* (further out at the slow corners). Gates at 0.68 and 0.35 of vdd, 8 uA in the string.
+xrc1 vdd vcn vss sky130_fd_pr__res_high_po w=0.5 l=106
+xrc2 vcn vcp vss sky130_fd_pr__res_high_po w=0.5 l=109
+xrc3 vcp vss vss sky130_fd_pr__res_high_po w=0.5 l=115
+xcln_p vdd vcn sum_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcln_n vdd vcn sum_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xclp_p vss vcp sum_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xclp_n vss vcp sum_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * estimated wire loads
 cw_sum_p sum_p vss 10f
 cw_sum_n sum_n vss 10f
 cw_vbp vbp vss 20f
 cw_average average vss 5f
+cw_vcn vcn vss 3f
+cw_vcp vcp vss 3f
 cw_mirror mirror vss 3f
 cw_stail stail vss 3f
 cw_first first vss 3f
-cw_sbias sbias vss 3f
 .ends tia

@@ -12,7 +12,7 @@ from woomix import corners
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASES = (0, 90, 180, 270)
-MEASURES = ("isp", "isn", "iqp", "iqn", "xmin", "xmax", "gmin", "gmax")
+MEASURES = ("isp", "isn", "iqp", "iqn", "xmin", "xmax", "gmin", "gmax", "vbrf_v", "vbpair_v")
 
 
 def run_phase(corner, phase, params, folder):
@@ -58,3 +58,4 @@ if __name__ == "__main__":
     for path, row in rows.items():
         print(f"{corner} {path}: gc_ms = {row['gc_ms']:.3f} angle_deg = {row['angle_deg']:.1f} branch_ma = {row['branch_ma']:.3f}")
     print(f"{corner}: x_min = {first['xmin']:.3f} x_max = {first['xmax']:.3f} gate_min = {first['gmin']:.3f} gate_max = {first['gmax']:.3f}")
+    print(f"{corner}: vbrf = {first['vbrf_v']:.3f} vbpair = {first['vbpair_v']:.3f}")

@@ -180,3 +180,27 @@ def settle_time(t, v, tolerance, final_from):
     if outside.size and t[outside[-1]] >= final_from:
         raise MeasureError(f"still outside the band in the final window at {t[outside[-1]]:g} s")
     return float(t[outside[-1] + 1]) if outside.size else float(t[0])
+
+
+def phase_mean(times, values, period, minimum=32):
+    """Mean of a quantity over frozen phases that must sample one period evenly.
+
+    The phases may start anywhere in the period, but they must be equally spaced and n of them must
+    span n steps of period / n, so that a missing or repeated phase is caught rather than averaged.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or values.shape != times.shape:
+        raise MeasureError(f"phase times and values differ in shape: {times.shape} and {values.shape}")
+    if times.size < minimum:
+        raise MeasureError(f"{times.size} frozen phases, needs at least {minimum}")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("frozen phases hold NaN or infinite values")
+    if not period > 0:
+        raise MeasureError(f"period must be positive, got {period}")
+
+    step = period / times.size
+    spacing = np.diff(times)
+    if np.any(np.abs(spacing - step) > 0.01 * step):
+        raise MeasureError(f"phases are not spaced evenly by {step:.4g} s over one period of {period:.4g} s")
+    return float(np.mean(values))

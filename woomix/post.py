@@ -139,7 +139,58 @@ def startup(start=None):
     return {"settle_ns": max(0.0, settled[slowest] - start) * 1e9}
 
 
-BENCHES = {"system": system, "compression": compression, "startup": startup}
+F_LO_HALF = 1.215e9
+NOISE_PHASES = 32
+NOISE_PHASE_COLUMNS = ("n_dev", "error_xi", "error_xq", "error_gai", "error_gbi", "error_gaq", "error_gbq")
+GATE_ERRORS = ("error_gai", "error_gbi", "error_gaq", "error_gbq")
+
+# The deck sets each gate by a current from the bias resistor's I-V, which lands within microvolts.
+# A gate further off than this means that the frozen point is not the one the deck claims.
+GATE_LANDING_MV = 1.0
+
+
+def corner_kelvin():
+    text = os.environ.get("SIGNOFF_TEMP")
+    try:
+        celsius = float(text)
+    except (TypeError, ValueError):
+        raise PostError(f"SIGNOFF_TEMP is {text!r}, not a temperature in C") from None
+    if not -273.15 < celsius < 1000:
+        raise PostError(f"SIGNOFF_TEMP of {celsius} C is out of range")
+    return celsius + 273.15
+
+
+def noise(start=None):
+    """DSB noise figure from the frozen-phase output noise and the tone's gain from the source EMF."""
+    folder = run_folder()
+    kelvin = corner_kelvin()
+
+    table = from_time(read_wrdata(folder / "noise_tone.txt", ("if_ip", "if_in", "emf")), start)
+    emf = table["emf"]
+    if not emf.min() > 0 or np.ptp(emf) > 1e-6 * emf.max():
+        raise PostError("the emf column does not hold one positive amplitude")
+    amplitude, _ = measure.tone(table["scale"], table["if_ip"] - table["if_in"], F_IF)
+    g_emf = amplitude / emf[0]
+
+    phases = read_wrdata(folder / "noise_phases.txt", NOISE_PHASE_COLUMNS, minimum_rows=NOISE_PHASES)
+    if not phases["n_dev"].min() > 0:
+        raise PostError("a frozen phase has no output noise")
+    n_dev = measure.phase_mean(phases["scale"], phases["n_dev"], 1.0 / F_LO_HALF, NOISE_PHASES)
+    gate_error = measure.worst_abs(np.concatenate([phases[name] for name in GATE_ERRORS]))
+    if gate_error > GATE_LANDING_MV:
+        raise PostError(f"a frozen gate lies {gate_error:.3g} mV from the running state")
+
+    return {
+        "nf_dsb_db": measure.nf_dsb_db(n_dev, g_emf, kelvin),
+        "n_dev_v2_per_hz": n_dev,
+        "g_emf": g_emf,
+        "phases_averaged": float(phases["n_dev"].size),
+        "frozen_x_error_max_mv": measure.worst_abs(np.concatenate([phases["error_xi"], phases["error_xq"]])),
+        "frozen_gate_error_max_mv": gate_error,
+    }
+
+
+BENCHES = {"system": system, "compression": compression, "startup": startup, "noise": noise}
 
 
 def main(argv=None):

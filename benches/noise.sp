@@ -1,0 +1,369 @@
+woomix DSB noise figure, an estimate from .noise at 32 frozen LO phases (ngspice has no periodic noise analysis)
+.include ../circuits/balun.spice
+.include ../circuits/lo_driver.spice
+.include ../circuits/mixer_core.spice
+.include ../circuits/ota.spice
+.include ../circuits/tia.spice
+.include ../circuits/dac.spice
+.include ../circuits/comparator.spice
+.include ../circuits/bias.spice
+.include ../circuits/woomix.spice
+
+.param flo=1.215e9 tlo={1/flo} tedge=50p
+.param frf=2.44e9 prf_dbm=-40
+.param vemf={sqrt(8*50*1e-3*pwr(10,prf_dbm/10))}
+
+* timeline in half-rate LO periods
+* probe run: LO alone, summing nodes clamped, current taken over periods 8 and 9
+* main run: settle, frozen period, tone, IF settle, 101 ns record
+.param probe_periods=10
+.param settle_periods=14
+.param tone_on={(settle_periods+1)*tlo}
+.param tone_from={(settle_periods+13)*tlo}
+.param tstop={tone_from+101n}
+
+.csparam vemf={vemf}
+.csparam tstep={tlo/32}
+.csparam tprobe={probe_periods*tlo}
+.csparam tstop={tstop}
+.csparam first_phase={32*settle_periods}
+.csparam tone_first={32*(settle_periods+13)}
+.csparam phases=32
+
+* The operating point has every LO phase low, so the coupling caps start this far below
+* their running charge. With 0.42 vdd the gates are within 10 mV of their running mean by
+* the frozen period at tt and ss_hot.
+.csparam vprecharge={0.42*vdd}
+
+vdd vdd 0 {vdd}
+ibias vdd ibias dc 10u
+
+* synthesizer LO phases, 50 ohm lines
+vl0 s0 0 dc 0 pulse(0 {vdd} {0*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vl45 s45 0 dc 0 pulse(0 {vdd} {1*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vl180 s180 0 dc 0 pulse(0 {vdd} {4*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vl225 s225 0 dc 0 pulse(0 {vdd} {5*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+rl0 s0 lo0 50
+rl45 s45 lo45 50
+rl180 s180 lo180 50
+rl225 s225 lo225 50
+
+* RF port, tone after the frozen period
+vrf srf 0 dc 0 ac 1 sin(0 {vemf} {frf} {tone_on})
+rrf srf rf 50
+
+* DAC at mid code 100000 and comparators idle, as logic levels through 1 kohm
+vhi hi 0 {vdd}
+rd5i hi dac_i5 1k
+rd5q hi dac_q5 1k
+rdi0 dac_i0 0 1k
+rdi1 dac_i1 0 1k
+rdi2 dac_i2 0 1k
+rdi3 dac_i3 0 1k
+rdi4 dac_i4 0 1k
+rdq0 dac_q0 0 1k
+rdq1 dac_q1 0 1k
+rdq2 dac_q2 0 1k
+rdq3 dac_q3 0 1k
+rdq4 dac_q4 0 1k
+rstb strobe 0 1k
+
+* Pair-gate currents. They return to vbpair, so a gate sits at vbpair plus the drop on its
+* bias resistor and the replica is left alone. The pwl precharges the coupling caps at time
+* zero and the dc value holds a gate at a frozen phase. Both are set in the control block.
+igai xdut.vbpair xdut.xcore.xi.ga dc 0 pwl(0 0 10p 0)
+igbi xdut.vbpair xdut.xcore.xi.gb dc 0 pwl(0 0 10p 0)
+igaq xdut.vbpair xdut.xcore.xq.ga dc 0 pwl(0 0 10p 0)
+igbq xdut.vbpair xdut.xcore.xq.gb dc 0 pwl(0 0 10p 0)
+
+* Clamps on the I summing nodes, 1 ohm in the probe run and 1e12 ohm otherwise
+rclip xdut.sum_ip clip 1e12
+rclin xdut.sum_in clin 1e12
+vclip clip 0 dc 0
+vclin clin 0 dc 0
+
+* Summing-node currents, sunk at time zero only. The servo takes them up in the operating
+* point, so the bleeders start at the current that the running mixer draws.
+isip xdut.sum_ip 0 dc 0 pwl(0 0 10p 0)
+isin xdut.sum_in 0 dc 0 pwl(0 0 10p 0)
+isqp xdut.sum_qp 0 dc 0 pwl(0 0 10p 0)
+isqn xdut.sum_qn 0 dc 0 pwl(0 0 10p 0)
+
+xdut rf lo0 lo45 lo180 lo225 ibias
++ dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5
++ strobe if_ip if_in if_qp if_qn cmp_i cmp_q vdd 0 woomix
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Every operating point of this circuit needs gmin stepping, so skip the plain Newton
+* attempt that always fails first. It saves about 1 s a phase.
+option noopiter
+
+setplot new
+set benchplot = $curplot
+
+* bias resistor I-V from +30 and -30 uA, quadratic
+let probe = 30u
+let passes = 0
+while passes lt 2
+  alter igai dc = $&probe
+  alter igbi dc = $&probe
+  alter igaq dc = $&probe
+  alter igbq dc = $&probe
+  op
+  let gai_op = v(xdut.xcore.xi.ga) - v(xdut.vbpair)
+  let gbi_op = v(xdut.xcore.xi.gb) - v(xdut.vbpair)
+  let gaq_op = v(xdut.xcore.xq.ga) - v(xdut.vbpair)
+  let gbq_op = v(xdut.xcore.xq.gb) - v(xdut.vbpair)
+  let vbpair_op = v(xdut.vbpair)
+  let sum_op = (v(xdut.sum_ip) + v(xdut.sum_in))/2
+  set opplot = $curplot
+  setplot $benchplot
+  let drop = vector(4)
+  let drop[0] = {$opplot}.gai_op
+  let drop[1] = {$opplot}.gbi_op
+  let drop[2] = {$opplot}.gaq_op
+  let drop[3] = {$opplot}.gbq_op
+  if passes eq 0
+    let up = drop
+  else
+    let down = drop
+  end
+  let vbpair_op = {$opplot}.vbpair_op
+  let sum_op = {$opplot}.sum_op
+  destroy $opplot
+  let probe = -probe
+  let passes = passes + 1
+end
+let slope = (up - down)/(2*abs(probe))
+let bow = (up + down)/(2*probe*probe)
+
+* precharge currents
+let target = -vprecharge + 0*slope
+let current = target/slope
+let current = target/(slope + bow*current)
+let current = target/(slope + bow*current)
+let value = current[0]
+alter @igai[pwl] = [ 0 $&value 10p 0 ]
+let value = current[1]
+alter @igbi[pwl] = [ 0 $&value 10p 0 ]
+let value = current[2]
+alter @igaq[pwl] = [ 0 $&value 10p 0 ]
+let value = current[3]
+alter @igbq[pwl] = [ 0 $&value 10p 0 ]
+alter igai dc = 0
+alter igbi dc = 0
+alter igaq dc = 0
+alter igbq dc = 0
+
+* Extra current that the running mixer draws from each summing node. The servo would take
+* microseconds to follow it, and at ss_hot the nodes fall to ground first, so it is
+* measured with the nodes clamped at their operating point and sunk at time zero later.
+let value = sum_op
+alter vclip dc = $&value
+alter vclin dc = $&value
+alter rclip = 1
+alter rclin = 1
+save i(vclip) i(vclin)
+tran $&tstep $&tprobe 0 10p
+set tranplot = $curplot
+linearize
+set probeplot = $curplot
+let clamp = (i(vclip) + i(vclin))/2
+let sink = clamp[0] - mean(clamp[256,319])
+setplot $benchplot
+let sink = {$probeplot}.sink
+destroy $tranplot $probeplot
+delete all
+alter rclip = 1e12
+alter rclin = 1e12
+
+let sink_ua = 1e6*sink
+echo running mixer draws $&sink_ua uA more from each summing node, sunk at time zero
+let value = sink
+alter @isip[pwl] = [ 0 $&value 10p 0 ]
+alter @isin[pwl] = [ 0 $&value 10p 0 ]
+alter @isqp[pwl] = [ 0 $&value 10p 0 ]
+alter @isqn[pwl] = [ 0 $&value 10p 0 ]
+
+* running state
+save v(if_ip) v(if_in) v(s0) v(s45) v(s180) v(s225) v(xdut.vbpair) v(xdut.sum_ip)
+save v(xdut.xcore.xi.ga) v(xdut.xcore.xi.gb) v(xdut.xcore.xq.ga) v(xdut.xcore.xq.gb)
+save v(xdut.xcore.xi.xp) v(xdut.xcore.xq.xp)
+tran $&tstep $&tstop 0 10p
+set tranplot = $curplot
+delete all
+linearize
+set runplot = $curplot
+destroy $tranplot
+
+* gain record, the settled tone only
+let last = length(time) - 1
+let tone_time = time[tone_first,last]
+let tone_ip = v(if_ip)[tone_first,last]
+let tone_in = v(if_in)[tone_first,last]
+let sum_tone = v(xdut.sum_ip)[tone_first,last]
+
+* state at the phases
+let last_phase = first_phase + phases - 1
+let phase_time = time[first_phase,last_phase]
+let lo0_run = v(s0)[first_phase,last_phase]
+let lo45_run = v(s45)[first_phase,last_phase]
+let lo180_run = v(s180)[first_phase,last_phase]
+let lo225_run = v(s225)[first_phase,last_phase]
+let gai_run = v(xdut.xcore.xi.ga)[first_phase,last_phase]
+let gbi_run = v(xdut.xcore.xi.gb)[first_phase,last_phase]
+let gaq_run = v(xdut.xcore.xq.ga)[first_phase,last_phase]
+let gbq_run = v(xdut.xcore.xq.gb)[first_phase,last_phase]
+let xi_run = v(xdut.xcore.xi.xp)[first_phase,last_phase]
+let xq_run = v(xdut.xcore.xq.xp)[first_phase,last_phase]
+let sum_run = v(xdut.sum_ip)[first_phase,last_phase]
+let vbpair_run = v(xdut.vbpair)[first_phase,last_phase]
+
+setplot new
+set toneplot = $curplot
+let time = {$runplot}.tone_time
+let if_ip = {$runplot}.tone_ip
+let if_in = {$runplot}.tone_in
+let emf = vemf + 0*time
+setscale time
+wrdata noise_tone.txt if_ip if_in emf
+
+setplot $benchplot
+let phase_time = {$runplot}.phase_time
+let lo0_run = {$runplot}.lo0_run
+let lo45_run = {$runplot}.lo45_run
+let lo180_run = {$runplot}.lo180_run
+let lo225_run = {$runplot}.lo225_run
+let gai_run = {$runplot}.gai_run
+let gbi_run = {$runplot}.gbi_run
+let gaq_run = {$runplot}.gaq_run
+let gbq_run = {$runplot}.gbq_run
+let xi_run = {$runplot}.xi_run
+let xq_run = {$runplot}.xq_run
+let sum_run = {$runplot}.sum_run
+let vbpair_run = {$runplot}.vbpair_run
+let sum_tone = {$runplot}.sum_tone
+destroy $runplot $toneplot
+
+* how far the transient is from its running state
+let offset_i = 1e3*(mean(gai_run) + mean(gbi_run) - 2*mean(vbpair_run))/2
+let offset_q = 1e3*(mean(gaq_run) + mean(gbq_run) - 2*mean(vbpair_run))/2
+echo gate mean over vbpair in the frozen period: $&offset_i mV (I), $&offset_q mV (Q)
+let ten_ns = 389
+let sum_first = mean(sum_tone[0,ten_ns])
+let tail_last = length(sum_tone) - 1
+let tail_first = tail_last - ten_ns
+let sum_last = mean(sum_tone[tail_first,tail_last])
+let sum_frozen = mean(sum_run)
+echo summing node sum_ip: $&sum_frozen V in the frozen period, $&sum_first V to $&sum_last V over the tone record
+
+let n_dev = 0*phase_time
+let error_xi = 0*phase_time
+let error_xq = 0*phase_time
+let error_gai = 0*phase_time
+let error_gbi = 0*phase_time
+let error_gaq = 0*phase_time
+let error_gbq = 0*phase_time
+let error_sum = 0*phase_time
+
+* The noise run leaves its operating point in a plot of its own, so one solve a phase
+* gives both the noise and the distance from the running state.
+option keepopinfo
+let k = 0
+while k lt phases
+  * LO sources at their value at this phase
+  let value = lo0_run[k]
+  alter vl0 dc = $&value
+  let value = lo45_run[k]
+  alter vl45 dc = $&value
+  let value = lo180_run[k]
+  alter vl180 dc = $&value
+  let value = lo225_run[k]
+  alter vl225 dc = $&value
+
+  * gate currents from the bias resistor I-V
+  let target = vector(4)
+  let target[0] = gai_run[k] - vbpair_op
+  let target[1] = gbi_run[k] - vbpair_op
+  let target[2] = gaq_run[k] - vbpair_op
+  let target[3] = gbq_run[k] - vbpair_op
+  let current = target/slope
+  let current = target/(slope + bow*current)
+  let current = target/(slope + bow*current)
+
+  let passes = 0
+  let miss = 1
+  while miss gt 0.5
+    let value = current[0]
+    alter igai dc = $&value
+    let value = current[1]
+    alter igbi dc = $&value
+    let value = current[2]
+    alter igaq dc = $&value
+    let value = current[3]
+    alter igbq dc = $&value
+    noise v(if_ip,if_in) vrf dec 1 10meg 10meg
+    let density = onoise_spectrum*onoise_spectrum
+    set noiseplot = $curplot
+    setplot previous
+    set opplot = $curplot
+    let gai_op = v(xdut.xcore.xi.ga)
+    let gbi_op = v(xdut.xcore.xi.gb)
+    let gaq_op = v(xdut.xcore.xq.ga)
+    let gbq_op = v(xdut.xcore.xq.gb)
+    let xi_op = v(xdut.xcore.xi.xp)
+    let xq_op = v(xdut.xcore.xq.xp)
+    let sum_op = v(xdut.sum_ip)
+    setplot $benchplot
+    let n_dev[k] = {$noiseplot}.density
+    let error_xi[k] = 1e3*({$opplot}.xi_op - xi_run[k])
+    let error_xq[k] = 1e3*({$opplot}.xq_op - xq_run[k])
+    let error_gai[k] = 1e3*({$opplot}.gai_op - gai_run[k])
+    let error_gbi[k] = 1e3*({$opplot}.gbi_op - gbi_run[k])
+    let error_gaq[k] = 1e3*({$opplot}.gaq_op - gaq_run[k])
+    let error_gbq[k] = 1e3*({$opplot}.gbq_op - gbq_run[k])
+    let error_sum[k] = 1e3*({$opplot}.sum_op - sum_run[k])
+    destroy $noiseplot $opplot
+
+    * one correction where a gate missed by more than 0.5 mV
+    let gate_error = vector(4)
+    let gate_error[0] = error_gai[k]
+    let gate_error[1] = error_gbi[k]
+    let gate_error[2] = error_gaq[k]
+    let gate_error[3] = error_gbq[k]
+    let miss = vecmax(abs(gate_error))
+    let current = current - 1e-3*gate_error/slope
+    let passes = passes + 1
+    if passes gt 1
+      let miss = 0
+    end
+  end
+
+  let time_ns = 1e9*phase_time[k]
+  let errors = vector(6)
+  let errors[0] = error_xi[k]
+  let errors[1] = error_xq[k]
+  let errors[2] = error_gai[k]
+  let errors[3] = error_gbi[k]
+  let errors[4] = error_gaq[k]
+  let errors[5] = error_gbq[k]
+  let worst = vecmax(abs(errors))
+  let e0 = errors[0]
+  let e1 = errors[1]
+  let e2 = errors[2]
+  let e3 = errors[3]
+  let e4 = errors[4]
+  let e5 = errors[5]
+  let e6 = error_sum[k]
+  echo frozen_error_mv = $&worst (phase $&k at $&time_ns ns, $&passes runs: x_i $&e0, x_q $&e1, gates $&e2 $&e3 $&e4 $&e5, sum_ip $&e6 mV)
+  let k = k + 1
+end
+
+setscale phase_time
+wrdata noise_phases.txt n_dev error_xi error_xq error_gai error_gbi error_gaq error_gbq error_sum
+.endc
+.end

@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and hand calculation, and a second set of
+cases came later from another reading of the plan. Each finding below names the case that fails, how
+bad it is, what was done about it, and the bench, test or run that shows the result. Figures come from
+the runs named in the last column (schematic, typical corner unless a corner is given).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Square LO phases with fast edges: node x dips for about 30 ps only, the transconductor stays
+       saturated and almost nothing converts (gain near -8 dB).
+     - fatal
+     - The last LO inverters are weak and drive the pair gates through 150 fF MIMs, so the gates
+       see 150 to 300 ps edges and x swings into the transconductor's triode region every half
+       period. The pair gates are biased near the crossing that turns the pair off, so x falls to
+       the source.
+     - ``woomix.characterize`` at tt: G_c = 0.97 mS, x from 0.014 to 0.331 V; system and
+       compression gain rows.
+   * - 2
+     - ff_hot: x turns around far above the source and the gain falls 14 to 20 dB below typical,
+       with a cliff between corners.
+     - fatal
+     - Gates AC coupled and biased from a replica diode of the pair (vbpair), transconductor gates
+       from a replica of the transconductor (vbrf), so the crossing level tracks Vt.
+     - ``woomix.characterize`` at ss_cold and ff_hot (design notes); function and
+       conversion_gain rows at every corner.
+   * - 3
+     - Nothing holds the summing-node common mode, which wanders 0.82 to 1.14 V over corners, out of
+       reach of a PMOS-input OTA.
+     - fatal
+     - NMOS-input OTA and a two-stage servo in each TIA that sets the bleeder current to hold the
+       summing nodes at vsum over the whole mixer current range.
+     - tia bench (second ``pm_cm_deg``), startup bench, system bench at ss_cold.
+   * - 4
+     - The DAC span follows a fixed mirrored current, 57 mV at ff_hot against 64 mV.
+     - serious
+     - The DAC unit current is a fraction of vocm over a res_high_po string matched to R_f, so the
+       span is a resistor ratio.
+     - tia bench ``dac_span_mv`` at every corner.
+   * - 5
+     - Raw offset of about 26 mV sigma leaves the DAC range in about 18% of paths.
+     - serious
+     - Transconductors of 20 um2, degenerated PMOS current bleeders of 200 um2 (sigma(dI) of
+       1.4 uA), OTA inputs of 24 um2.
+     - system ``before_mv`` (reported) and residual_offset_mismatch.
+   * - 6
+     - NF budget too optimistic, and frozen .noise at 10 MHz converts nothing from the source.
+     - serious
+     - F = 1 + T/T0 + N_dev/N_src with N_src from the tone's gain; N_dev averaged over frozen
+       phases.
+     - noise bench at tt and ss_hot.
+   * - 7
+     - 16 frozen phases are coarser than the crossing window, and frozen points can differ from the
+       transient.
+     - minor
+     - 32 phases, and the deck prints the distance of each frozen point from the transient.
+     - noise bench.
+   * - 8
+     - With all LO inputs held low the summing nodes run away to the bleeders' compliance.
+     - serious
+     - AC-coupled pair gates at vbpair, the servo covers zero mixer current, and the start-up bench
+       ramps the supply with the LO inputs static.
+     - startup bench at every corner.
+   * - 9
+     - Planted faults rerun rows at every corner and push the check past its CPU budget.
+     - minor
+     - The circuit fault is aimed at the tia bench, which runs in seconds.
+     - CI time in the README.
+   * - 10
+     - At ss_hot an MSB step is not settled 20 ns later.
+     - minor
+     - R_f C_f pole near 40 MHz at tt and 30 MHz at ss_hot.
+     - tia ``bw_mhz``; residual rows at ss_hot.
+   * - 11
+     - The IIP3 and compression extraction had no test against known answers.
+     - minor
+     - Measurement code is product code with pytest tests on synthetic signals, cubic ones
+       included.
+     - ``tests/test_measure.py``.

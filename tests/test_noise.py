@@ -1,0 +1,229 @@
+"""Tests of the noise bench post step and the frozen-phase average."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from woomix import measure  # noqa: E402
+from woomix.measure import MeasureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F_IF = 10e6
+F_LO = 2.43e9
+T_LO_HALF = 1 / 1.215e9
+EMF = 6.32e-3
+KT0_50 = 4 * 1.380649e-23 * 290 * 50
+
+PHASE_HEADER = "phase_time n_dev error_xi error_xq error_gai error_gbi error_gaq error_gbq error_sum"
+
+
+def source_noise(g_emf):
+    return 2 * g_emf**2 * KT0_50
+
+
+def tone_record(g_emf, emf=EMF, length=101e-9, step=25.72e-12):
+    """The settled IF tone as the deck writes it, with LO ripple on both outputs and unequal on each."""
+    t = 30e-9 + np.arange(int(length / step)) * step
+    half = g_emf * emf / 2 * np.cos(2 * np.pi * F_IF * t + 0.7)
+    ripple = 0.004 * np.cos(2 * np.pi * F_LO * t)
+    leak = 0.001 * np.cos(2 * np.pi * F_LO * t + 1.0)
+    return np.column_stack([t, 0.89 + half + ripple + leak, 0.89 - half + ripple, np.full_like(t, emf)])
+
+
+def phase_record(n_dev, x_errors=None, gate_errors=None, start=19.75e-9):
+    count = len(n_dev)
+    t = start + np.arange(count) * T_LO_HALF / count
+    x_errors = np.zeros((count, 2)) if x_errors is None else np.asarray(x_errors)
+    gate_errors = np.full((count, 4), 1e-3) if gate_errors is None else np.asarray(gate_errors)
+    return np.column_stack([t, n_dev, x_errors, gate_errors, np.full(count, 20.0)])
+
+
+def write(path, data, header):
+    np.savetxt(path, data, header=header, comments="", fmt="%.10e")
+
+
+def write_run(folder, g_emf, n_dev, **phases):
+    write(folder / "noise_tone.txt", tone_record(g_emf), "time if_ip if_in emf")
+    write(folder / "noise_phases.txt", phase_record(n_dev, **phases), PHASE_HEADER)
+
+
+def run_post(folder, temp_c="27"):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    env.pop("SIGNOFF_TEMP", None)
+    if temp_c is not None:
+        env["SIGNOFF_TEMP"] = temp_c
+    result = subprocess.run(
+        [sys.executable, "-m", "woomix.post", "noise"], cwd=ROOT, env=env, capture_output=True, text=True
+    )
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result, figures
+
+
+# known answers
+
+@pytest.mark.parametrize("temp_c", [27.0, 85.0])
+def test_nf_from_tone_and_phases(tmp_path, temp_c):
+    g_emf = 4.0
+    n_dev = np.full(32, 100.0 * source_noise(g_emf))
+    write_run(tmp_path, g_emf, n_dev)
+
+    result, figures = run_post(tmp_path, str(temp_c))
+
+    assert result.returncode == 0, result.stderr
+    expected = 10 * np.log10(1 + (temp_c + 273.15) / 290 + 100)
+    assert figures["nf_dsb_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["g_emf"] == pytest.approx(g_emf, rel=1e-3)
+    assert figures["n_dev_v2_per_hz"] == pytest.approx(n_dev[0], rel=1e-9)
+    assert figures["phases_averaged"] == 32
+
+
+def test_nf_follows_the_gain_squared(tmp_path):
+    # the same device noise over half the gain is four times the source-referred noise
+    n_dev = np.full(32, 100.0 * source_noise(4.0))
+    write_run(tmp_path, 2.0, n_dev)
+
+    result, figures = run_post(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["nf_dsb_db"] == pytest.approx(10 * np.log10(1 + 300.15 / 290 + 400), abs=0.01)
+
+
+def test_nf_from_the_phases_ngspice_wrote(tmp_path):
+    # phases from the deck at tt, with a tone of known gain
+    shutil.copy(CASES / "noise_phases_tt.txt", tmp_path / "noise_phases.txt")
+    write(tmp_path / "noise_tone.txt", tone_record(5.0), "time if_ip if_in emf")
+    n_dev = np.loadtxt(CASES / "noise_phases_tt.txt", skiprows=1)[:, 1].mean()
+
+    result, figures = run_post(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    expected = 10 * np.log10(1 + 300.15 / 290 + n_dev / source_noise(5.0))
+    assert figures["nf_dsb_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["phases_averaged"] == 32
+
+
+# averages and worst values over the phases
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_average_of_unequal_values(tmp_path, order):
+    g_emf = 4.0
+    n_dev = np.linspace(50.0, 150.0, 32)[::order] * source_noise(g_emf)
+    x_errors = np.zeros((32, 2))
+    x_errors[0 if order > 0 else 31, 1] = -111.0
+    x_errors[5, 0] = 60.0
+    write_run(tmp_path, g_emf, n_dev, x_errors=x_errors)
+
+    result, figures = run_post(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["nf_dsb_db"] == pytest.approx(10 * np.log10(1 + 300.15 / 290 + 100), abs=0.01)
+    assert figures["frozen_x_error_max_mv"] == pytest.approx(111.0)
+
+
+@pytest.mark.parametrize("values", [[1.0, 3.0, 2.0, 6.0], [6.0, 2.0, 3.0, 1.0]])
+def test_phase_mean(values):
+    t = 1e-9 + np.arange(4) * T_LO_HALF / 4
+
+    assert measure.phase_mean(t, values, T_LO_HALF, minimum=4) == pytest.approx(3.0)
+
+
+def test_phase_mean_rejects_uneven_or_short_sets():
+    t = np.arange(32) * T_LO_HALF / 32
+    with pytest.raises(MeasureError):
+        measure.phase_mean(t[:31], np.ones(31), T_LO_HALF)
+    with pytest.raises(MeasureError):
+        measure.phase_mean(np.delete(np.arange(33) * T_LO_HALF / 32, 7), np.ones(32), T_LO_HALF)
+    with pytest.raises(MeasureError):
+        measure.phase_mean(t / 2, np.ones(32), T_LO_HALF)
+    with pytest.raises(MeasureError):
+        measure.phase_mean(t, np.append(np.ones(31), np.nan), T_LO_HALF)
+
+
+# missing or garbled input
+
+def test_post_fails_without_files(tmp_path):
+    result, _ = run_post(tmp_path)
+    assert result.returncode == 1
+    assert "no such file" in result.stderr
+
+    write(tmp_path / "noise_tone.txt", tone_record(4.0), "time if_ip if_in emf")
+    result, _ = run_post(tmp_path)
+    assert result.returncode == 1
+    assert "noise_phases.txt" in result.stderr
+
+
+@pytest.mark.parametrize("temp_c", [None, "", "hot"])
+def test_post_fails_without_corner_temperature(tmp_path, temp_c):
+    write_run(tmp_path, 4.0, np.full(32, 1e-15))
+
+    result, figures = run_post(tmp_path, temp_c)
+
+    assert result.returncode == 1
+    assert "nf_dsb_db" not in figures
+
+
+def garble(folder, how):
+    tone = folder / "noise_tone.txt"
+    phases = folder / "noise_phases.txt"
+    if how == "nan":
+        phases.write_text(phases.read_text().replace("1.0000000000e-03", "nan", 1))
+    elif how == "text":
+        lines = phases.read_text().splitlines()
+        lines[10] = "phase noise did not converge"
+        phases.write_text("\n".join(lines) + "\n")
+    elif how == "ragged":
+        lines = phases.read_text().splitlines()
+        lines[3] = " ".join(lines[3].split()[:-1])
+        phases.write_text("\n".join(lines) + "\n")
+    elif how == "column":
+        phases.write_text(phases.read_text().replace("error_xq", "error_x", 1))
+    elif how == "short":
+        lines = phases.read_text().splitlines()
+        phases.write_text("\n".join(lines[:-1]) + "\n")
+    elif how == "missing_phase":
+        data = np.loadtxt(phases, skiprows=1)
+        step = data[1, 0] - data[0, 0]
+        extra = data[-1].copy()
+        extra[0] += step
+        write(phases, np.vstack([np.delete(data, 9, axis=0), extra]), PHASE_HEADER)
+    elif how == "zero_noise":
+        data = np.loadtxt(phases, skiprows=1)
+        data[4, 1] = 0.0
+        write(phases, data, PHASE_HEADER)
+    elif how == "gate_missed":
+        data = np.loadtxt(phases, skiprows=1)
+        data[12, 6] = -3.0
+        write(phases, data, PHASE_HEADER)
+    elif how == "emf":
+        data = np.loadtxt(tone, skiprows=1)
+        data[100:, 3] *= 2
+        write(tone, data, "time if_ip if_in emf")
+    elif how == "short_tone":
+        data = np.loadtxt(tone, skiprows=1)
+        write(tone, data[: len(data) // 2], "time if_ip if_in emf")
+    elif how == "tone_column":
+        tone.write_text(tone.read_text().replace("if_in", "if_qn", 1))
+
+
+@pytest.mark.parametrize("how", ["nan", "text", "ragged", "column", "short", "missing_phase", "zero_noise",
+                                 "gate_missed", "emf", "short_tone", "tone_column"])
+def test_post_fails_on_garbled_input(tmp_path, how):
+    write_run(tmp_path, 4.0, np.full(32, 1e-15))
+    garble(tmp_path, how)
+
+    result, figures = run_post(tmp_path)
+
+    assert result.returncode == 1, result.stdout
+    assert "nf_dsb_db" not in figures
+    assert result.stderr.startswith("woomix.post noise:")

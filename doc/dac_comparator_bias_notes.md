@@ -1,0 +1,113 @@
+# DAC, comparator and bias
+
+These three blocks close the offset loop around each TIA. The bias block turns the 10 uA reference into the gate voltages of the other blocks, the two divider references vocm and vsum, and a DAC unit current that is a fixed fraction of vocm over a resistor made of R_f segments. Each DAC steers that current between the two summing nodes, and each comparator tells the SAR which sign the IF output has. All figures below are schematic simulations with estimated wire loads.
+
+## DAC
+
+Bit k sinks 2^k unit currents from sum_p when d_k is 1 and from sum_n when d_k is 0, so a higher code raises if_p - if_n. The unit sink is an NMOS of 0.5/16 at about 0.2 V overdrive, which gives 8 um2 for matching and a high output resistance. Every bit is one instance with `m` and `mult` both set to 2^k. The kit's mismatch term scales with 1/sqrt(w l mult), and ngspice does not pass `m` into `mult`, so with `m` alone the whole bit would take a single unit's draw (we checked this with 20 seeds: `m=32` alone gave 1.4% current sigma, `m=32 mult=32` gave 0.25%).
+
+Each bit's sink node feeds two NMOS switches of 1/0.3, one to each summing node. The on switch runs saturated and cascodes the sink. Two minimum inverters per bit drive the switches (dn_k to the sum_n switch, dp_k to the sum_p switch), one inverter delay apart, so both switches overlap for a moment at a code change and the sink node never collapses.
+
+The unit current comes from vbdac. With R_ref = 15 R_f segments and a 16-unit master diode, I_unit R_f = (vocm/3)/(15 x 16) = vocm/720, which is 1.25 mV at vocm = 0.9 V. The span is therefore a resistor ratio times vocm, so it follows the supply (vocm = vdd/2) but not the resistor corner.
+
+| Corner | R_f (one w=2 l=23.4 segment) | I_unit | Step at IF | 100000 to 111111 | 100000 to 000000 |
+|---|---|---|---|---|---|
+| tt | 3.999 kohm | 0.306 uA | 2.45 mV | 76.0 mV | 78.4 mV |
+| ss_cold | 4.402 kohm | 0.262 uA | 2.31 mV | 71.5 mV | 73.8 mV |
+| ss_hot | 4.672 kohm | 0.248 uA | 2.31 mV | 71.6 mV | 73.9 mV |
+| ff_hot | 3.541 kohm | 0.366 uA | 2.59 mV | 80.3 mV | 82.8 mV |
+
+Without mismatch the largest DNL is -0.022 LSB (at the 011111 to 100000 carry) and the INL stays within 0.011 LSB at tt, ss_cold and ff_hot. With the kit's mismatch at tt (20 fixed seeds) the DNL stays within -0.16 and +0.11 LSB and the INL within 0.09 LSB. The LSB itself moves by 3.6% (sigma) between seeds, so the tt span is 76 mV with a sigma of about 2.7 mV. Device areas put most of that in the 16/1 PMOS mirror of the bias block (about 3%).
+
+A code change from 011111 to 100000 with 50 ps input edges puts a net 2.6 fC glitch into each summing node (summing nodes held by sources) and moves vbdac by less than 0.1 mV. Each DAC draws 19.3 uA at tt, all of it out of the summing nodes. The drivers draw only leakage when static.
+
+## Comparator
+
+The comparator is a StrongARM latch with 15/2 NMOS inputs (30 um2 each), a 4/0.15 tail, 4/0.5 NMOS and 4/1 PMOS cross-coupled pairs, and four 1/0.15 PMOS that precharge outa, outb and the input drains while strobe is low. Strobe passes through two inverters first. outa falls when inp > inn.
+
+The latch outputs reach the NAND SR latch through two inverters on each side. With the SR latch directly on outa and outb, its state-dependent input load gave several mV of hysteresis. The first inverter of each pair is skewed (1.5 um NMOS, 0.42 um PMOS) because the losing output dips to about 0.8 V before the PMOS pair restores it, and an inverter with a mid-rail threshold passed that dip on, so both SR inputs were set for up to 1 ns. out is qb inverted, so out = 1 when inp > inn, and q carries an equal dummy inverter.
+
+The check drives inp and inn from 4 kohm || 1 pF sources at vcm = vdd/2 with +/-1 mV alternating over five 40 ns cycles (strobe high 20 ns, 50 ps edges), then holds strobe low for 250 ns. The output was correct at the end of every strobe-low phase at every corner. Delay runs from strobe at vdd/2 to out at vdd/2.
+
+| Corner | Delay +1 mV | Delay -1 mV | Kickback charge per input and edge | Common-mode step at the inputs | Differential peak | Idle current |
+|---|---|---|---|---|---|---|
+| tt | 2.19 ns | 2.13 ns | 78 fC | -49 / +50 mV | 7.8 mV | 26 nA |
+| ss_cold | 3.23 ns | 3.14 ns | 57 fC | -34 / +36 mV | 5.7 mV | 21 nA |
+| ss_hot | 3.04 ns | 2.97 ns | 73 fC | -42 / +45 mV | 7.9 mV | 33 nA |
+| ff_hot | 1.75 ns | 1.70 ns | 98 fC | -61 / +64 mV | 10.0 mV | 0.30 uA |
+
+With vcm fixed at 0.9 V the delays are 2.80 ns at ss_cold and 1.88 ns at ff_hot. The kickback is almost all common mode (the channel of the input devices forming and vanishing), negative at the strobe rise and positive at the fall. The differential peak comes after the decision, during regeneration, and decays with the source time constant, so it is gone long before the next strobe.
+
+Offset at tt with the kit's mismatch, 48 fixed seeds, from a staircase of 0.25 mV steps: sigma 0.99 mV, mean 0.14 mV, largest 2.6 mV. Without mismatch the threshold is 0.03 mV and the hysteresis about 0.05 mV. With mismatch on the cross-coupled pairs alone (12 seeds) they gave 0.67 mV of sigma at 2/0.5 and 0.49 mV at the present sizes, which is why they are larger than the speed needs.
+
+The small-signal input capacitance is 51 fF with strobe low and 230 fF with strobe high. The average supply current while strobing at 25 MHz is 12.2 uA at tt.
+
+## Bias
+
+| Port | Generator | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| vbn | 5/1 NMOS diode carrying ibias | 0.702 V | 0.751 V | 0.694 V | 0.659 V |
+| vbdac | 16-unit master of the DAC sink | 0.850 V | 0.867 V | 0.843 V | 0.842 V |
+| vocm | divider, 9/18 of vdd | 0.900 V | 0.850 V | 0.850 V | 0.950 V |
+| vsum | divider, 11/18 of vdd | 1.100 V | 1.039 V | 1.039 V | 1.161 V |
+| vbrf | 16/0.5 NMOS diode, 194 uA | 0.830 V | 0.861 V | 0.839 V | 0.803 V |
+| vbpair | 80/0.15 NMOS diode, 20 uA | 0.553 V | 0.645 V | 0.539 V | 0.475 V |
+
+vocm and vsum come from one string of 18 equal res_high_po segments (w=1, l=4) with 1 pF MIM caps on both taps. A third tap at 3/18 of vdd (vfrac = vocm/3) is the servo reference.
+
+The DAC reference is a small servo. A PMOS pair (8/1, 2.4 uA tail) compares vfrac with the top of R_ref and drives a degenerated NMOS (4/2 over 25 kohm), whose current a 16/1 PMOS diode mirrors 1:1 into R_ref and into the 16-unit DAC master. R_ref is 15 segments of w=2, l=23.4, exactly the TIA's R_f segment, so it tracks R_f over the res corners and temperature. We used a PMOS input pair because vfrac sits at 0.28 to 0.32 V. The degeneration lowers the loop gain so that a 0.5 pF compensation cap is enough. The servo holds R_ref within 0.7% of vfrac.
+
+| Corner | Loop gain | Crossover | Phase margin |
+|---|---|---|---|
+| tt | 43.7 dB | 7.4 MHz | 68 deg |
+| ss_cold | 45.3 dB | 8.3 MHz | 64 deg |
+| ss_hot | 42.7 dB | 5.4 MHz | 70 deg |
+| ff_hot | 42.3 dB | 7.1 MHz | 70 deg |
+
+The servo cannot stick at zero current. With R_ref at 0 V the pair drives vgref up, so it starts whenever the tail has current from ibias. Two helpers speed up the start. While no reference current flows, nmir sits near vdd and a 0.42/1 NMOS follower (xmst) pulls vgref up, because the 2.4 uA tail alone slews vgref at only 4 V/us. The two DACs put about 8 pF of sink gates on vbdac, which the 4.9 uA master alone would take 1.5 us to charge, so a charger (xmkick) pulls vbdac up while an 8-unit sense device carries less than a quarter-size copy of the reference current. It turns off 30 to 40 mV short of the final vbdac and sits at 0.11 to 0.14 V in operation, where xmkick is off. With 5 sense units it did not turn off (the copy runs at a higher Vsd than its master), so 8 units keep a margin for mismatch.
+
+We ramped vdd from 0 to vdd in 1 us with ibias fixed at 10 uA from t = 0 (initial conditions zero), once with a unit sink on vbdac and once with both DACs on vbdac, and took the time after the end of the ramp from which every bias output stays within 10 mV of its final value. vbdac is always the last. We also ran the repository's start-up deck on the whole circuit with the same rule (a copy in a scratch folder with the corner loaded by hand).
+
+| Corner | Bias alone | Bias with both DACs | Whole circuit (slowest node) |
+|---|---|---|---|
+| tt | 63 ns | 495 ns | 492 ns (vbdac) |
+| ss_cold | 129 ns | 655 ns | 749 ns (summing nodes, vbdac 563 ns) |
+| ss_hot | 141 ns | 741 ns | not run |
+| ff_hot | 43 ns | 491 ns | not run |
+
+Within 10 mV is not settled for the DAC, because 10 mV on vbdac is about 30% of the unit current. The last few percent follow the time constant of vbdac's capacitance and the master's transconductance, about 250 ns as measured. With a 20 ns supply ramp and both DACs the unit current reaches these fractions of its final value:
+
+| Corner | 200 ns | 400 ns | 600 ns | 1 us | 1.5 us |
+|---|---|---|---|---|---|
+| tt | 0.68 | 0.84 | 0.93 | 0.985 | 0.998 |
+| ss_cold | 0.14 | 0.64 | 0.82 | 0.96 | 0.995 |
+| ss_hot | 0.33 | 0.72 | 0.84 | 0.95 | 0.99 |
+| ff_hot | 0.82 | 0.92 | 0.96 | 0.993 | 0.999 |
+
+The bias block draws 342 uA from vdd at tt besides the 10 uA reference: 194 uA in vbrf and 40 uA in its own PMOS reference, 60 uA in the divider, 20 uA in vbpair, 10 uA in the main PMOS reference, 15 uA in the DAC reference, 2.4 uA in the servo and 1.2 uA in the vbdac charger.
+
+## How the figures were made
+
+All runs used `ngspice -b` with one thread on scratch decks that are not in the repository. The corners load the kit's continuous parameter files by hand: tt, ss with res_high and cap_high at 1.7 V and -40 or 85 C, ff with res_low and cap_low at 1.9 V and 85 C. Mismatch runs use the tt files with `MC_MM_SWITCH=1` and `.options seed=N`.
+
+| Figure | Deck |
+|---|---|
+| DAC span and step | bias and dac with ibias = 10 uA, sum_p and sum_n held at 1.1 V by voltage sources, one R_f segment with 0.2 V across it. Span = R_f x change of (I_sum_p - I_sum_n) between codes, by three operating points. |
+| DNL and INL | the same, summing nodes at vsum, all 64 codes by `alter` and `op` |
+| DAC glitch | transient 011111 to 100000 with 50 ps edges, charge beyond the final current over 20 ns |
+| Comparator timing, kickback, idle | deck described above, 450 ns transient, 5 ps step |
+| Comparator offset | 33 strobes 20 ns apart with inputs stepping from -4 to +4 mV, one run per seed |
+| Input capacitance | ac at 1 MHz with strobe held low or high |
+| Bias voltages and currents | op with ibias = 10 uA and a unit sink on vbdac |
+| Servo loop | the pair gate on R_ref broken by a 1 MH inductor, ac injected through a 1 F capacitor |
+| Start-up | 5 us transient of bias with a unit sink on vbdac, and of bias with two dac instances on vbdac (summing nodes held at 1.1 V), vdd ramped in 1 us or 20 ns |
+
+## Open problems
+
+- The step is 2.45 mV at tt against the 2.4 mV of the residual budget, because R_ref must be a whole number of R_f segments. 16 segments would give 2.30 mV and a 71 mV span at tt, 67 mV at ss_cold.
+- The span follows vocm, so it is smallest at 1.7 V (71.5 mV). It has not been run on the TIA bench with the real TIA.
+- The comparator's kickback is about 50 mV of common mode into 4 kohm || 1 pF. How fast the real TIA recovers has not been simulated here. The TIA bench assumes 100 fF of comparator input, while the device shows 51 to 230 fF.
+- The comparator offset is 0.99 mV sigma over 48 seeds at tt only. No mismatch run was made at the other corners.
+- The unit current varies by 3.6% sigma under mismatch. Larger PMOS mirror devices would help but lower the servo's phase margin, and we have not tried them.
+- The DAC unit current needs about 1 us after the supply (1.5 us at ss) to come within 1% of its final value. A SAR search that starts 120 ns after a 20 ns supply ramp would run on 14 to 82% of the final current at 200 ns, and the chosen code would overcorrect by the missing fraction once the current settles. Either the search must start later, or vbdac needs a driver with far more transconductance than the 4.9 uA master (about 0.4 mS for 1% in 100 ns on 8 pF), or the DAC units must be shorter, which costs matching.
+- The whole-circuit start-up deck was run at tt and ss_cold only.
