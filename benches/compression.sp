@@ -1,4 +1,4 @@
-woomix whole circuit at mid DAC code: gain at -40 dBm and at -20 dBm
+woomix whole circuit at mid DAC code: gain at -40 dBm and at -20 dBm, after 150 ns of settling
 .include ../circuits/balun.spice
 .include ../circuits/lo_driver.spice
 .include ../circuits/mixer_core.spice
@@ -55,11 +55,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)
-tran 10p 200n 0 10p
+tran 10p 260n 0 10p
 wrdata compression_small.txt v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)
 alterparam prf_dbm=-20
 reset
-tran 10p 200n 0 10p
+tran 10p 260n 0 10p
 wrdata compression_large.txt v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)
 .endc
 .end

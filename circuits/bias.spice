@@ -104,7 +104,8 @@ xrdeg nrd vss vss sky130_fd_pr__res_high_po w=0.5 l=37
 * 64 degrees or more.
 xmpd nmir nmir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpr nref nmir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpo vbdac nmir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* eight copies feed the master, so vbdac settles in tens of ns against the DACs' 8 pF
+xmpo vbdac nmir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 cwmir nmir vss 5f
 * estimated wire load
 cwref nref vss 10f
@@ -126,15 +127,15 @@ xrr13 nr12 nr13 vss sky130_fd_pr__res_high_po w=2 l=23.4
 xrr14 nr13 nr14 vss sky130_fd_pr__res_high_po w=2 l=23.4
 xrr15 nr14 vss vss sky130_fd_pr__res_high_po w=2 l=23.4
 
-* DAC unit-sink master: 16 units in parallel, 0.3 uA each
-xmdac vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=16 mult=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* DAC unit-sink master: 128 units in parallel, 0.3 uA each
+xmdac vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=128 mult=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcvbdac vbdac vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 cwvbdac vbdac vss 30f
 * estimated wire load (vbdac runs to both DACs)
 
 * vbdac start-up charger
-* The two DACs put about 8 pF of sink gates on vbdac, which the 4.9 uA master alone
-* takes 1.5 us to charge. xmkick pulls vbdac up while the 8-unit sense device carries
+* The two DACs put about 8 pF of sink gates on vbdac, which the master alone would
+* take a few hundred ns to charge. xmkick pulls vbdac up while the 8-unit sense device carries
 * less than the load, a quarter-size copy of the reference mirror. At the final vbdac
 * the sense device would take about 1.5 times the load (the load runs at a higher Vsd
 * than its master), so the kick node sits near ground and xmkick is off. Fewer than

@@ -46,11 +46,14 @@ xccs szero vbp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * summing-node clamps
 * At power-up the mixer current arrives within tens of ns, faster than the servo can follow,
-* and the summing nodes would run to a rail and drag the OTA out of its input range. The
-* NMOS clamp holds them above about 0.85 V and the PMOS clamp below about 1.3 V at ff_hot
-* (further out at the slow corners). Gates at 0.68 and 0.35 of vdd, 8 uA in the string.
-xrc1 vdd vcn vss sky130_fd_pr__res_high_po w=0.5 l=106
-xrc2 vcn vcp vss sky130_fd_pr__res_high_po w=0.5 l=109
+* and the summing nodes would run to a rail and drag the OTA out of its input range.
+* The NMOS clamps copy a 1 uA replica whose source sits on vocm, so they start to conduct
+* when a summing node falls to about vocm whatever the corner, and carry well under 1 uA
+* at vsum. The PMOS clamps (gate at 0.35 vdd) catch the upward run when the bleeders
+* come up before the mixer.
+xrcr vdd vcn vss sky130_fd_pr__res_high_po w=0.35 l=430
+xcr vcn vcn vocm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrc2 vdd vcp vss sky130_fd_pr__res_high_po w=0.5 l=215
 xrc3 vcp vss vss sky130_fd_pr__res_high_po w=0.5 l=115
 xcln_p vdd vcn sum_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xcln_n vdd vcn sum_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
