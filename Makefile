@@ -3,9 +3,13 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all rtl synth test signoff check system characterize pending clean
+.PHONY: setup all rtl synth test signoff check system characterize plots pending clean
 
 all: rtl synth
+
+# Python packages of the measurement code and tests, pinned
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 rtl:
 	$(MAKE) -C rtl cosim
@@ -13,7 +17,7 @@ rtl:
 synth:
 	$(MAKE) -C rtl synth
 
-test: rtl
+test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl
@@ -24,14 +28,19 @@ pending:
 	@cat signoff/pending
 
 # the README's test command: build, tests, sign-off, then the open list
-check: all test signoff pending
+check: setup all test signoff pending
 
 # the main job: the whole circuit at one corner
-system: rtl
+system: setup rtl
 	signoff sim signoff/woomix.toml system --corner $(CORNER) --samples 0
 
 characterize:
 	$(PYTHON) -m woomix.characterize $(CORNER)
+
+# doc/figures/x_waveform.png from the characterization runs at tt, ss_cold and ff_hot
+plots:
+	for corner in tt ss_cold ff_hot; do $(PYTHON) -m woomix.characterize $$corner || exit 1; done
+	$(PYTHON) -m woomix.plots
 
 clean:
 	rm -rf build

@@ -102,7 +102,7 @@ op
 let high = v(if_p) - v(if_n)
 let span_low = 1000*abs($mid - $low)
 let span_high = 1000*abs(high - $mid)
-let dac_span_mv = 500*(span_low + span_high - abs(span_low - span_high))
+let dac_span_mv = 0.5*(span_low + span_high - abs(span_low - span_high))
 echo "dac_span_low_mv = $&span_low"
 echo "dac_span_high_mv = $&span_high"
 echo "dac_span_mv = $&dac_span_mv"

@@ -86,3 +86,41 @@ the runs named in the last column (schematic, typical corner unless a corner is 
      - Measurement code is product code with pytest tests on synthetic signals, cubic ones
        included.
      - ``tests/test_measure.py``.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The noise bench made the termination noiseless and added only T/T0, but at 10 MHz the
+       DC blocks are nearly open, so the termination's and the bias feed's IF-band noise reach the
+       gates and pass to the IF unconverted. The row could pass above 20 dB.
+     - serious
+     - Every resistor stays noisy in the frozen ``.noise``, source and termination included, so
+       their IF-band noise is in N_dev, and only their RF-band noise is taken by N_src and T/T0.
+       The balun returns the gates to vbrf through its inductors, so the termination's IF noise is
+       shorted between the gates, and the bias feed's noise reaches them as common mode.
+     - noise bench at tt and ss_hot.
+   * - 13
+     - Signed figures pass rows with only a maximum: an expansion or a -20 mV residual reads as
+       a pass, and the worst of I and Q picks the less compressed path.
+     - serious
+     - Gain change, residual offset, phase error and injected residual are magnitudes taken before
+       the worst path or sign is chosen. The model's gain error will be a magnitude too.
+     - ``tests/test_measure.py`` (expansion in one path and compression in the other, both
+       orders; phase errors of both signs); system and inject decks.
+   * - 14
+     - An RF signal in the IF band during the offset search moves the codes as the offset does.
+       At -45 dBm the search can settle 20 mV away, at -20 dBm anywhere.
+     - serious
+     - The port table in the README says that the RF input must stay below about -70 dBm from
+       the release of reset until done.
+     - not simulated yet: a bench with a tone during the search is on the pending list.
