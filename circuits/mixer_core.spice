@@ -16,9 +16,10 @@ xna la lob_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 xpb lb lob_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xnb lb lob_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* coupling caps, 150 fF against about 45 fF of pair gates
-xcca la ga sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xccb lb gb sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+* coupling caps, 250 fF against about 45 fF of pair gates
+* Less swing leaves x short of the saturation edge at ss_hot, where beta is lowest.
+xcca la ga sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xccb lb gb sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * gate bias from the replica, RC of 4 ns settles within the reset time
 xrba vbpair ga vss sky130_fd_pr__res_high_po w=0.35 l=21.5
