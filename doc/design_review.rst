@@ -19,11 +19,11 @@ the runs named in the last column (schematic, typical corner unless a corner is 
      - Square LO phases with fast edges: node x dips for about 30 ps only, the transconductor stays
        saturated and almost nothing converts (gain near -8 dB).
      - fatal
-     - The last LO inverters are weak and drive the pair gates through 150 fF MIMs, so the gates
+     - The last LO inverters are weak and drive the pair gates through 250 fF MIMs, so the gates
        see 150 to 300 ps edges and x swings into the transconductor's triode region every half
        period. The pair gates are biased near the crossing that turns the pair off, so x falls to
        the source.
-     - ``woomix.characterize`` at tt: G_c = 0.97 mS, x from 0.014 to 0.331 V; system and
+     - ``woomix.characterize`` at tt: G_c = 0.93 mS, x from 0.024 to 0.481 V; system and
        compression gain rows.
    * - 2
      - ff_hot: x turns around far above the source and the gain falls 14 to 20 dB below typical,

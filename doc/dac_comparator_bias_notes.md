@@ -8,7 +8,7 @@ Bit k sinks 2^k unit currents from sum_p when d_k is 1 and from sum_n when d_k i
 
 Each bit's sink node feeds two NMOS switches of 1/0.3, one to each summing node. The on switch runs saturated and cascodes the sink. Two minimum inverters per bit drive the switches (dn_k to the sum_n switch, dp_k to the sum_p switch), one inverter delay apart, so both switches overlap for a moment at a code change and the sink node never collapses.
 
-The unit current comes from vbdac. With R_ref = 15 R_f segments and a 16-unit master diode, I_unit R_f = (vocm/3)/(15 x 16) = vocm/720, which is 1.25 mV at vocm = 0.9 V. The span is therefore a resistor ratio times vocm, so it follows the supply (vocm = vdd/2) but not the resistor corner.
+The unit current comes from vbdac. With R_ref = 15 R_f segments and a master of 128 units fed eight copies of the reference current, I_unit R_f = (vocm/3)/(15 x 16) = vocm/720, which is 1.25 mV at vocm = 0.9 V. The span is therefore a resistor ratio times vocm, so it follows the supply (vocm = vdd/2) but not the resistor corner.
 
 | Corner | R_f (one w=2 l=23.4 segment) | I_unit | Step at IF | 100000 to 111111 | 100000 to 000000 |
 |---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The small-signal input capacitance is 51 fF with strobe low and 230 fF with stro
 | Port | Generator | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | vbn | 5/1 NMOS diode carrying ibias | 0.702 V | 0.751 V | 0.694 V | 0.659 V |
-| vbdac | 16-unit master of the DAC sink | 0.850 V | 0.867 V | 0.843 V | 0.842 V |
+| vbdac | master of the DAC sinks (16 units when this table was made, now 128 at 8 times the current) | 0.850 V | 0.867 V | 0.843 V | 0.842 V |
 | vocm | divider, 9/18 of vdd | 0.900 V | 0.850 V | 0.850 V | 0.950 V |
 | vsum | divider, 11/18 of vdd | 1.100 V | 1.039 V | 1.039 V | 1.161 V |
 | vbrf | 16/0.5 NMOS diode, 194 uA | 0.830 V | 0.861 V | 0.839 V | 0.803 V |
@@ -64,7 +64,7 @@ The DAC reference is a small servo. A PMOS pair (8/1, 2.4 uA tail) compares vfra
 | ss_hot | 42.7 dB | 5.4 MHz | 70 deg |
 | ff_hot | 42.3 dB | 7.1 MHz | 70 deg |
 
-The servo cannot stick at zero current. With R_ref at 0 V the pair drives vgref up, so it starts whenever the tail has current from ibias. Two helpers speed up the start. While no reference current flows, nmir sits near vdd and a 0.42/1 NMOS follower (xmst) pulls vgref up, because the 2.4 uA tail alone slews vgref at only 4 V/us. The two DACs put about 8 pF of sink gates on vbdac, which the 4.9 uA master alone would take 1.5 us to charge, so a charger (xmkick) pulls vbdac up while an 8-unit sense device carries less than a quarter-size copy of the reference current. It turns off 30 to 40 mV short of the final vbdac and sits at 0.11 to 0.14 V in operation, where xmkick is off. With 5 sense units it did not turn off (the copy runs at a higher Vsd than its master), so 8 units keep a margin for mismatch.
+The servo cannot stick at zero current. With R_ref at 0 V the pair drives vgref up, so it starts whenever the tail has current from ibias. Two helpers speed up the start. While no reference current flows, nmir sits near vdd and a 0.42/1 NMOS follower (xmst) pulls vgref up, because the 2.4 uA tail alone slews vgref at only 4 V/us. The two DACs put about 8 pF of sink gates on vbdac, which a 4.9 uA master alone would take 1.5 us to charge, so a charger (xmkick) pulls vbdac up while an 8-unit sense device carries less than a quarter-size copy of the reference current. It turns off 30 to 40 mV short of the final vbdac and sits at 0.11 to 0.14 V in operation, where xmkick is off. With 5 sense units it did not turn off (the copy runs at a higher Vsd than its master), so 8 units keep a margin for mismatch.
 
 We ramped vdd from 0 to vdd in 1 us with ibias fixed at 10 uA from t = 0 (initial conditions zero), once with a unit sink on vbdac and once with both DACs on vbdac, and took the time after the end of the ramp from which every bias output stays within 10 mV of its final value. vbdac is always the last. We also ran the repository's start-up deck on the whole circuit with the same rule (a copy in a scratch folder with the corner loaded by hand).
 
@@ -109,5 +109,5 @@ All runs used `ngspice -b` with one thread on scratch decks that are not in the 
 - The comparator's kickback is about 50 mV of common mode into 4 kohm || 1 pF. How fast the real TIA recovers has not been simulated here. The TIA bench assumes 100 fF of comparator input, while the device shows 51 to 230 fF.
 - The comparator offset is 0.99 mV sigma over 48 seeds at tt only. No mismatch run was made at the other corners.
 - The unit current varies by 3.6% sigma under mismatch. Larger PMOS mirror devices would help but lower the servo's phase margin, and we have not tried them.
-- The DAC unit current needs about 1 us after the supply (1.5 us at ss) to come within 1% of its final value. A SAR search that starts 120 ns after a 20 ns supply ramp would run on 14 to 82% of the final current at 200 ns, and the chosen code would overcorrect by the missing fraction once the current settles. Either the search must start later, or vbdac needs a driver with far more transconductance than the 4.9 uA master (about 0.4 mS for 1% in 100 ns on 8 pF), or the DAC units must be shorter, which costs matching.
+- The start-up figures above were taken with a 16-unit master at 4.9 uA, whose 250 ns time constant on the DACs' 8 pF was too slow for the search. The master now has 128 units fed eight copies of the reference current, and the start-up bench settles 43 ns after a 1 us ramp at tt (`signoff sim signoff/woomix.toml startup --corner tt`).
 - The whole-circuit start-up deck was run at tt and ss_cold only.

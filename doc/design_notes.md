@@ -9,7 +9,7 @@ higher of its two gates, so x is a full-wave rectified copy of the LO at 2.43 GH
 transconductor's saturation edge, the drain current becomes beta (Vgs - Vt - Vds/2) Vds, and the product
 of the RF gate voltage with the 2.43 GHz swing of x is the IF current.
 
-The pair gates are driven by weak last inverters (1.2/0.5 um) through 150 fF MIMs and biased through
+The pair gates are driven by weak last inverters (1.2/0.5 um) through 250 fF MIMs and biased through
 20 kohm from vbpair, a diode copy of the pair device at its crossing density. The gate edges are then 150
 to 300 ps long, and at each LO crossing both gates sit near vbpair, the pair turns off and the
 transconductor pulls x down to its source. vbrf comes from a 16/0.5 diode copy of the transconductor, so
@@ -23,20 +23,23 @@ whole chain.
 
 | Corner | G_c I / Q (mS) | Branch DC current (mA) | x range (V) | Transconductor Vdsat (V) | vbrf, vbpair (V) |
 |---|---|---|---|---|---|
-| tt | 0.943 / 0.935 | 0.334 | 0.018 to 0.375 | 0.178 | 0.829, 0.568 |
-| ss_cold | 1.048 / 1.040 | 0.313 | 0.016 to 0.347 | 0.138 | 0.860, 0.663 |
-| ff_hot | 0.889 / 0.883 | 0.342 | 0.016 to 0.394 | 0.211 | 0.803, 0.487 |
+| tt | 0.933 / 0.928 | 0.362 | 0.024 to 0.481 | 0.178 | 0.829, 0.580 |
+| ss_cold | 0.996 / 0.989 | 0.351 | 0.026 to 0.448 | 0.138 | 0.860, 0.674 |
+| ss_hot | 0.660 / 0.649 | 0.344 | 0.041 to 0.385 | 0.215 | 0.838, 0.581 |
+| ff_hot | 0.905 / 0.902 | 0.363 | 0.020 to 0.495 | 0.211 | 0.803, 0.499 |
 
 At every corner x swings from above the saturation edge (Vdsat from an operating point of the device at
-vbrf) down to within 20 mV of the source. The I and Q conversion angles differ by 90.2, 90.7 and 90.1
-degrees. The waveforms are in `doc/figures/x_waveform.png` (made by `python3 -m woomix.plots` from the
+vbrf) down to within 41 mV of the source. The I and Q conversion angles differ by 89.2 to 91.8 degrees.
+ss_hot is the weak corner, because beta at 85 C is about half of its value at -40 C. The waveforms are in `doc/figures/x_waveform.png` (made by `python3 -m woomix.plots` from the
 same runs).
 
 ## Budgets on the measured G_c
 
-Gain is A_b G_c R_f. With A_b from the balun's ac runs (2.59 at tt, 2.9 at ss_cold, 2.2 at ff_hot) and
-R_f of about 4 kohm (3.4 kohm at res low, 4.6 kohm at res high), the estimate is 19.8 dB at tt,
-22.8 dB at ss_cold and 16.5 dB at ff_hot, against the 12 dB row.
+Gain is A_b G_c R_f. With A_b from the balun's ac runs (2.59 at tt, 2.9 at ss_cold and ss_hot, 2.2 at
+ff_hot) and R_f of about 4 kohm (3.4 kohm at res low, 4.6 kohm at res high), the estimate is 19.7 dB at
+tt, 22.5 dB at ss_cold, 18.9 dB at ss_hot and 16.7 dB at ff_hot, against the 12 dB row. The whole
+circuit reads lower at ss_hot (see the results table), so the estimate misses a loss there that the
+characterization run, with its summing nodes held by ideal sources, does not show.
 
 The noise budget moved. In the noise bench at tt, 84% of the frozen output noise at 10 MHz came from the
 two I transconductors, more than half of it their flicker noise, which the plan's budget had not counted
@@ -57,6 +60,12 @@ G_c to 0.9 mS. vbpair is now a replica diode of the pair device at that density.
 **Stacked vbpair replica.** The first bias block made vbpair from a pair diode stacked on a
 transconductor diode, 1.52 V at tt. The pair never turned off and the mixer barely converted (G_emf of
 0.28 in the noise bench). A single diode of the pair device fixed it.
+
+**Half the gain at ss_hot.** With 150 fF coupling caps the pair gates swung 1.26 V at 1.7 V, and at
+85 C x rose only 50 mV above the transconductor's saturation edge. G_c fell to 0.49 mS and the whole
+circuit read 10.9 dB at ss_hot in the compression bench. A lower vbrf did not help (0.50 and 0.41 mS for
+1.5 and 2 times the replica width), nor did a wider pair. 250 fF coupling caps give 1.34 V of gate
+swing there and 0.66 mS, and more than that gave nothing (0.65 mS at 350 fF).
 
 **Gate bias RC of 10 ns.** With 50 kohm gate resistors the coupling caps had not settled after 12 ns and
 the gates swung from 0.1 to 1.75 V. 20 kohm gives 4 ns, which is still far below the LO frequency.
