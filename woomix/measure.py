@@ -188,14 +188,7 @@ def phase_mean(times, values, period, minimum=32):
     The phases may start anywhere in the period, but they must be equally spaced and n of them must
     span n steps of period / n, so that a missing or repeated phase is caught rather than averaged.
     """
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or values.shape != times.shape:
-        raise MeasureError(f"phase times and values differ in shape: {times.shape} and {values.shape}")
-    if times.size < minimum:
-        raise MeasureError(f"{times.size} frozen phases, needs at least {minimum}")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise MeasureError("frozen phases hold NaN or infinite values")
+    times, values = check_waveform(times, values, minimum)
     if not period > 0:
         raise MeasureError(f"period must be positive, got {period}")
 
