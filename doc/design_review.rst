@@ -39,13 +39,14 @@ the runs named in the last column (schematic, typical corner unless a corner is 
      - fatal
      - NMOS-input OTA and a two-stage servo in each TIA that sets the bleeder current to hold the
        summing nodes at vsum over the whole mixer current range.
-     - tia bench (second ``pm_cm_deg``), startup bench, system bench at ss_cold.
+     - tia bench: servo margin 57 to 74 degrees over the corners (second ``pm_cm_deg``);
+       startup bench: settled 33 to 103 ns after a 1 us ramp; system bench at every corner.
    * - 4
      - The DAC span follows a fixed mirrored current, 57 mV at ff_hot against 64 mV.
      - serious
      - The DAC unit current is a fraction of vocm over a res_high_po string matched to R_f, so the
        span is a resistor ratio.
-     - tia bench ``dac_span_mv`` at every corner.
+     - tia bench ``dac_span_mv``: 71.5 mV at ss_cold and ss_hot, 80.2 mV at ff_hot.
    * - 5
      - Raw offset of about 26 mV sigma leaves the DAC range in about 18% of paths.
      - serious
@@ -69,7 +70,8 @@ the runs named in the last column (schematic, typical corner unless a corner is 
      - serious
      - AC-coupled pair gates at vbpair, the servo covers zero mixer current, and the start-up bench
        ramps the supply with the LO inputs static.
-     - startup bench at every corner.
+     - startup bench with the LO inputs held low: settled 33 to 103 ns after the ramp at every
+       corner, summing nodes at 1.10 V.
    * - 9
      - Planted faults rerun rows at every corner and push the check past its CPU budget.
      - minor
@@ -79,7 +81,7 @@ the runs named in the last column (schematic, typical corner unless a corner is 
      - At ss_hot an MSB step is not settled 20 ns later.
      - minor
      - R_f C_f pole near 40 MHz at tt and 30 MHz at ss_hot.
-     - tia ``bw_mhz``; residual rows at ss_hot.
+     - tia ``bw_mhz``: 32.6 MHz at ss_hot, 43.7 MHz at tt; residual rows at ss_hot.
    * - 11
      - The IIP3 and compression extraction had no test against known answers.
      - minor

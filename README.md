@@ -18,7 +18,27 @@ transimpedance amplifier, and a SAR loop trims the IF offset of both paths after
 All figures below are from the schematic (transistors with estimated wire loads, no layout yet). Each
 names the run that made it; `signoff run` is the whole check that CI runs, and `signoff sim` one bench.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| Conversion gain, whole circuit after calibration (function_tt) | at least 12 dB | 18.3 dB | tt | system bench, schematic |
+| Conversion gain, whole circuit (function) | at least 12 dB | 15.5 to 20.8 dB, 11.9 dB at ss_hot (not met) | all four | system bench, schematic |
+| Small-signal conversion gain (conversion_gain) | at least 12 dB | 15.2 to 21.4 dB, 11.9 dB at ss_hot (not met); no layout yet | all four | compression bench, schematic |
+| Gain change at -20 dBm (compression) | at most 1 dB | 0.07 to 0.56 dB | all four | compression bench, schematic |
+| Residual IF offset after calibration (residual_offset) | at most 8 mV | 0.8 mV at tt, 2.4 mV at ff_hot, 30 and 33 mV at ss_cold and ss_hot (not met) | all four | system bench, schematic |
+| Residual offset under mismatch | at most 8 mV | 0.25 to 3.10 mV | tt, 8 seeds | system bench, schematic |
+| IF offset before calibration (reported) | none | 18.5 mV at tt nominal; 4.1 to 35.6 mV under mismatch | tt | system bench, schematic |
+| I/Q phase error under mismatch (iq_phase) | at most 3 deg | 0.75 to 4.56 deg, 3 of 8 samples over (not met) | tt, 8 seeds | system bench, schematic |
+| Power (power) | at most 18 mW | 7.08 mW | tt | system bench, schematic |
+| DSB noise figure, estimate (nf) | at most 20 dB | 24.1 dB at tt, 30.3 dB at ss_hot (not met) | tt, ss_hot | noise bench, schematic |
+| TIA closed-loop bandwidth | at least 20 MHz | 32.6 to 44.1 MHz | all four | tia bench, schematic |
+| TIA phase margin, differential loop | at least 45 deg | 79.1 to 86.8 deg | all four | tia bench, schematic |
+| TIA phase margin, CMFB and servo loops | at least 45 deg | 57.3 to 74.4 deg | all four | tia bench, schematic |
+| DAC span, smaller side | at least 64 mV | 71.5 to 80.2 mV | all four | tia bench, schematic |
+| Start-up settling after a 1 us ramp | at most 2000 ns | 33 to 103 ns | all four | startup bench, schematic |
+
+The figures come from the `signoff run` inside `bash .ci/run` on a clean clone of commit 0af5d45 (the
+circuits have not changed since). The IIP3, model agreement, logic bench, reset test and flow rows have
+no bench yet. The whole check took about 250 core-minutes (about 50 minutes on 8 cores).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise bench averages
 `.noise` at 32 frozen LO phases and refers it to the source with the gain of a tone in the same deck
