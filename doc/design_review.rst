@@ -23,16 +23,16 @@ the runs named in the last column (schematic, typical corner unless a corner is 
        see 150 to 300 ps edges and x swings into the transconductor's triode region every half
        period. The pair gates are biased near the crossing that turns the pair off, so x falls to
        the source.
-     - ``woomix.characterize`` at tt: G_c = 0.93 mS, x from 0.024 to 0.481 V; system and
-       compression gain rows.
+     - ``woomix.characterize`` at tt: G_c = 0.93 mS, x from 0.024 to 0.481 V; system bench at
+       tt: 18.3 dB after calibration.
    * - 2
      - ff_hot: x turns around far above the source and the gain falls 14 to 20 dB below typical,
        with a cliff between corners.
      - fatal
      - Gates AC coupled and biased from a replica diode of the pair (vbpair), transconductor gates
        from a replica of the transconductor (vbrf), so the crossing level tracks Vt.
-     - ``woomix.characterize`` at ss_cold and ff_hot (design notes); function and
-       conversion_gain rows at every corner.
+     - ``woomix.characterize``: G_c 0.66 to 1.0 mS over the four corners (design notes);
+       compression bench gain 15.2 to 21.4 dB, but 11.9 dB at ss_hot, where the row is pending.
    * - 3
      - Nothing holds the summing-node common mode, which wanders 0.82 to 1.14 V over corners, out of
        reach of a PMOS-input OTA.
@@ -52,13 +52,15 @@ the runs named in the last column (schematic, typical corner unless a corner is 
      - serious
      - Transconductors of 20 um2, degenerated PMOS current bleeders of 200 um2 (sigma(dI) of
        1.4 uA), OTA inputs of 24 um2.
-     - system ``before_mv`` (reported) and residual_offset_mismatch.
+     - system bench, 8 mismatch seeds at tt: ``before_mv`` 4.1 to 35.6 mV (reported), residual
+       0.25 to 3.1 mV against 8 mV.
    * - 6
      - NF budget too optimistic, and frozen .noise at 10 MHz converts nothing from the source.
      - serious
      - F = 1 + T/T0 + N_dev/N_src with N_src from the tone's gain; N_dev averaged over frozen
        phases.
-     - noise bench at tt and ss_hot.
+     - noise bench: 24.1 dB at tt and 30.3 dB at ss_hot, so the row is not met and stands in
+       the pending list.
    * - 7
      - 16 frozen phases are coarser than the crossing window, and frozen points can differ from the
        transient.

@@ -101,3 +101,16 @@ instances took more than half of it, and the 5 ps step cap most of the rest. One
 
 **Differential measures in the control block.** `meas ... v(a,b)` finds no vector when only v(a) and v(b)
 are saved, so the first system run measured no offset. The decks now build the difference with `let`.
+
+## Open failures
+
+**Residual offset at the slow corners.** At ss_cold and ss_hot the search ends 30 and 33 mV away from
+zero, although the offset before the search is only 1 to 3 mV there. The IF output drifts for about
+100 ns after each DAC step at those corners, so later decisions see the tail of earlier steps. The cause
+is not yet found; the TIA's slower settling, the DAC reference and the comparator's kickback at 1.7 V are
+the candidates.
+
+**I/Q phase under mismatch.** Three of eight mismatch seeds give 3.2 to 4.6 degrees. The last LO
+inverters are small (0.5/0.15 NMOS), and on 200 ps edges their threshold mismatch becomes skew between
+the phases (10 mV on 6.5 mV/ps is 1.5 ps, 1.3 degrees at 2.43 GHz). Larger last inverters at the same
+drive are the planned fix.
