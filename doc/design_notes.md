@@ -99,6 +99,12 @@ by the bit's area.
 instances took more than half of it, and the 5 ps step cap most of the rest. One instance a bit and a
 10 ps cap brought it to under 1 s per ns.
 
+**A second transient after reset hangs d_cosim.** The first inject deck ran its two searches as two
+transients with `alterparam` and `reset` between them. The first transient finished (2.4 mV of residual),
+and the second one never advanced: ngspice sat in a futex wait with the Icarus process, and sign-off
+would have timed the bench out. The deck now runs one transient in which reset is asserted again at
+490 ns while the injected current changes sign, and released at 560 ns for the second search.
+
 **Differential measures in the control block.** `meas ... v(a,b)` finds no vector when only v(a) and v(b)
 are saved, so the first system run measured no offset. The decks now build the difference with `let`.
 
