@@ -28,6 +28,7 @@ names the run that made it; `signoff run` is the whole check that CI runs, and `
 | Residual offset under mismatch | at most 8 mV | 0.25 to 3.10 mV | tt, 8 seeds | system bench, schematic |
 | IF offset before calibration (reported) | none | 18.5 mV at tt nominal; 4.1 to 35.6 mV under mismatch | tt | system bench, schematic |
 | I/Q phase error under mismatch (iq_phase) | at most 3 deg | 0.75 to 4.56 deg, 3 of 8 samples over (not met) | tt, 8 seeds | system bench, schematic |
+| Residual offset with +61 and -21 mV injected (calibration_either_sign) | at most 8 mV | 0.85 and 2.44 mV | tt | inject bench, schematic (`signoff sim`) |
 | Power (power) | at most 18 mW | 7.08 mW | tt | system bench, schematic |
 | DSB noise figure, estimate (nf) | at most 20 dB | 24.1 dB at tt, 30.3 dB at ss_hot (not met) | tt, ss_hot | noise bench, schematic |
 | TIA closed-loop bandwidth | at least 20 MHz | 32.6 to 44.1 MHz | all four | tia bench, schematic |
@@ -37,8 +38,11 @@ names the run that made it; `signoff run` is the whole check that CI runs, and `
 | Start-up settling after a 1 us ramp | at most 2000 ns | 33 to 103 ns | all four | startup bench, schematic |
 
 The figures come from the `signoff run` inside `bash .ci/run` on a clean clone of commit 0af5d45 (the
-circuits have not changed since). The IIP3, model agreement, logic bench, reset test and flow rows have
-no bench yet. The whole check took about 250 core-minutes (about 50 minutes on 8 cores).
+circuits have not changed since), except the injected-offset row, which comes from
+`signoff sim signoff/woomix.toml inject --corner tt` after the inject bench was rewritten to run both
+signs in one transient. The IIP3, model agreement, logic bench, reset test and flow rows have no bench
+yet. The whole check takes about 250 core-minutes (about 55 minutes on 8 cores), so on a 2-core machine
+it would not fit CI's 120 minutes; that stands in the pending list.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise bench averages
 `.noise` at 32 frozen LO phases and refers it to the source with the gain of a tone in the same deck
