@@ -11,7 +11,7 @@ woomix calibration with injected offsets of either sign
 .include cal_logic.inc
 
 .param flo=1.215e9 tlo={1/flo} tedge=50p
-* about 40 mV at the IF output through R_f, positive for the first search and negative for the second
+* about 40 mV at the IF output through R_f, one sign for the first search and the other for the second
 .param iinj=10u
 
 * supply ramps over 20 ns with the LO already running

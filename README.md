@@ -28,7 +28,7 @@ names the run that made it; `signoff run` is the whole check that CI runs, and `
 | Residual offset under mismatch | at most 8 mV | 0.25 to 3.10 mV | tt, 8 seeds | system bench, schematic |
 | IF offset before calibration (reported) | none | 18.5 mV at tt nominal; 4.1 to 35.6 mV under mismatch | tt | system bench, schematic |
 | I/Q phase error under mismatch (iq_phase) | at most 3 deg | 0.75 to 4.56 deg, 3 of 8 samples over (not met) | tt, 8 seeds | system bench, schematic |
-| Residual offset with +61 and -21 mV injected (calibration_either_sign) | at most 8 mV | 0.85 and 2.44 mV | tt | inject bench, schematic (`signoff sim`) |
+| Residual offset after searches that start at -21 and +61 mV of offset (calibration_either_sign) | at most 8 mV | 2.44 and 0.85 mV | tt | inject bench, schematic (`signoff sim`) |
 | Power (power) | at most 18 mW | 7.08 mW | tt | system bench, schematic |
 | DSB noise figure, estimate (nf) | at most 20 dB | 24.1 dB at tt, 30.3 dB at ss_hot (not met) | tt, ss_hot | noise bench, schematic |
 | TIA closed-loop bandwidth | at least 20 MHz | 32.6 to 44.1 MHz | all four | tia bench, schematic |
