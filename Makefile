@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: setup all rtl synth test signoff check system characterize plots pending clean
+.PHONY: setup all rtl synth test signoff check system characterize plots crossed pending clean
 
 all: rtl synth
 
@@ -41,6 +41,12 @@ characterize:
 plots:
 	for corner in tt ss_cold ff_hot; do $(PYTHON) -m woomix.characterize $$corner || exit 1; done
 	$(PYTHON) -m woomix.plots
+
+# shortest benches at the crossed corners of benches/crossed_corners.toml, outside CI
+CROSSED ?= ff_hot_lowv,ff_hot_highrc,ff_cold,ss_cold_lowrc,ss_hot_lowrc,ss_cold_highv,sf_hot,fs_hot
+JOBS ?= 2
+crossed: setup rtl
+	signoff sim benches/crossed_corners.toml tia startup compression --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build
