@@ -9,6 +9,10 @@ woomix mixer path characterization: G_c, node x and branch current at one RF pha
 
 vdd vdd 0 {vdd}
 
+* LO drivers and last inverters on their own supplies, to read their current
+vddlo vddlo 0 {vdd}
+vddcore vddcore 0 {vdd}
+
 * bench LO phases through 50 ohm
 vl0 s0 0 pulse(0 {vdd} {0*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
 vl45 s45 0 pulse(0 {vdd} {1*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
@@ -18,7 +22,7 @@ rl0 s0 lo0 50
 rl45 s45 lo45 50
 rl180 s180 lo180 50
 rl225 s225 lo225 50
-xlo lo0 lo45 lo180 lo225 lo0b lo45b lo180b lo225b vdd 0 lo_driver
+xlo lo0 lo45 lo180 lo225 lo0b lo45b lo180b lo225b vddlo 0 lo_driver
 
 * replica biases from the bias block
 ibias vdd ibias dc 10u
@@ -28,30 +32,48 @@ xbias ibias vbrf vbpair vbn vbdac vocm vsum vdd 0 bias
 vrfp rfp vbrf dc 0 sin(0 {arf/2} {2*flo} 0 0 {phase})
 vrfn rfn vbrf dc 0 sin(0 {-arf/2} {2*flo} 0 0 {phase})
 
-* bleeders off, summing nodes held at vsum
+* Bleeders off (gates at vdd), so vddcore feeds only the last LO inverters.
+* Summing nodes held at vsum.
 vbp vbp 0 {vdd}
 vsip sip 0 1.1
 vsin sin 0 1.1
 vsqp sqp 0 1.1
 vsqn sqn 0 1.1
-xm rfp rfn lo0b lo45b lo180b lo225b sip sin sqp sqn vbpair vbp vbp vdd 0 mixer_core
+xm rfp rfn lo0b lo45b lo180b lo225b sip sin sqp sqn vbpair vbp vbp vddcore 0 mixer_core
 
+* Two windows of ten LO periods each, 73 to 83 and 85 to 95 periods after the LO starts
+* (60.08 to 68.31 ns and 69.96 to 78.19 ns). The gate bias needs about ten of its 6 ns
+* time constants and vbpair longer, so nothing earlier is steady state.
 .control
 set num_threads=1
-save v(xm.xi.xp) v(xm.xi.ga) v(xm.xi.gb) v(vbrf) v(vbpair) i(vsip) i(vsin) i(vsqp) i(vsqn)
-tran 1p 20.57n 0
-meas tran isp avg i(vsip) from=12.345n to=20.575n
-meas tran isn avg i(vsin) from=12.345n to=20.575n
-meas tran iqp avg i(vsqp) from=12.345n to=20.575n
-meas tran iqn avg i(vsqn) from=12.345n to=20.575n
-meas tran xmin min v(xm.xi.xp) from=12.345n to=20.575n
-meas tran xmax max v(xm.xi.xp) from=12.345n to=20.575n
-meas tran gmin min v(xm.xi.ga) from=12.345n to=20.575n
-meas tran gmax max v(xm.xi.ga) from=12.345n to=20.575n
-meas tran vbrf_v avg v(vbrf) from=12.345n to=20.575n
-meas tran vbpair_v avg v(vbpair) from=12.345n to=20.575n
+save v(xm.xi.xp) v(xm.xi.ga) v(xm.xi.gb) v(vbrf) v(vbpair) i(vsip) i(vsin) i(vsqp) i(vsqn) i(vddlo) i(vddcore)
+tran 1p 78.19n 0
+
+meas tran isp_a avg i(vsip) from=60.0823n to=68.3128n
+meas tran isn_a avg i(vsin) from=60.0823n to=68.3128n
+meas tran iqp_a avg i(vsqp) from=60.0823n to=68.3128n
+meas tran iqn_a avg i(vsqn) from=60.0823n to=68.3128n
+
+meas tran isp avg i(vsip) from=69.9588n to=78.1893n
+meas tran isn avg i(vsin) from=69.9588n to=78.1893n
+meas tran iqp avg i(vsqp) from=69.9588n to=78.1893n
+meas tran iqn avg i(vsqn) from=69.9588n to=78.1893n
+meas tran xmin min v(xm.xi.xp) from=69.9588n to=78.1893n
+meas tran xmax max v(xm.xi.xp) from=69.9588n to=78.1893n
+meas tran gmin min v(xm.xi.ga) from=69.9588n to=78.1893n
+meas tran gmax max v(xm.xi.ga) from=69.9588n to=78.1893n
+meas tran vbrf_v avg v(vbrf) from=69.9588n to=78.1893n
+meas tran vbpair_v avg v(vbpair) from=69.9588n to=78.1893n
+meas tran ilo avg i(vddlo) from=69.9588n to=78.1893n
+meas tran icore avg i(vddcore) from=69.9588n to=78.1893n
+
+* x and gate a over the last two LO periods, for the waveform figure
 set wr_singlescale
 set wr_vecnames
 wrdata path_char_wave.txt v(xm.xi.xp) v(xm.xi.ga) v(xm.xi.gb)
+
+* transconductor saturation edge at its DC bias
+op
+print @m.xm.xi.xgp.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 .end

@@ -1,5 +1,9 @@
-"""G_c, node x swing and branch current of one mixer path at a corner (design run, not a sign-off bench)."""
+"""G_c, node x swing and branch current of one mixer path at a corner (design run, not a sign-off bench).
 
+python3 -m woomix.characterize CORNER [name=value ...] [--dbm -20] [--ab 2.8] [--jobs 3]
+"""
+
+import argparse
 import math
 import os
 import re
@@ -12,7 +16,30 @@ from woomix import corners
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASES = (0, 90, 180, 270)
-MEASURES = ("isp", "isn", "iqp", "iqn", "xmin", "xmax", "gmin", "gmax", "vbrf_v", "vbpair_v")
+WINDOW_TOLERANCE = 0.01
+SMALL_SIGNAL_ARF = 0.02
+MEASURES = (
+    "isp_a", "isn_a", "iqp_a", "iqn_a",
+    "isp", "isn", "iqp", "iqn",
+    "xmin", "xmax", "gmin", "gmax", "vbrf_v", "vbpair_v", "ilo", "icore",
+)
+
+
+class CharacterizeError(Exception):
+    pass
+
+
+def port_to_gate(dbm, balun_gain):
+    """Differential gate amplitude for a port tone at dbm from a matched 50 ohm source."""
+    port_peak = math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+    return balun_gain * port_peak
+
+
+def parse_output(text):
+    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", text))
+    for name, value in re.findall(r"(?m)^@m\.xm\.xi\.xgp\.\S+\[(\w+)\]\s*=\s*([-+0-9.eE]+)", text):
+        found[name] = value
+    return found
 
 
 def run_phase(corner, phase, params, folder):
@@ -28,34 +55,86 @@ def run_phase(corner, phase, params, folder):
     title, body = deck.split("\n", 1)
     (run / "run.sp").write_text(f"{title}\n{header}{body}")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
-    found = dict(re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout))
-    missing = [name for name in MEASURES if name not in found]
+    (run / "run.log").write_text(done.stdout + done.stderr)
+    found = parse_output(done.stdout)
+    missing = [name for name in MEASURES + ("vdsat",) if name not in found]
     if done.returncode or missing:
-        raise SystemExit(f"{corner} phase {phase}: ngspice failed or measures missing {missing}; see {run}")
-    return {name: float(found[name]) for name in MEASURES}
+        raise CharacterizeError(f"{corner} phase {phase}: ngspice failed or measures missing {missing}; see {run}")
+    return {name: float(value) for name, value in found.items()}
 
 
-def characterize(corner, params, folder, jobs=2):
-    with ThreadPoolExecutor(jobs) as pool:
-        results = dict(zip(PHASES, pool.map(lambda phase: run_phase(corner, phase, params, folder), PHASES)))
-    arf = float(params.get("arf", 0.02))
+def conversion(results, arf, suffix=""):
+    """G_c and conversion angle of each path from the summing-node DC currents at the four RF phases."""
     rows = {}
     for path, (plus, minus) in (("I", ("isp", "isn")), ("Q", ("iqp", "iqn"))):
-        diff = {phase: results[phase][plus] - results[phase][minus] for phase in PHASES}
+        diff = {phase: results[phase][plus + suffix] - results[phase][minus + suffix] for phase in PHASES}
         inphase, quadrature = (diff[0] - diff[180]) / 2, (diff[90] - diff[270]) / 2
         rows[path] = {
             "gc_ms": math.hypot(inphase, quadrature) / arf * 1e3,
             "angle_deg": math.degrees(math.atan2(quadrature, inphase)),
-            "branch_ma": -(results[0][plus] + results[0][minus]) / 2 * 1e3,
+            "branch_ma": -sum(results[phase][plus + suffix] + results[phase][minus + suffix] for phase in PHASES) / 8 * 1e3,
         }
+    return rows
+
+
+def check_windows(early, late, tolerance=WINDOW_TOLERANCE):
+    """Raise when the two windows disagree on G_c of either path by more than tolerance."""
+    for path in late:
+        before, after = early[path]["gc_ms"], late[path]["gc_ms"]
+        if not (math.isfinite(before) and math.isfinite(after)) or after <= 0:
+            raise CharacterizeError(f"path {path}: G_c not measured ({before} and {after} mS)")
+        change = abs(after - before) / after
+        if change > tolerance:
+            raise CharacterizeError(
+                f"path {path}: G_c moved from {before:.4f} to {after:.4f} mS between the two windows "
+                f"({change:.1%}, over {tolerance:.0%}), so the path is not in steady state")
+
+
+def characterize(corner, params, folder, jobs=2):
+    arf = float(params.get("arf", SMALL_SIGNAL_ARF))
+    with ThreadPoolExecutor(jobs) as pool:
+        results = dict(zip(PHASES, pool.map(lambda phase: run_phase(corner, phase, params, folder), PHASES)))
+    rows = conversion(results, arf)
+    check_windows(conversion(results, arf, "_a"), rows)
     return rows, results[0]
 
 
-if __name__ == "__main__":
-    corner = sys.argv[1]
-    params = dict(argument.split("=") for argument in sys.argv[2:])
-    rows, first = characterize(corner, params, ROOT / "build/characterize")
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m woomix.characterize")
+    parser.add_argument("corner", choices=sorted(corners.CORNERS))
+    parser.add_argument("params", nargs="*", help="deck .param overrides as name=value")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--dbm", type=float, help="also run a port tone at this level, e.g. -20")
+    parser.add_argument("--ab", type=float, default=2.8, help="balun voltage step-up to the differential gates")
+    parser.add_argument("--out", type=Path, default=ROOT / "build/characterize")
+    options = parser.parse_args(argv)
+    params = dict(argument.split("=", 1) for argument in options.params)
+    corner = options.corner
+
+    try:
+        rows, first = characterize(corner, params, options.out, options.jobs)
+        large = None
+        if options.dbm is not None:
+            arf = port_to_gate(options.dbm, options.ab)
+            large, _ = characterize(corner, {**params, "arf": f"{arf:.6g}"}, options.out / f"dbm{options.dbm:g}", options.jobs)
+    except CharacterizeError as error:
+        print(f"characterize {corner} FAILED: {error}", file=sys.stderr)
+        return 1
+
     for path, row in rows.items():
         print(f"{corner} {path}: gc_ms = {row['gc_ms']:.3f} angle_deg = {row['angle_deg']:.1f} branch_ma = {row['branch_ma']:.3f}")
-    print(f"{corner}: x_min = {first['xmin']:.3f} x_max = {first['xmax']:.3f} gate_min = {first['gmin']:.3f} gate_max = {first['gmax']:.3f}")
-    print(f"{corner}: vbrf = {first['vbrf_v']:.3f} vbpair = {first['vbpair_v']:.3f}")
+    print(f"{corner}: x_min = {first['xmin']:.3f} x_max = {first['xmax']:.3f} vdsat = {first['vdsat']:.3f} "
+          f"gate_min = {first['gmin']:.3f} gate_max = {first['gmax']:.3f}")
+    print(f"{corner}: vbrf = {first['vbrf_v']:.3f} vbpair = {first['vbpair_v']:.3f} "
+          f"lo_supply_ma = {-(first['ilo'] + first['icore']) * 1e3:.3f} (last inverters {-first['icore'] * 1e3:.3f})")
+    if large is not None:
+        arf = port_to_gate(options.dbm, options.ab)
+        for path in rows:
+            change = 20 * math.log10(large[path]["gc_ms"] / rows[path]["gc_ms"])
+            print(f"{corner} {path}: at {options.dbm:g} dBm (A_b {options.ab:g}, {arf * 1e3:.1f} mV peak differential "
+                  f"at the gates) gc_ms = {large[path]['gc_ms']:.3f} change_db = {change:+.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

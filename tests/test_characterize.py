@@ -1,0 +1,96 @@
+"""Tests of the one-path characterization's window check and conversion arithmetic."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from woomix import characterize  # noqa: E402
+from woomix.characterize import CharacterizeError  # noqa: E402
+
+
+def phase_results(gc_ms, angle_deg, branch_ma=0.3, arf=0.02, offset_ma=0.01, suffix=""):
+    """Summing-node currents of an ideal path with the given G_c and angle, sunk (negative) into the bench sources."""
+    results = {}
+    for phase in characterize.PHASES:
+        diff = gc_ms * 1e-3 * arf * math.cos(math.radians(angle_deg - phase))
+        row = {}
+        for plus, minus in (("isp", "isn"), ("iqp", "iqn")):
+            row[plus + suffix] = -(branch_ma * 1e-3 - offset_ma * 1e-3) + diff / 2
+            row[minus + suffix] = -(branch_ma * 1e-3 + offset_ma * 1e-3) - diff / 2
+        results[phase] = row
+    return results
+
+
+def test_conversion_recovers_gain_angle_and_branch_current():
+    rows = characterize.conversion(phase_results(1.1, 30.0), 0.02)
+    for path in ("I", "Q"):
+        assert rows[path]["gc_ms"] == pytest.approx(1.1, rel=1e-9)
+        assert rows[path]["angle_deg"] == pytest.approx(30.0, abs=1e-6)
+        assert rows[path]["branch_ma"] == pytest.approx(0.3, rel=1e-9)
+
+
+def test_conversion_sign_of_angle():
+    assert characterize.conversion(phase_results(0.9, -60.0), 0.02)["I"]["angle_deg"] == pytest.approx(-60.0)
+
+
+def test_conversion_scales_with_amplitude():
+    rows = characterize.conversion(phase_results(1.0, 0.0, arf=0.0885), 0.0885)
+    assert rows["I"]["gc_ms"] == pytest.approx(1.0)
+    assert characterize.conversion(phase_results(1.0, 0.0, arf=0.0885), 0.02)["I"]["gc_ms"] == pytest.approx(4.425)
+
+
+def rows_of(gc_i, gc_q):
+    return {"I": {"gc_ms": gc_i}, "Q": {"gc_ms": gc_q}}
+
+
+def test_windows_that_agree_pass():
+    characterize.check_windows(rows_of(1.000, 0.900), rows_of(1.005, 0.895))
+
+
+@pytest.mark.parametrize("early, late", [
+    (rows_of(1.000, 0.900), rows_of(1.020, 0.900)),
+    (rows_of(1.020, 0.900), rows_of(1.000, 0.900)),
+    (rows_of(1.000, 0.900), rows_of(1.000, 0.880)),
+    (rows_of(1.000, 0.880), rows_of(1.000, 0.900)),
+])
+def test_windows_that_drift_fail_in_either_direction_and_path(early, late):
+    with pytest.raises(CharacterizeError, match="not in steady state"):
+        characterize.check_windows(early, late)
+
+
+@pytest.mark.parametrize("late", [rows_of(float("nan"), 0.9), rows_of(0.0, 0.9), rows_of(-1.0, 0.9)])
+def test_windows_without_a_gain_fail(late):
+    with pytest.raises(CharacterizeError):
+        characterize.check_windows(rows_of(1.0, 0.9), late)
+
+
+def test_port_to_gate_at_minus_20_dbm():
+    # 10 uW available into 50 ohm is 31.6 mV peak at the matched port
+    assert characterize.port_to_gate(-20, 1.0) == pytest.approx(0.031623, rel=1e-4)
+    assert characterize.port_to_gate(-20, 2.8) == pytest.approx(0.088544, rel=1e-4)
+    assert characterize.port_to_gate(-40, 2.8) == pytest.approx(0.0088544, rel=1e-4)
+
+
+def test_missing_measure_fails(tmp_path, monkeypatch):
+    class Done:
+        returncode = 0
+        stdout = "isp = 1e-4\n"
+        stderr = ""
+
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    monkeypatch.setattr(characterize.corners, "header", lambda corner, root: "* stub\n")
+    monkeypatch.setattr(characterize.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(CharacterizeError, match="measures missing"):
+        characterize.run_phase("tt", 0, {}, tmp_path)
+
+
+def test_parse_output_reads_measures_and_vdsat():
+    text = "isp                 =  -3.20000e-04 at= 1e-9\n@m.xm.xi.xgp.msky130_fd_pr__nfet_01v8[vdsat] = 1.782126e-01\n"
+    found = characterize.parse_output(text)
+    assert float(found["isp"]) == pytest.approx(-3.2e-4)
+    assert float(found["vdsat"]) == pytest.approx(0.1782126)
