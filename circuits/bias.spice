@@ -19,7 +19,7 @@ xmp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=
 cwvbp vbp vss 10f
 * estimated wire load
 
-* transconductor gate bias, replica at 1/5 the density of the 40/0.5 transconductor
+* transconductor gate bias, replica at the density of the 80/0.5 transconductors
 * 200 uA so that vbrf charges the balun's RF ground within the reset time. The branch has
 * its own small PMOS diode, because twenty copies of the 20/1 reference would load vbp
 * with 3.6 pF and hold vbrf near ground for 300 ns after power-up.
@@ -36,8 +36,10 @@ cwvbrf vbrf vss 30f
 * pair-gate replica bias at the pair's crossing density
 * The pair turns off at the LO crossing when its gates sit at this diode's Vgs, so x
 * falls to the transconductor's source there. It tracks the pair's Vt over corners.
-xmp2 vbpair vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpair vbpair vbpair vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=13.9 pd=90 ps=108
+* 80 uA from the vbrf branch's diode settles vbpair and the eight gate networks within
+* about 40 ns of the LO starting.
+xmp2 vbpair prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 m=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xmpair vbpair vbpair vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=8 m=4 ad=11.6 as=13.9 pd=90 ps=108
 xcvbpair vbpair vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 cwvbpair vbpair vss 30f
 * estimated wire load
