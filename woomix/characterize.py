@@ -15,7 +15,7 @@ from pathlib import Path
 from woomix import corners
 
 ROOT = Path(__file__).resolve().parent.parent
-PHASES = (0, 90, 180, 270)
+PHASES = (0, 120, 240)
 WINDOW_TOLERANCE = 0.01
 SMALL_SIGNAL_ARF = 0.02
 MEASURES = (
@@ -64,15 +64,21 @@ def run_phase(corner, phase, params, folder):
 
 
 def conversion(results, arf, suffix=""):
-    """G_c and conversion angle of each path from the summing-node DC currents at the four RF phases."""
+    """G_c and conversion angle of each path from the summing-node DC currents at the RF phases.
+
+    The differential current is offset + (G_c arf) cos(phase - angle), so three or more evenly
+    spaced phases give G_c and the angle exactly and the offset drops out.
+    """
     rows = {}
+    count = len(PHASES)
     for path, (plus, minus) in (("I", ("isp", "isn")), ("Q", ("iqp", "iqn"))):
         diff = {phase: results[phase][plus + suffix] - results[phase][minus + suffix] for phase in PHASES}
-        inphase, quadrature = (diff[0] - diff[180]) / 2, (diff[90] - diff[270]) / 2
+        inphase = 2 / count * sum(diff[phase] * math.cos(math.radians(phase)) for phase in PHASES)
+        quadrature = 2 / count * sum(diff[phase] * math.sin(math.radians(phase)) for phase in PHASES)
         rows[path] = {
             "gc_ms": math.hypot(inphase, quadrature) / arf * 1e3,
             "angle_deg": math.degrees(math.atan2(quadrature, inphase)),
-            "branch_ma": -sum(results[phase][plus + suffix] + results[phase][minus + suffix] for phase in PHASES) / 8 * 1e3,
+            "branch_ma": -sum(results[phase][plus + suffix] + results[phase][minus + suffix] for phase in PHASES) / (2 * count) * 1e3,
         }
     return rows
 
@@ -90,20 +96,24 @@ def check_windows(early, late, tolerance=WINDOW_TOLERANCE):
                 f"({change:.1%}, over {tolerance:.0%}), so the path is not in steady state")
 
 
-def characterize(corner, params, folder, jobs=2):
+def characterize(corner, params, folder, jobs=3):
     arf = float(params.get("arf", SMALL_SIGNAL_ARF))
     with ThreadPoolExecutor(jobs) as pool:
         results = dict(zip(PHASES, pool.map(lambda phase: run_phase(corner, phase, params, folder), PHASES)))
     rows = conversion(results, arf)
-    check_windows(conversion(results, arf, "_a"), rows)
-    return rows, results[0]
+    try:
+        check_windows(conversion(results, arf, "_a"), rows)
+        problem = None
+    except CharacterizeError as error:
+        problem = str(error)
+    return rows, results[0], problem
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m woomix.characterize")
     parser.add_argument("corner", choices=sorted(corners.CORNERS))
     parser.add_argument("params", nargs="*", help="deck .param overrides as name=value")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--dbm", type=float, help="also run a port tone at this level, e.g. -20")
     parser.add_argument("--ab", type=float, default=2.8, help="balun voltage step-up to the differential gates")
     parser.add_argument("--out", type=Path, default=ROOT / "build/characterize")
@@ -112,11 +122,13 @@ def main(argv=None):
     corner = options.corner
 
     try:
-        rows, first = characterize(corner, params, options.out, options.jobs)
+        rows, first, problem = characterize(corner, params, options.out, options.jobs)
+        problems = [problem]
         large = None
         if options.dbm is not None:
             arf = port_to_gate(options.dbm, options.ab)
-            large, _ = characterize(corner, {**params, "arf": f"{arf:.6g}"}, options.out / f"dbm{options.dbm:g}", options.jobs)
+            large, _, problem = characterize(corner, {**params, "arf": f"{arf:.6g}"}, options.out / f"dbm{options.dbm:g}", options.jobs)
+            problems.append(problem and f"at {options.dbm:g} dBm, {problem}")
     except CharacterizeError as error:
         print(f"characterize {corner} FAILED: {error}", file=sys.stderr)
         return 1
@@ -133,7 +145,12 @@ def main(argv=None):
             change = 20 * math.log10(large[path]["gc_ms"] / rows[path]["gc_ms"])
             print(f"{corner} {path}: at {options.dbm:g} dBm (A_b {options.ab:g}, {arf * 1e3:.1f} mV peak differential "
                   f"at the gates) gc_ms = {large[path]['gc_ms']:.3f} change_db = {change:+.2f}")
-    return 0
+
+    # figures stay printed for design use, but a path not in steady state fails the run
+    problems = [problem for problem in problems if problem]
+    for problem in problems:
+        print(f"characterize {corner} FAILED: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":
