@@ -10,19 +10,21 @@ xq rfp rfn lo45b lo225b sum_qp sum_qn vbpair vbp_q vdd vss mixer_path
 
 * last LO inverters, weak on purpose
 * The load is mostly the coupling MIM, so a weak inverter gives the slow, nearly
-* triangular edges that let node x dip into triode at each LO crossing.
-xpa la lob_a vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xna la lob_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb lb lob_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xnb lb lob_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* triangular edges that let node x dip into triode at each LO crossing. The long
+* channel gives the same drive with much more gate area, so threshold mismatch moves
+* the I and Q edges apart far less than in 0.15 um devices.
+xpa la lob_a vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.5 nf=2 ad=1.2 as=2.41 pd=8.88 ps=17.76
+xna la lob_a vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
+xpb lb lob_b vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.5 nf=2 ad=1.2 as=2.41 pd=8.88 ps=17.76
+xnb lb lob_b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 
-* coupling caps, about 530 fF against about 90 fF of pair gates
-xcca la ga sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xccb lb gb sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* coupling caps, about 740 fF against about 130 fF of pair gates
+xcca la ga sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xccb lb gb sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
-* gate bias from the replica, R_b(C_c + C_g) about 7 ns
-xrba vbpair ga vss sky130_fd_pr__res_high_po w=0.35 l=10.75
-xrbb vbpair gb vss sky130_fd_pr__res_high_po w=0.35 l=10.75
+* gate bias from the replica, R_b(C_c + C_g) about 6 ns
+xrba vbpair ga vss sky130_fd_pr__res_high_po w=0.35 l=7.5
+xrbb vbpair gb vss sky130_fd_pr__res_high_po w=0.35 l=7.5
 
 * RF transconductors
 * Width at L = 0.5 sets G_c and the flicker noise per unit of G_c. Vgs stays at the
@@ -31,10 +33,12 @@ xgp xp rfp vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=12.8 as=13.57 pd=
 xgn xn rfn vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=12.8 as=13.57 pd=89.2 ps=96.5
 
 * gate-pumped pairs, x follows the higher gate
-xpap sum_p ga xp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpbp sum_p gb xp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpan sum_n ga xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xpbn sum_n gb xn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 27/0.2 has 1.8 times the gate area of 20/0.15 against the pairs' flicker noise,
+* which reaches the IF through the transconductor whenever it is in triode.
+xpap sum_p ga xp vss sky130_fd_pr__nfet_01v8 w=27 l=0.2 nf=6 ad=3.92 as=5.22 pd=28.7 ps=38.3
+xpbp sum_p gb xp vss sky130_fd_pr__nfet_01v8 w=27 l=0.2 nf=6 ad=3.92 as=5.22 pd=28.7 ps=38.3
+xpan sum_n ga xn vss sky130_fd_pr__nfet_01v8 w=27 l=0.2 nf=6 ad=3.92 as=5.22 pd=28.7 ps=38.3
+xpbn sum_n gb xn vss sky130_fd_pr__nfet_01v8 w=27 l=0.2 nf=6 ad=3.92 as=5.22 pd=28.7 ps=38.3
 
 * PMOS bleeders with degeneration, gates from the TIA servo
 * 200 um2 and 290 ohm keep sigma(dI) near 1.5 uA at 0.7 mA
