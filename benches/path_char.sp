@@ -1,11 +1,12 @@
 woomix mixer path characterization: G_c, node x and branch current at one RF phase
 * RF sits exactly at twice the LO, so the IF is DC and its size follows the RF phase.
-* woomix.characterize runs this deck at four phases and takes G_c from the four DC currents.
+* woomix.characterize runs this deck at three phases and takes G_c from the three DC currents.
 .include ../circuits/lo_driver.spice
 .include ../circuits/mixer_core.spice
 .include ../circuits/bias.spice
 .param phase=0 arf=0.02
 .param flo=1.215e9 tlo={1/flo} tedge=50p
+.csparam vdd_bench={vdd}
 
 vdd vdd 0 {vdd}
 
@@ -46,7 +47,7 @@ xm rfp rfn lo0b lo45b lo180b lo225b sip sin sqp sqn vbpair vbp vbp vddcore 0 mix
 * time constants and vbpair longer, so nothing earlier is steady state.
 .control
 set num_threads=1
-save v(xm.xi.xp) v(xm.xi.ga) v(xm.xi.gb) v(vbrf) v(vbpair) i(vsip) i(vsin) i(vsqp) i(vsqn) i(vddlo) i(vddcore)
+save v(xm.xi.xp) v(xm.xi.ga) v(xm.xi.gb) v(lo0b) v(xm.xi.la) v(vbrf) v(vbpair) i(vsip) i(vsin) i(vsqp) i(vsqn) i(vddlo) i(vddcore)
 tran 1p 78.19n 0
 
 meas tran isp_a avg i(vsip) from=60.0823n to=68.3128n
@@ -66,6 +67,16 @@ meas tran vbrf_v avg v(vbrf) from=69.9588n to=78.1893n
 meas tran vbpair_v avg v(vbpair) from=69.9588n to=78.1893n
 meas tran ilo avg i(vddlo) from=69.9588n to=78.1893n
 meas tran icore avg i(vddcore) from=69.9588n to=78.1893n
+
+* LO edges at the last inverter's input, 10 to 90% of the supply, and its output swing
+let low = 0.1*vdd_bench
+let high = 0.9*vdd_bench
+meas tran lob_min min v(lo0b) from=69.9588n to=78.1893n
+meas tran lob_max max v(lo0b) from=69.9588n to=78.1893n
+meas tran lob_rise trig v(lo0b) val=$&low rise=90 targ v(lo0b) val=$&high rise=90
+meas tran lob_fall trig v(lo0b) val=$&high fall=90 targ v(lo0b) val=$&low fall=90
+meas tran la_min min v(xm.xi.la) from=69.9588n to=78.1893n
+meas tran la_max max v(xm.xi.la) from=69.9588n to=78.1893n
 
 * x and gate a over the last two LO periods, for the waveform figure
 set wr_singlescale

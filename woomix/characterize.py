@@ -21,8 +21,12 @@ SMALL_SIGNAL_ARF = 0.02
 MEASURES = (
     "isp_a", "isn_a", "iqp_a", "iqn_a",
     "isp", "isn", "iqp", "iqn",
-    "xmin", "xmax", "gmin", "gmax", "vbrf_v", "vbpair_v", "ilo", "icore",
+    "xmin", "xmax", "gmin", "gmax", "vbrf_v", "vbpair_v", "ilo", "icore", "lob_min", "lob_max",
+    "la_min", "la_max",
 )
+
+# An edge that never crosses 10 or 90% of the supply has no time, so these may be missing.
+EDGES = ("lob_rise", "lob_fall")
 
 
 class CharacterizeError(Exception):
@@ -139,6 +143,9 @@ def main(argv=None):
           f"gate_min = {first['gmin']:.3f} gate_max = {first['gmax']:.3f}")
     print(f"{corner}: vbrf = {first['vbrf_v']:.3f} vbpair = {first['vbpair_v']:.3f} "
           f"lo_supply_ma = {-(first['ilo'] + first['icore']) * 1e3:.3f} (last inverters {-first['icore'] * 1e3:.3f})")
+    edges = {name: f"{first[name] * 1e12:.0f}" if name in first else "none" for name in EDGES}
+    print(f"{corner}: lo0b {first['lob_min']:.3f} to {first['lob_max']:.3f} V, rise/fall_ps = {edges['lob_rise']}/{edges['lob_fall']}, "
+          f"last inverter output {first['la_min']:.3f} to {first['la_max']:.3f} V")
     if large is not None:
         arf = port_to_gate(options.dbm, options.ab)
         for path in rows:

@@ -20,9 +20,9 @@ def read_columns(path):
     return names, data
 
 
-def x_waveform(corners=("tt", "ss_cold", "ff_hot")):
-    """Node x and one pair gate over the last two half-rate LO periods of woomix.characterize."""
-    figure, axes = plt.subplots(1, len(corners), figsize=(9, 2.8), sharey=True)
+def x_waveform(corners=("tt", "ss_hot", "ss_cold", "ff_hot")):
+    """Node x and the pair gates over the last two half-rate LO periods of woomix.characterize (steady state)."""
+    figure, axes = plt.subplots(1, len(corners), figsize=(10, 2.6), sharey=True)
     for axis, corner in zip(axes, corners):
         path = ROOT / "build" / "characterize" / f"{corner}_0" / "path_char_wave.txt"
         if not path.is_file():
@@ -40,7 +40,7 @@ def x_waveform(corners=("tt", "ss_cold", "ff_hot")):
     axes[0].legend(fontsize=7)
     figure.tight_layout()
     FIGURES.mkdir(parents=True, exist_ok=True)
-    figure.savefig(FIGURES / "x_waveform.png", dpi=80)
+    figure.savefig(FIGURES / "x_waveform.png", dpi=72)
 
 
 if __name__ == "__main__":
