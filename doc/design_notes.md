@@ -2,53 +2,121 @@
 
 ## How the mixer converts
 
-Each path has two RF transconductors (nfet_01v8 40/0.5, 20 um2 each), one on rfp and one on rfn. On the
-drain of each (node x) sits a gate-pumped pair: two nfet_01v8 10/0.15 with common source and drain, whose
+Each path has two RF transconductors (nfet_01v8 80/0.5, 16 fingers), one on rfp and one on rfn. On the
+drain of each (node x) sits a gate-pumped pair: two nfet_01v8 27/0.2 with common source and drain, whose
 gates take antiphase half-rate LO phases (I: 0 and 180 degrees, Q: 45 and 225). The pair follows the
 higher of its two gates, so x is a full-wave rectified copy of the LO at 2.43 GHz. When x falls below the
 transconductor's saturation edge, the drain current becomes beta (Vgs - Vt - Vds/2) Vds, and the product
-of the RF gate voltage with the 2.43 GHz swing of x is the IF current.
+of the RF gate voltage with the 2.43 GHz swing of x is the IF current. G_c is therefore a fraction of the
+transconductor's gm, set by how much of each 2.43 GHz period x spends in triode.
 
-The pair gates are driven by weak last inverters (1.2/0.5 um) through 250 fF MIMs and biased through
-20 kohm from vbpair, a diode copy of the pair device at its crossing density. The gate edges are then 150
-to 300 ps long, and at each LO crossing both gates sit near vbpair, the pair turns off and the
-transconductor pulls x down to its source. vbrf comes from a 16/0.5 diode copy of the transconductor, so
-both biases track Vt over the corners.
+The pair gates are driven by long-channel last inverters (NMOS 3.5/0.5, PMOS 8.3/0.5) through 740 fF
+MIMs and biased through 7 kohm from vbpair, a diode copy of the pair device at its crossing density
+(80 uA into four 80/0.15 diodes, so vbpair settles quickly after the LO starts). The inverters are weak
+against the coupling cap, so the gate edges are slow and nearly triangular, and at each LO crossing both
+gates sit near vbpair, the pair turns off and the transconductor pulls x down to its source. vbrf comes
+from a 16/0.5 diode copy of the transconductor at 200 uA, the transconductor's own density, so both
+biases track Vt over the corners and the overdrive at ss_cold stays where it was.
 
-We measured one path with `python3 -m woomix.characterize CORNER` (bench `benches/path_char.sp`: real LO
-drivers from 50 ohm bench sources, mixer core, bias block, RF at exactly twice the LO so the IF is DC, and
-G_c taken from the DC currents at four RF phases). The summing nodes are held at 1.1 V by bench sources in
-this run and the bleeders are off, so the TIA is not in it. The system and compression benches cover the
-whole chain.
+One path is measured with `python3 -m woomix.characterize CORNER --dbm -20` (bench
+`benches/path_char.sp`: real LO drivers from 50 ohm bench sources, mixer core, bias block, RF at exactly
+twice the LO so the IF is DC, G_c from the DC currents at three RF phases). The summing nodes are held at
+1.1 V by bench sources and the bleeders are off, so the TIA is not in it. G_c is read over 85 to 95 LO
+periods after the LO starts (70.0 to 78.2 ns) and the run fails when the window 12 periods earlier
+(60.1 to 68.3 ns) differs by more than 1%. The -20 dBm run puts 88.5 mV peak differential on the gates,
+which is 31.6 mV peak at a matched port through a balun step-up of 2.8. The LO supply current is that of
+the four LO chains and the eight last inverters together.
 
-| Corner | G_c I / Q (mS) | Branch DC current (mA) | x range (V) | Transconductor Vdsat (V) | vbrf, vbpair (V) |
-|---|---|---|---|---|---|
-| tt | 0.933 / 0.928 | 0.362 | 0.024 to 0.481 | 0.178 | 0.829, 0.580 |
-| ss_cold | 0.996 / 0.989 | 0.351 | 0.026 to 0.448 | 0.138 | 0.860, 0.674 |
-| ss_hot | 0.660 / 0.649 | 0.344 | 0.041 to 0.385 | 0.215 | 0.838, 0.581 |
-| ff_hot | 0.905 / 0.902 | 0.363 | 0.020 to 0.495 | 0.211 | 0.803, 0.499 |
+| Corner | G_c I / Q (mS) | x range (V) | Transconductor Vdsat (V) | Branch DC current I / Q (mA) | G_c change at -20 dBm I / Q (dB) | LO supply (mA) |
+|---|---|---|---|---|---|---|
+| tt | 1.999 / 1.967 | 0.007 to 0.485 | 0.178 | 0.567 / 0.582 | -0.11 / -0.10 | 1.53 |
+| ss_hot | 1.247 / 1.211 | 0.011 to 0.321 | 0.215 | 0.493 / 0.500 | -0.13 / -0.12 | 1.42 |
+| ss_cold | 2.166 / 2.119 | 0.007 to 0.376 | 0.139 | 0.534 / 0.545 | -0.17 / -0.16 | 1.33 |
+| ff_hot | 1.832 / 1.799 | 0.006 to 0.535 | 0.212 | 0.560 / 0.577 | -0.09 / -0.09 | 1.68 |
 
-At every corner x swings from above the saturation edge (Vdsat from an operating point of the device at
-vbrf) down to within 41 mV of the source. The I and Q conversion angles differ by 89.2 to 91.8 degrees.
-ss_hot is the weak corner, because beta at 85 C is about half of its value at -40 C. The waveforms are in `doc/figures/x_waveform.png` (made by `python3 -m woomix.plots` from the
-same runs).
+At every corner x peaks at 1.49 times the saturation edge or more, against the 1.3 that the design
+needs (Vdsat from an operating point of the transconductor at vbrf), and falls to within 11 mV of the
+source. The I and Q conversion angles differ
+by 90.0 to 91.4 degrees without mismatch. ss_hot stays the weak corner because beta at 85 C is about half of its
+value at -40 C. The waveforms are in `doc/figures/x_waveform.png` (made by `python3 -m woomix.plots` from
+the same runs).
+
+The earlier table here (G_c of 0.93, 0.99, 0.66 and 0.91 mS at tt, ss_cold, ss_hot and ff_hot) was read
+from 12.3 to 20.6 ns, while the AC-coupled gate bias was still settling with R_b(C_c + C_g) of about
+6 ns and vbpair more slowly. Those figures, and the trials of a lower vbrf, a wider pair and 350 fF
+coupling caps below, are start-up figures, not the circuit's. Read in steady state, the first cut gave
+0.95 mS at tt and 0.31 mS at ss_hot, with x peaking at 0.16 V under a 0.215 V saturation edge there.
+
+### Choosing the sizes
+
+The noise figure decided between sizings, because G_c alone does not lower it. We ran a per-device
+breakdown of the noise bench's frozen-phase output noise at tt (the same deck with `noise ... 1`, so that
+ngspice reports each device's share). In the first cut 56% of N_dev came from the two I transconductors
+(60% of that flicker), 26% from the four pair devices (94% flicker, reaching the IF through the
+transconductor's drain conductance whenever it is in triode), 12% from the bleeders and their
+degeneration and under 5% from the TIA. So each lever was judged by N_dev per unit of G_c.
+
+| Trial (all steady state) | G_c ss_hot / tt (mS) | NF at tt (dB) |
+|---|---|---|
+| first cut: 40/0.5, pair 10/0.15, inverter 0.5/1.2 at 0.15, 250 fF | 0.31 (not settled) / 0.95 | 24.1 |
+| 80/0.5 at half the density (vbrf replica widened), inverter 1.6 times stronger, 400 fF | 0.88 / 1.08 | 25.2 |
+| 40/0.5, strong inverter and a 1.6 kohm series resistor setting the edge | 0.52 / 0.82 | not run |
+| as above with 3.2 kohm | 0.34 / 0.87 | not run |
+| 60/0.5 at two thirds of the density, pair 15/0.15, 1.6 kohm edge | 0.76 / 0.99 | not run |
+| 80/0.5 at the replica's density, pair 20/0.15, inverter 1.0/2.4 at 0.15, 530 fF | 1.13 / 1.95 | 22.2 |
+| as above, inverter 2.8/6.6 at 0.52 | 1.36 / not run | 20.8 |
+| as above, inverter 3.5/8.3 at 0.52 | 1.56 / 2.17 | 20.8 |
+| as above, inverter 4.2/10 at 0.52 | not run | 21.2 |
+| as above, inverter 5.2/12.5 at 0.52 | 1.58 / 2.08 | 21.9 |
+| pair 27/0.2, inverter 3.5/8.3 at 0.5, 740 fF (the design) | 1.23 / 1.98 | 20.4 |
+
+The NF of the first cut, of the half-density trial and of the design come from `signoff sim
+signoff/woomix.toml noise --corner tt`, the others from the breakdown deck, which reads within 0.2 dB of it on the same circuit. G_c figures are
+steady-state characterization runs (70 to 78 ns). Widening the
+transconductor at the same current lowers its overdrive, which at tt keeps x above the saturation edge
+for more of each period. Flicker noise grows with that time while G_c gains little, so the half-density
+80/0.5 was worse than the first cut. Widening at the same density raises gm and G_c together and cuts
+N_dev per unit of G_c by about 2, at the cost of 1.8 times the branch current at tt and twice the RF gate
+capacitance. Its ss_cold overdrive is unchanged, which keeps compression there small. Long-channel last
+inverters gave more gate swing at 1.7 V than the 0.15 um ones at the same W/L, and the noise figure had a
+broad optimum in their drive: weaker left x short at ss_hot, stronger kept x in saturation longer at tt.
+An RC-set edge did not work, because at ss_hot (res and cap high) the slower edge cost more swing than
+the strong inverter won. The longer pair gave the best figure, mostly by lowering x's peak at tt and with
+it the transconductor's flicker, and the larger coupling cap keeps the gate swing against its gate
+load. The 80/0.5 core with the first cut's 0.15 um last inverter scaled up was committed first, and
+only the LO drive, the pairs and the caps moved after that.
+
+The design's branch current is 0.57 mA at tt, 0.50 at ss_hot, 0.54 at ss_cold and 0.57 at ff_hot, which
+the PMOS bleeders (400/0.5, 290 ohm) carry with about 1.5 uA of sigma(dI). That is a hand estimate from
+the kit's mismatch figures (0.41 mV of Vt sigma on 2.6 mS of degenerated transconductance, and 0.1% of
+resistor mismatch), not yet a mismatch run at the new current.
+
+The LO chains still deliver full edges into the larger last inverters: lo0b swings rail to rail with
+10 to 90% edges of 26 to 100 ps at every corner, and the last inverters' outputs swing 1.4 to 1.9 V.
+The eight last inverters draw 0.48 to 0.65 mA of the LO supply current in the table.
 
 ## Budgets on the measured G_c
 
 Gain is A_b G_c R_f. With A_b from the balun's ac runs (2.59 at tt, 2.9 at ss_cold and ss_hot, 2.2 at
-ff_hot) and R_f of about 4 kohm (3.4 kohm at res low, 4.6 kohm at res high), the estimate is 19.7 dB at
-tt, 22.5 dB at ss_cold, 18.9 dB at ss_hot and 16.7 dB at ff_hot, against the 12 dB row. The whole
-circuit reads lower at ss_hot (see the results table), so the estimate misses a loss there that the
-characterization run, with its summing nodes held by ideal sources, does not show.
+ff_hot, before its retune for the larger gates) and the G_c above, ff_hot is the low corner (1.8 mS, A_b
+2.2, R_f 0.86 times nominal at res low), so an R_f of about 1.6 kohm nominal gives 15 dB there and
+about 18.4 dB at tt. The R_f of about 4 kohm that suited the first cut would give 26 dB at tt and
+overload the TIA at -20 dBm.
 
-The noise budget moved. In the noise bench at tt, 84% of the frozen output noise at 10 MHz came from the
-two I transconductors, more than half of it their flicker noise, which the plan's budget had not counted
-at 10 MHz. That run gave 24.0 dB at tt and 31.0 dB at ss_hot (with an earlier bias block and balun), so
-the nf row is not met. Larger transconductor area is the first thing to try.
+The noise budget moved. In the noise bench at tt, most of the frozen output noise at 10 MHz comes from the
+mixer core, and most of that is flicker noise at 10 MHz, which the plan's budget had not counted. With
+the sizes above the breakdown at tt is 68% transconductors (61% of it flicker), 18% pairs (83% flicker),
+8% bleeders and their degeneration and about 4% TIA. The noise figure is 20.4 dB at tt and 25.9 dB at
+ss_hot in `signoff sim signoff/woomix.toml noise`, against 24.1 dB at tt with the first cut in the same
+bench and 30.3 dB at ss_hot in the review of the first whole circuit, so the nf row is not met. The ss_hot figure is low in gain rather than high in noise (G_emf of 3.66 against 8.13 at
+tt, a ratio of 0.45 where G_c and A_b predict about 0.7). The bench
+freezes its phases at 11.5 ns and records its tone from 22 ns, while the gate means still sit 45 mV (tt)
+and 67 mV (ss_hot) below vbpair and the summing node at ss_hot moves from 0.81 to 1.06 V over the tone
+record, so both figures are still start-up figures for this core.
 
-The offset budget keeps its terms. The transconductors are 20 um2, the bleeders 200 um2 each with 290 ohm
-of degeneration (sigma(dI) of 1.36 uA over 75 scratch seeds), and the OTA inputs 24 um2. TIA and bleeders
-gave 5.6 mV sigma at the IF output in 30 scratch seeds.
+The offset budget keeps its terms. The transconductors are 40 um2, the bleeders 200 um2 each with 290 ohm
+of degeneration (sigma(dI) of 1.36 uA over 75 scratch seeds at 0.6 mA), and the OTA inputs 24 um2.
+TIA and bleeders gave 5.6 mV sigma at the IF output in 30 scratch seeds.
 
 ## Design failures on the way
 
@@ -63,9 +131,43 @@ transconductor diode, 1.52 V at tt. The pair never turned off and the mixer bare
 
 **Half the gain at ss_hot.** With 150 fF coupling caps the pair gates swung 1.26 V at 1.7 V, and at
 85 C x rose only 50 mV above the transconductor's saturation edge. G_c fell to 0.49 mS and the whole
-circuit read 10.9 dB at ss_hot in the compression bench. A lower vbrf did not help (0.50 and 0.41 mS for
-1.5 and 2 times the replica width), nor did a wider pair. 250 fF coupling caps give 1.34 V of gate
-swing there and 0.66 mS, and more than that gave nothing (0.65 mS at 350 fF).
+circuit read 10.9 dB at ss_hot in the compression bench. A lower vbrf (0.50 and 0.41 mS for 1.5 and 2
+times the replica width), a wider pair, and coupling caps of 250 fF (0.66 mS) and 350 fF (0.65 mS) were
+then compared. All of these were read from 12.3 to 20.6 ns, before the gate bias had settled, so they are
+start-up figures and do not rank the levers. In steady state the 250 fF first cut gave 0.31 mS at ss_hot.
+
+**Characterization in the start-up window.** The first characterization read G_c from 12.3 to 20.6 ns
+after the LO started. The AC-coupled gates settle with R_b(C_c + C_g) of about 6 ns and vbpair more
+slowly, so at ss_hot the figure was 0.66 mS against 0.31 mS from 70 to 78 ns. The bench now reads two
+windows of ten LO periods after 60 ns and the run fails when they differ by more than 1%.
+
+**Slow vbpair.** With the first cut's bias, the window check failed at ss_hot (0.3156 against 0.3086 mS,
+2.3%) because the pair gates' mean still fell by about 1.5 mV every 6.6 ns at 70 ns, a time constant of
+about 15 ns set by the 20 uA vbpair diode. Four times the replica current with four times the diode
+(80 uA, same density) settles vbpair itself. With 530 fF coupling caps on the 20 kohm gate resistors the
+check failed again (3.1% at ss_hot), so the resistors were cut to 10 and then 7 kohm as the caps grew.
+
+**Transconductor widened at the same current.** 80/0.5 with the vbrf replica widened to keep the
+current (half the density), a 1.6 times stronger last inverter and 400 fF gave 0.89 mS at ss_hot and
+1.07 mS at tt, but 25.2 dB of NF at tt against 24.1. The lower overdrive keeps x above the saturation
+edge for more of each period at tt, which adds flicker noise and little G_c. Widening at the replica's
+density (twice the current) gave 22.2 dB with the same LO drive.
+
+**Edges set by a resistor.** A strong last inverter with a res_high_po in series with the coupling cap
+gives an edge that depends on R C rather than on the inverter's drive. With 1.6 kohm and the 40/0.5
+transconductor G_c was 0.52 mS at ss_hot and 0.82 mS at tt, and with 3.2 kohm 0.34 and 0.87 mS. The
+slower edge cost more gate swing at ss_hot (res and cap high) than the full-rail inverter gave, so the
+weak long-channel inverter was kept.
+
+**Raised vbpair.** Four times the replica density (vbpair 68 mV higher) lifted x's peak at ss_hot from
+0.25 to 0.30 V, but x's trough rose to 63 mV, beyond the 50 mV allowed, and G_c gained only 13%
+(0.59 mS). vbpair stays at the pair's crossing density.
+
+**Last inverter drive.** With the 80/0.5 core the NF at tt had a broad optimum in the last inverter's
+drive: 22.2 dB with 1.0/2.4 um at 0.15 um, 20.8 dB with 2.8/6.6 and 3.5/8.3 at 0.52 um, 21.2 and 21.9 dB
+with 4.2/10 and 5.2/12.5. A weak drive leaves x short at ss_hot, and a strong one keeps x in saturation
+longer at tt, where the transconductor's flicker grows with that time. At the same W/L a 0.5 um device
+drives much harder than a 0.15 um one, because the short device is velocity saturated.
 
 **Gate bias RC of 10 ns.** With 50 kohm gate resistors the coupling caps had not settled after 12 ns and
 the gates swung from 0.1 to 1.75 V. 20 kohm gives 4 ns, which is still far below the LO frequency.
@@ -116,7 +218,10 @@ zero, although the offset before the search is only 1 to 3 mV there. The IF outp
 is not yet found; the TIA's slower settling, the DAC reference and the comparator's kickback at 1.7 V are
 the candidates.
 
-**I/Q phase under mismatch.** Three of eight mismatch seeds give 3.2 to 4.6 degrees. The last LO
-inverters are small (0.5/0.15 NMOS), and on 200 ps edges their threshold mismatch becomes skew between
-the phases (10 mV on 6.5 mV/ps is 1.5 ps, 1.3 degrees at 2.43 GHz). Larger last inverters at the same
-drive are the planned fix.
+**I/Q phase under mismatch.** With the first cut three of eight mismatch seeds gave 3.2 to 4.6 degrees.
+Its last LO inverters were small (NMOS 0.5/0.15, PMOS 1.2/0.15), and on 200 ps edges their threshold
+mismatch became skew between the phases (10 mV on 6.5 mV/ps is 1.5 ps, 1.3 degrees at 2.43 GHz). The
+last inverters are now 3.5/0.5 and 8.3/0.5, 23 times the gate area, which cuts their threshold sigma
+from 12.3 and 13.8 mV to 2.5 and 2.9 mV (kit figures of 3.36 and 5.86 mV um). On edges of the same
+slope that is about 0.4 ps, 0.4 degrees an edge, so the worst of eight seeds should fall near
+1 degree.
