@@ -94,3 +94,31 @@ def test_parse_output_reads_measures_and_vdsat():
     found = characterize.parse_output(text)
     assert float(found["isp"]) == pytest.approx(-3.2e-4)
     assert float(found["vdsat"]) == pytest.approx(0.1782126)
+
+
+def fake_runs(monkeypatch, early_gc, late_gc):
+    results = phase_results(late_gc, 20.0)
+    early = phase_results(early_gc, 20.0, suffix="_a")
+    monkeypatch.setattr(characterize, "run_phase", lambda corner, phase, params, folder: {**results[phase], **early[phase]})
+
+
+def test_characterize_reports_a_run_not_in_steady_state(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 1.00, 1.03)
+    rows, _, problem = characterize.characterize("tt", {}, tmp_path, jobs=1)
+    assert rows["I"]["gc_ms"] == pytest.approx(1.03)
+    assert "not in steady state" in problem
+
+
+def test_characterize_accepts_a_settled_run(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, 1.000, 1.004)
+    assert characterize.characterize("tt", {}, tmp_path, jobs=1)[2] is None
+
+
+def test_main_exits_non_zero_when_not_settled(monkeypatch, tmp_path, capsys):
+    first = {name: 0.1 for name in characterize.MEASURES + ("vdsat",)}
+    rows = {"I": {"gc_ms": 1.0, "angle_deg": 0.0, "branch_ma": 0.5}, "Q": {"gc_ms": 1.0, "angle_deg": 90.0, "branch_ma": 0.5}}
+    monkeypatch.setattr(characterize, "characterize", lambda *args: (rows, first, "path I: G_c moved, not in steady state"))
+    assert characterize.main(["tt", "--out", str(tmp_path)]) == 1
+    assert "FAILED" in capsys.readouterr().err
+    monkeypatch.setattr(characterize, "characterize", lambda *args: (rows, first, None))
+    assert characterize.main(["tt", "--out", str(tmp_path)]) == 0

@@ -1,7 +1,4 @@
-"""G_c, node x swing and branch current of one mixer path at a corner (design run, not a sign-off bench).
-
-python3 -m woomix.characterize CORNER [name=value ...] [--dbm -20] [--ab 2.8] [--jobs 3]
-"""
+"""G_c, node x swing and branch current of one mixer path at a corner (design run, not a sign-off bench)."""
 
 import argparse
 import math
