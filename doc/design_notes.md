@@ -112,7 +112,10 @@ bench and 30.3 dB at ss_hot in the review of the first whole circuit, so the nf 
 tt, a ratio of 0.45 where G_c and A_b predict about 0.7). The bench
 freezes its phases at 11.5 ns and records its tone from 22 ns, while the gate means still sit 45 mV (tt)
 and 67 mV (ss_hot) below vbpair and the summing node at ss_hot moves from 0.81 to 1.06 V over the tone
-record, so both figures are still start-up figures for this core.
+record, so both figures are still start-up figures for this core. A copy of the deck with the frozen
+period moved to 70 ns (settle_periods of 85 in place of 14) has the gate means within 0.4 mV of vbpair
+and gives 20.5 dB at tt (G_emf 8.34) and 23.7 dB at ss_hot (G_emf 5.68, summing node at 1.03 V with the
+first cut's servo). Those are the steady-state figures of this core.
 
 The offset budget keeps its terms. The transconductors are 40 um2, the bleeders 200 um2 each with 290 ohm
 of degeneration (sigma(dI) of 1.36 uA over 75 scratch seeds at 0.6 mA), and the OTA inputs 24 um2.
@@ -217,6 +220,12 @@ zero, although the offset before the search is only 1 to 3 mV there. The IF outp
 100 ns after each DAC step at those corners, so later decisions see the tail of earlier steps. The cause
 is not yet found; the TIA's slower settling, the DAC reference and the comparator's kickback at 1.7 V are
 the candidates.
+
+**Noise figure.** The steady-state NF is 20.5 dB at tt and 23.7 dB at ss_hot (noise deck with its frozen
+period at 70 ns), against the 20 dB row. Two thirds of N_dev at tt is transconductor noise, most of it
+flicker at 10 MHz in the phases where x is above the saturation edge, and a fifth is pair flicker. The
+levers left are the time x spends in saturation at tt (it peaks at 2.7 times Vdsat there against 1.5 at
+ss_hot, because the gate swing follows the corner), the balun's step-up, and pair gate area.
 
 **I/Q phase under mismatch.** With the first cut three of eight mismatch seeds gave 3.2 to 4.6 degrees.
 Its last LO inverters were small (NMOS 0.5/0.15, PMOS 1.2/0.15), and on 200 ps edges their threshold
