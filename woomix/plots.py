@@ -22,7 +22,8 @@ def read_columns(path):
 
 def x_waveform(corners=("tt", "ss_hot", "ss_cold", "ff_hot")):
     """Node x and the pair gates over the last two half-rate LO periods of woomix.characterize (steady state)."""
-    figure, axes = plt.subplots(1, len(corners), figsize=(10, 2.6), sharey=True)
+    figure, axes = plt.subplots(1, len(corners), figsize=(10, 2.6), sharey=True, squeeze=False)
+    axes = axes[0]
     for axis, corner in zip(axes, corners):
         path = ROOT / "build" / "characterize" / f"{corner}_0" / "path_char_wave.txt"
         if not path.is_file():
@@ -44,5 +45,5 @@ def x_waveform(corners=("tt", "ss_hot", "ss_cold", "ff_hot")):
 
 
 if __name__ == "__main__":
-    x_waveform()
+    x_waveform(*([tuple(sys.argv[1:])] if len(sys.argv) > 1 else []))
     sys.exit(0)
