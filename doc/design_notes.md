@@ -233,4 +233,9 @@ mismatch became skew between the phases (10 mV on 6.5 mV/ps is 1.5 ps, 1.3 degre
 last inverters are now 3.5/0.5 and 8.3/0.5, 23 times the gate area, which cuts their threshold sigma
 from 12.3 and 13.8 mV to 2.5 and 2.9 mV (kit figures of 3.36 and 5.86 mV um). On edges of the same
 slope that is about 0.4 ps, 0.4 degrees an edge, so the worst of eight seeds should fall near
-1 degree.
+1 degree. The mismatch run at tt (`signoff sim signoff/woomix.toml system --corner tt --samples 8`)
+does not bear that out. The nominal circuit gives 0.40 degrees and samples 1 to 5 give 1.71, 1.05,
+0.80, 0.54 and 4.17 degrees (samples 6 to 8 were not run to the end). In sample 5 the I path's phase
+moves by 3.7 degrees and the Q path's not at all, so a mismatch outside the last inverters now sets the
+worst case. The pairs, the I path's coupling caps and gate resistors, and the TIA's pole at 10 MHz are
+the candidates, and the row is not met.
