@@ -235,7 +235,8 @@ from 12.3 and 13.8 mV to 2.5 and 2.9 mV (kit figures of 3.36 and 5.86 mV um). On
 slope that is about 0.4 ps, 0.4 degrees an edge, so the worst of eight seeds should fall near
 1 degree. The mismatch run at tt (`signoff sim signoff/woomix.toml system --corner tt --samples 8`)
 does not bear that out. The nominal circuit gives 0.40 degrees and samples 1 to 5 give 1.71, 1.05,
-0.80, 0.54 and 4.17 degrees (samples 6 to 8 were not run to the end). In sample 5 the I path's phase
+0.80, 0.54 and 4.17 degrees, and samples 6 and 7 give 0.38 and 0.67 degrees (sample 8 was not run
+to the end). In sample 5 the I path's phase
 moves by 3.7 degrees and the Q path's not at all, so a mismatch outside the last inverters now sets the
 worst case. The pairs, the I path's coupling caps and gate resistors, and the TIA's pole at 10 MHz are
 the candidates, and the row is not met.
