@@ -97,6 +97,8 @@ xdut rf lo0 lo45 lo180 lo225 ibias
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
+unset appendwrite
 
 * Every operating point of this circuit needs gmin stepping, so skip the plain Newton
 * attempt that always fails first. It saves about 1 s a phase.
@@ -306,7 +308,7 @@ while k lt phases
     alter igaq dc = $&value
     let value = current[3]
     alter igbq dc = $&value
-    noise v(if_ip,if_in) vrf dec 1 10meg 10meg
+    noise v(if_ip,if_in) vrf dec 1 10meg 10meg 1
     let density = onoise_spectrum*onoise_spectrum
     set noiseplot = $curplot
     setplot previous
@@ -327,7 +329,6 @@ while k lt phases
     let error_gaq[k] = 1e3*({$opplot}.gaq_op - gaq_run[k])
     let error_gbq[k] = 1e3*({$opplot}.gbq_op - gbq_run[k])
     let error_sum[k] = 1e3*({$opplot}.sum_op - sum_run[k])
-    destroy $noiseplot $opplot
 
     * one correction where a gate missed by more than 0.5 mV
     let gate_error = vector(4)
@@ -341,6 +342,15 @@ while k lt phases
     if passes gt 1
       let miss = 0
     end
+
+    * device contributions of the phase that is kept
+    if miss le 0.5
+      setplot $noiseplot
+      write noise_devices.raw
+      set appendwrite
+      setplot $benchplot
+    end
+    destroy $noiseplot $opplot
   end
 
   let time_ns = 1e9*phase_time[k]

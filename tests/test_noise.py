@@ -50,9 +50,60 @@ def write(path, data, header):
     np.savetxt(path, data, header=header, comments="", fmt="%.10e")
 
 
+# Shares of the output noise by device, with one device of each group under its ngspice name. Two
+# devices are given as a total with a flicker part, and their channel part is the rest.
+SHARES = {
+    "onoise.m.xdut.xcore.xi.xgp.msky130_fd_pr__nfet_01v8": 0.30,
+    "onoise.m.xdut.xcore.xi.xgn.msky130_fd_pr__nfet_01v8": 0.33,
+    "onoise.m.xdut.xcore.xi.xpap.msky130_fd_pr__nfet_01v8": 0.12,
+    "onoise.m.xdut.xcore.xi.xpbn.msky130_fd_pr__nfet_01v8": 0.12,
+    "onoise.m.xdut.xcore.xi.xbp.msky130_fd_pr__pfet_01v8": 0.06,
+    "onoise_r.xdut.xcore.xi.xrdn.rbody": 0.02,
+    "onoise.m.xdut.xtia_i.xota.xm1.msky130_fd_pr__nfet_01v8": 0.02,
+    "onoise_r.xdut.xtia_i.xrf_p.rbody": 0.015,
+    "onoise_r.xdut.xbal.rshunt": 0.004,
+    "onoise.m.xdut.xdac_i.xu5.msky130_fd_pr__nfet_01v8": 0.006,
+    "onoise_rrf": 0.005,
+}
+FLICKER = {
+    "onoise.m.xdut.xcore.xi.xgn.msky130_fd_pr__nfet_01v8.1overf": 0.25,
+    "onoise.m.xdut.xcore.xi.xpbn.msky130_fd_pr__nfet_01v8.1overf": 0.10,
+}
+EXPECTED_PCT = {
+    "transconductor_channel": 38.0, "transconductor_flicker": 25.0, "pair_channel": 14.0, "pair_flicker": 10.0,
+    "bleeder": 8.0, "ota": 2.0, "r_f": 1.5, "balun": 0.4, "dac": 0.6, "other": 0.5,
+}
+
+
+def summary(n_dev):
+    """One noise summary as ngspice names its vectors, in V/sqrt(Hz), for a phase of output noise n_dev."""
+    plot = {"inoise_spectrum": 1.0, "onoise_spectrum": np.sqrt(n_dev)}
+    for name, share in {**SHARES, **FLICKER}.items():
+        plot[name] = np.sqrt(share * n_dev)
+    # parts that are already in a total and must not count twice
+    plot["onoise.m.xdut.xcore.xi.xgp.msky130_fd_pr__nfet_01v8.id"] = plot["onoise.m.xdut.xcore.xi.xgp.msky130_fd_pr__nfet_01v8"]
+    plot["onoise_r.xdut.xtia_i.xrf_p.rbody_thermal"] = plot["onoise_r.xdut.xtia_i.xrf_p.rbody"]
+    return plot
+
+
+def write_summaries(path, n_dev, plots=None):
+    plots = [summary(value) for value in n_dev] if plots is None else plots
+    with open(path, "w") as handle:
+        for plot in plots:
+            names = ["frequency"] + list(plot)
+            handle.write("Title: noise\nPlotname: Noise Spectral Density Curves\nFlags: real\n")
+            handle.write(f"No. Variables: {len(names)}\nNo. Points: 1\nVariables:\n")
+            for index, name in enumerate(names):
+                handle.write(f"\t{index}\t{name}\tvoltage-density\n")
+            handle.write(f"Values:\n 0\t1.0e+07\n")
+            for name in names[1:]:
+                handle.write(f"\t{plot[name]:.12e}\n")
+
+
 def write_run(folder, g_emf, n_dev, **phases):
     write(folder / "noise_tone.txt", tone_record(g_emf), "time if_ip if_in emf")
     write(folder / "noise_phases.txt", phase_record(n_dev, **phases), PHASE_HEADER)
+    write_summaries(folder / "noise_devices.raw", n_dev)
 
 
 def run_post(folder, temp_c="27"):
@@ -103,7 +154,9 @@ def test_nf_from_the_phases_ngspice_wrote(tmp_path):
     # phases from the deck at tt, with a tone of known gain
     shutil.copy(CASES / "noise_phases_tt.txt", tmp_path / "noise_phases.txt")
     write(tmp_path / "noise_tone.txt", tone_record(5.0), "time if_ip if_in emf")
-    n_dev = np.loadtxt(CASES / "noise_phases_tt.txt", skiprows=1)[:, 1].mean()
+    phases = np.loadtxt(CASES / "noise_phases_tt.txt", skiprows=1)[:, 1]
+    write_summaries(tmp_path / "noise_devices.raw", phases)
+    n_dev = phases.mean()
 
     result, figures = run_post(tmp_path)
 
@@ -111,6 +164,52 @@ def test_nf_from_the_phases_ngspice_wrote(tmp_path):
     expected = 10 * np.log10(1 + 300.15 / 290 + n_dev / source_noise(5.0))
     assert figures["nf_dsb_db"] == pytest.approx(expected, abs=0.01)
     assert figures["phases_averaged"] == 32
+
+
+def test_breakdown_by_device_group(tmp_path):
+    # unequal phases, so that a share taken from one phase or a plain mean of shares would differ
+    n_dev = np.linspace(20.0, 180.0, 32) * source_noise(4.0)
+    write_run(tmp_path, 4.0, n_dev)
+
+    result, figures = run_post(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    for group, share in EXPECTED_PCT.items():
+        assert figures[f"noise_{group}_pct"] == pytest.approx(share, abs=1e-3), group
+
+
+def test_breakdown_weights_loud_phases(tmp_path):
+    # the transconductors own every loud phase and the pairs every quiet one
+    n_dev = np.tile([3.0, 1.0], 16) * source_noise(4.0)
+    plots = []
+    for value in n_dev:
+        name = "xgp" if value > 2 * source_noise(4.0) else "xpap"
+        plots.append({"onoise_spectrum": np.sqrt(value),
+                      f"onoise.m.xdut.xcore.xi.{name}.msky130_fd_pr__nfet_01v8": np.sqrt(value)})
+    write_run(tmp_path, 4.0, n_dev)
+    write_summaries(tmp_path / "noise_devices.raw", n_dev, plots)
+
+    result, figures = run_post(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["noise_transconductor_channel_pct"] == pytest.approx(75.0)
+    assert figures["noise_pair_channel_pct"] == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("path, group", [
+    ("xdut.xcore.xq.xgn", "transconductor_channel"),
+    ("xdut.xcore.xi.xpbp", "pair_channel"),
+    ("xdut.xcore.xi.xrdp.rbody", "bleeder"),
+    ("xdut.xcore.xi.xna", "other"),
+    ("xdut.xtia_q.xota.xm2", "ota"),
+    ("xdut.xtia_i.xrf_n.rhead", "r_f"),
+    ("xdut.xtia_i.xra_p.rbody", "other"),
+    ("xdut.xbal.xrtp.rbody", "balun"),
+    ("xdut.xdac_q.xs3p", "dac"),
+    ("rrf", "other"),
+])
+def test_noise_groups(path, group):
+    assert measure.noise_group(path) == group
 
 
 # averages and worst values over the phases
@@ -214,6 +313,38 @@ def garble(folder, how):
         write(tone, data[: len(data) // 2], "time if_ip if_in emf")
     elif how == "tone_column":
         tone.write_text(tone.read_text().replace("if_in", "if_qn", 1))
+
+
+def garble_summaries(folder, how):
+    raw = folder / "noise_devices.raw"
+    n_dev = np.loadtxt(folder / "noise_phases.txt", skiprows=1)[:, 1]
+    if how == "missing":
+        raw.unlink()
+    elif how == "fewer":
+        write_summaries(raw, n_dev[:-1])
+    elif how == "other_run":
+        write_summaries(raw, 1.5 * n_dev)
+    elif how == "device_missing":
+        plots = [summary(value) for value in n_dev]
+        del plots[7]["onoise.m.xdut.xcore.xi.xpap.msky130_fd_pr__nfet_01v8"]
+        write_summaries(raw, n_dev, plots)
+    elif how == "cut":
+        lines = raw.read_text().splitlines()
+        raw.write_text("\n".join(lines[:-3]) + "\n")
+    elif how == "text":
+        raw.write_text(raw.read_text().replace("Values:\n 0\t1.0e+07\n\t", "Values:\n 0\t1.0e+07\n\tfailed ", 1))
+
+
+@pytest.mark.parametrize("how", ["missing", "fewer", "other_run", "device_missing", "cut", "text"])
+def test_post_fails_on_garbled_summaries(tmp_path, how):
+    write_run(tmp_path, 4.0, np.full(32, 1e-15))
+    garble_summaries(tmp_path, how)
+
+    result, figures = run_post(tmp_path)
+
+    assert result.returncode == 1, result.stdout
+    assert "nf_dsb_db" not in figures
+    assert result.stderr.startswith("woomix.post noise:")
 
 
 @pytest.mark.parametrize("how", ["nan", "text", "ragged", "column", "short", "missing_phase", "zero_noise",

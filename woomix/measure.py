@@ -197,3 +197,89 @@ def phase_mean(times, values, period, minimum=32):
     if np.any(np.abs(spacing - step) > 0.01 * step):
         raise MeasureError(f"phases are not spaced evenly by {step:.4g} s over one period of {period:.4g} s")
     return float(np.mean(values))
+
+
+NOISE_GROUPS = ("transconductor_channel", "transconductor_flicker", "pair_channel", "pair_flicker",
+                "bleeder", "ota", "r_f", "balun", "dac", "other")
+
+MOS_NOISE_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+
+
+def noise_source(name):
+    """Instance path, and whether the vector is a device's total or its flicker part, of an ngspice noise vector.
+
+    ngspice names a MOS contribution onoise.m.PATH.ELEMENT[.PART] and any other onoise_ELEMENT[_PART]
+    with dots in a hierarchical ELEMENT. Returns None for vectors that are neither a total nor flicker.
+    """
+    if name.startswith("onoise.m."):
+        parts = name[len("onoise.m."):].split(".")
+        if parts[-1] in MOS_NOISE_PARTS:
+            return (".".join(parts[:-2]), "flicker") if parts[-1] == "1overf" else None
+        return ".".join(parts[:-1]), "total"
+    if name.startswith("onoise_") and name != "onoise_spectrum":
+        element = name[len("onoise_"):]
+        if element.endswith("_thermal") or element.endswith("_1overf"):
+            return None
+        return element.split(".", 1)[-1] if "." in element else element, "total"
+    return None
+
+
+def noise_group(path, flicker=False):
+    """Group of the woomix noise breakdown for a device's instance path (xdut.xcore.xi.xgp, for example)."""
+    parts = path.lower().split(".")
+    if "xcore" in parts and len(parts) > parts.index("xcore") + 2:
+        device = parts[parts.index("xcore") + 2]
+        if device.startswith("xg"):
+            return "transconductor_flicker" if flicker else "transconductor_channel"
+        if device.startswith(("xpa", "xpb")):
+            return "pair_flicker" if flicker else "pair_channel"
+        if device.startswith(("xb", "xrd")):
+            return "bleeder"
+        return "other"
+    if "xota" in parts:
+        return "ota"
+    if any(part.startswith("xrf_") for part in parts) and any(part.startswith("xtia") for part in parts):
+        return "r_f"
+    if "xbal" in parts:
+        return "balun"
+    if any(part.startswith("xdac") for part in parts):
+        return "dac"
+    return "other"
+
+
+def noise_breakdown(contributions, total=None, tolerance=0.01):
+    """Output noise power density by group (V^2/Hz) from one ngspice noise summary.
+
+    contributions maps vector names to densities in V/sqrt(Hz). The flicker part of the transconductors
+    and pairs is split off their total, and the groups must add up to the output noise.
+    """
+    groups = dict.fromkeys(NOISE_GROUPS, 0.0)
+    flicker = dict.fromkeys(NOISE_GROUPS, 0.0)
+    for name, density in contributions.items():
+        source = noise_source(name)
+        if source is None:
+            continue
+        if not np.isfinite(density) or density < 0:
+            raise MeasureError(f"{name} has a density of {density}")
+        path, kind = source
+        power = float(density) ** 2
+        if kind == "total":
+            groups[noise_group(path)] += power
+        else:
+            group = noise_group(path, flicker=True)
+            if group in ("transconductor_flicker", "pair_flicker"):
+                flicker[group] += power
+
+    # a device's flicker part moves from its channel group to its flicker group
+    for channel, part in (("transconductor_channel", "transconductor_flicker"), ("pair_channel", "pair_flicker")):
+        groups[channel] -= flicker[part]
+        groups[part] += flicker[part]
+
+    output = contributions.get("onoise_spectrum") if total is None else total
+    if output is None:
+        raise MeasureError("the noise summary has no onoise_spectrum")
+    output = float(output) ** 2
+    added = sum(groups.values())
+    if not output > 0 or abs(added - output) > tolerance * output:
+        raise MeasureError(f"the groups add up to {added:.4g} V^2/Hz against an output noise of {output:.4g}")
+    return groups

@@ -160,6 +160,54 @@ def corner_kelvin():
     return celsius + 273.15
 
 
+def read_noise_summaries(path):
+    """The plots of an ascii ngspice raw file that the noise deck appends once a phase, as name to value."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+
+    plots = []
+    with open(path) as handle:
+        lines = iter(handle)
+        count = None
+        names = None
+        try:
+            for line in lines:
+                if line.startswith("No. Variables:"):
+                    count = int(line.split(":", 1)[1])
+                elif line.startswith("No. Points:") and int(line.split(":", 1)[1]) != 1:
+                    raise PostError(f"{path}: a noise summary holds more than one frequency")
+                elif line.startswith("Variables:"):
+                    names = [next(lines).split()[1] for _ in range(count)]
+                elif line.startswith("Values:"):
+                    values = next(lines).split()[1:]
+                    values += [next(lines).strip() for _ in range(count - 1)]
+                    plots.append(dict(zip(names, (float(value) for value in values))))
+                    count = names = None
+        except (StopIteration, ValueError, TypeError, IndexError) as error:
+            raise PostError(f"{path}: unreadable noise summary ({error or 'cut short'})") from None
+    if not plots:
+        raise PostError(f"{path}: no noise summary")
+    return plots
+
+
+def noise_shares(folder, n_dev):
+    """Mean share of each device group in the output noise, percent, over the frozen phases."""
+    plots = read_noise_summaries(folder / "noise_devices.raw")
+    if len(plots) != len(n_dev):
+        raise PostError(f"{len(plots)} noise summaries for {len(n_dev)} phases")
+
+    groups = {name: 0.0 for name in measure.NOISE_GROUPS}
+    for plot, density in zip(plots, n_dev):
+        total = plot.get("onoise_spectrum")
+        if total is None or not np.isclose(total**2, density, rtol=1e-4, atol=0):
+            raise PostError(f"a noise summary gives {total!r} V/sqrt(Hz) where its phase has {density:.6g} V^2/Hz")
+        for name, power in measure.noise_breakdown(plot).items():
+            groups[name] += power
+    mean = float(np.mean(n_dev))
+    return {f"noise_{name}_pct": 100.0 * power / len(plots) / mean for name, power in groups.items()}
+
+
 def noise(start=None):
     """DSB noise figure from the frozen-phase output noise and the tone's gain from the source EMF."""
     folder = run_folder()
@@ -180,7 +228,7 @@ def noise(start=None):
     if gate_error > GATE_LANDING_MV:
         raise PostError(f"a frozen gate lies {gate_error:.3g} mV from the running state")
 
-    return {
+    figures = {
         "nf_dsb_db": measure.nf_dsb_db(n_dev, g_emf, kelvin),
         "n_dev_v2_per_hz": n_dev,
         "g_emf": g_emf,
@@ -188,6 +236,8 @@ def noise(start=None):
         "frozen_x_error_max_mv": measure.worst_abs(np.concatenate([phases["error_xi"], phases["error_xq"]])),
         "frozen_gate_error_max_mv": gate_error,
     }
+    figures.update(noise_shares(folder, phases["n_dev"]))
+    return figures
 
 
 BENCHES = {"system": system, "compression": compression, "startup": startup, "noise": noise}
