@@ -15,16 +15,16 @@ cwclk clk vss 10f
 xm0 ns clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* 30 um2 each for about 1 mV offset sigma
-xm1 pa inp ns vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm2 pb inn ns vss sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* 120 um2 each, so that offset and IF noise together fit the residual budget
+xm1 pa inp ns vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad=5.8 as=8.7 pd=22.32 ps=33.48
+xm2 pb inn ns vss sky130_fd_pr__nfet_01v8 w=40 l=3 nf=4 ad=5.8 as=8.7 pd=22.32 ps=33.48
 
 * regeneration
-* Larger than speed needs: alone they gave 0.67 mV of offset sigma at 2/0.5, 0.49 mV now.
-xm3 outa outb pa vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 outb outa pb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm5 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm6 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Larger than speed needs, because their mismatch adds to the input pair's.
+xm3 outa outb pa vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm4 outb outa pb vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm5 outa outb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm6 outb outa vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * precharge
 xm7 outa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -23,24 +23,66 @@ A code change from 011111 to 100000 with 50 ps input edges puts a net 2.6 fC gli
 
 ## Comparator
 
-The comparator is a StrongARM latch with 15/2 NMOS inputs (30 um2 each), a 4/0.15 tail, 4/0.5 NMOS and 4/1 PMOS cross-coupled pairs, and four 1/0.15 PMOS that precharge outa, outb and the input drains while strobe is low. Strobe passes through two inverters first. outa falls when inp > inn.
+The comparator is a StrongARM latch with 40/3 NMOS inputs (120 um2 each, four fingers), a 4/0.15 tail, 8/1 NMOS and 8/2 PMOS cross-coupled pairs, and four 1/0.15 PMOS that precharge outa, outb and the input drains while strobe is low. Strobe passes through two inverters first. outa falls when inp > inn. The input pair and the cross-coupled pairs are four times the area of the first cut (15/2, 4/0.5, 4/1), because the comparator's offset and the IF noise at its inputs share the residual offset budget below.
 
 The latch outputs reach the NAND SR latch through two inverters on each side. With the SR latch directly on outa and outb, its state-dependent input load gave several mV of hysteresis. The first inverter of each pair is skewed (1.5 um NMOS, 0.42 um PMOS) because the losing output dips to about 0.8 V before the PMOS pair restores it, and an inverter with a mid-rail threshold passed that dip on, so both SR inputs were set for up to 1 ns. out is qb inverted, so out = 1 when inp > inn, and q carries an equal dummy inverter.
 
-The check drives inp and inn from 4 kohm || 1 pF sources at vcm = vdd/2 with +/-1 mV alternating over five 40 ns cycles (strobe high 20 ns, 50 ps edges), then holds strobe low for 250 ns. The output was correct at the end of every strobe-low phase at every corner. Delay runs from strobe at vdd/2 to out at vdd/2.
+### Offset
 
-| Corner | Delay +1 mV | Delay -1 mV | Kickback charge per input and edge | Common-mode step at the inputs | Differential peak | Idle current |
-|---|---|---|---|---|---|---|
-| tt | 2.19 ns | 2.13 ns | 78 fC | -49 / +50 mV | 7.8 mV | 26 nA |
-| ss_cold | 3.23 ns | 3.14 ns | 57 fC | -34 / +36 mV | 5.7 mV | 21 nA |
-| ss_hot | 3.04 ns | 2.97 ns | 73 fC | -42 / +45 mV | 7.9 mV | 33 nA |
-| ff_hot | 1.75 ns | 1.70 ns | 98 fC | -61 / +64 mV | 10.0 mV | 0.30 uA |
+`benches/comparator_offset.sp` runs 16 comparators in one transient at tt with the kit's mismatch (`tt_mm`), each with its own 4 kohm and 1 pF source on each input, so each takes its own draw. The input steps by 0.3 mV from -2.7 to +2.7 mV, one step a 40 ns strobe cycle, and an instance's threshold lies midway between its last low and its first high decision. It runs from `benches/` with `ngspice -b comparator_offset.sp` (about 20 minutes on one thread).
 
-With vcm fixed at 0.9 V the delays are 2.80 ns at ss_cold and 1.88 ns at ff_hot. The kickback is almost all common mode (the channel of the input devices forming and vanishing), negative at the strobe rise and positive at the fall. The differential peak comes after the decision, during regeneration, and decays with the source time constant, so it is gone long before the next strobe.
+| Comparator | Samples | Offset sigma | Mean |
+|---|---|---|---|
+| this one | 16 instances, seed 1 | 0.52 mV | -0.04 mV |
+| first cut (15/2 inputs, 4/0.5 and 4/1 latch) | 48 seeds, 0.25 mV staircase | 0.99 mV | 0.14 mV |
 
-Offset at tt with the kit's mismatch, 48 fixed seeds, from a staircase of 0.25 mV steps: sigma 0.99 mV, mean 0.14 mV, largest 2.6 mV. Without mismatch the threshold is 0.03 mV and the hysteresis about 0.05 mV. With mismatch on the cross-coupled pairs alone (12 seeds) they gave 0.67 mV of sigma at 2/0.5 and 0.49 mV at the present sizes, which is why they are larger than the speed needs.
+The 0.3 mV step adds about 0.09 mV rms of its own. With mismatch on the first cut's cross-coupled pairs alone (12 seeds) they gave 0.49 mV, half of the whole, so the latch grew with the inputs.
 
-The small-signal input capacitance is 51 fF with strobe low and 230 fF with strobe high. The average supply current while strobing at 25 MHz is 12.2 uA at tt.
+### Speed and kickback
+
+`benches/comparator_speed.sp` runs one comparator at ss_cold (`ss` section, -40 C, 1.7 V) from 4 kohm and 1 pF on each input at vcm = vdd/2. The input flips sign every 40 ns cycle (strobe high 20 ns, 50 ps edges) and shrinks from 1 mV to 0.1 mV, so every decision moves the output. Delay runs from strobe at vdd/2 to out at vdd/2, and the kickback is the differential input error against the applied level.
+
+| Comparator, corner | Delay, 1 mV | Delay, 0.1 mV | Differential kickback peak | Left at the next strobe | Common-mode step |
+|---|---|---|---|---|---|
+| this one, ss_cold | 5.5 to 5.6 ns | 6.5 to 6.7 ns | 10 to 12 mV | up to 0.24 mV | -70 / +97 mV |
+| this one, tt | 3.7 ns | 3.9 to 8.7 ns | 15 to 16 mV | up to 0.20 mV | -104 / +140 mV |
+| first cut, ss_cold | 3.1 to 3.2 ns | 4.4 to 4.5 ns | 4.5 to 5.7 mV | under 0.02 mV | -32 / +35 mV |
+
+Every decision was right, and the slowest (8.7 ns at tt, a positive 0.1 mV after a negative decision)
+takes less than half of the 20 ns that the SAR allows. The tt run uses the `tt` section at 27 C and
+1.8 V, with the command in the deck's header. The kickback is mostly common mode (the channel of the input devices forming and vanishing), negative at the strobe rise and positive at the fall. What is left of the differential part at the next strobe acts as a hysteresis of up to 0.24 mV into this source, which the settling term of the budget has to carry. The real TIA output is an OTA in feedback and should recover faster than 4 kohm and 1 pF, but that has not been simulated.
+
+## Residual offset budget
+
+After the search the IF offset is left with one DAC step, the comparator's offset, what the IF has not
+settled from the last step, the DAC's DNL and the LO ripple at the comparator inputs. The transient is
+noiseless, so the IF noise at the comparator must be added by calculation. With the noise bench's
+N_dev (output density at 10 MHz) and the TIA's single pole f_p, the rms noise is
+sqrt(N_dev (pi/2) f_p), and the budget carries three times that. Flicker makes the density larger
+below 10 MHz and smaller above, and a pole at 40 MHz weights the band above, so the flat estimate errs
+high.
+
+| Term | First cut | Now, first-cut core | Now, 80/0.5 core candidate at R_f = 4 kohm |
+|---|---|---|---|
+| DAC step | 2.4 mV | 2.4 mV | 2.4 mV |
+| Comparator offset, 3 sigma | 3.0 mV | 1.6 mV | 1.6 mV |
+| Settling | 1.0 mV | 1.0 mV | 1.0 mV |
+| DNL and ripple | 0.8 mV | 0.8 mV | 0.8 mV |
+| IF noise at the comparator, 3 sigma (tt, f_p = 40 MHz) | 2.2 mV | 2.2 mV | 3.1 mV |
+| Sum, against 8 mV | 9.4 mV | 7.9 mV | 8.9 mV |
+
+The noise rows come from N_dev of 8.3e-15 V^2/Hz (first-cut core, 0.72 mV rms) and 1.7e-14 V^2/Hz
+(core candidate with the retuned balun, 1.05 mV rms), both at tt from the noise bench (see the noise
+notes). At ss_hot the pole is at 30 MHz and N_dev is lower, so tt is the worse corner. The candidate
+doubles the gain as well as the noise at the IF. Once R_f comes down so that the gain change at -20 dBm
+holds, the IF noise falls with it: at the plan's 21 dB of gain (R_f about 2.3 kohm on the candidate)
+the noise term is about 1.8 mV and the sum 7.6 mV.
+
+More comparator area cannot pay for the noise term on its own, because the comparator's 3 sigma is
+already 1.6 mV of the sum. Majority decisions for the last bits act on the noise term only. If the
+last two decisions are each taken three times and the majority kept, a wrong decision needs two wrong
+votes, and a single vote may then fail with 2.1% instead of 0.13%. The noise term shrinks from 3 sigma
+to 2 sigma (2.2 to 1.5 mV at tt on the first-cut core), at four more SAR cycles (160 ns) a search.
 
 ## Bias
 
@@ -88,15 +130,15 @@ The bias block draws 342 uA from vdd at tt besides the 10 uA reference: 194 uA i
 
 ## How the figures were made
 
-All runs used `ngspice -b` with one thread on scratch decks that are not in the repository. The corners load the kit's continuous parameter files by hand: tt, ss with res_high and cap_high at 1.7 V and -40 or 85 C, ff with res_low and cap_low at 1.9 V and 85 C. Mismatch runs use the tt files with `MC_MM_SWITCH=1` and `.options seed=N`.
+The comparator's offset and speed come from `benches/comparator_offset.sp` and `benches/comparator_speed.sp`, described above. All other runs used `ngspice -b` with one thread on scratch decks that are not in the repository. The corners load the kit's continuous parameter files by hand: tt, ss with res_high and cap_high at 1.7 V and -40 or 85 C, ff with res_low and cap_low at 1.9 V and 85 C. Mismatch runs use the tt files with `MC_MM_SWITCH=1` and `.options seed=N`.
 
 | Figure | Deck |
 |---|---|
 | DAC span and step | bias and dac with ibias = 10 uA, sum_p and sum_n held at 1.1 V by voltage sources, one R_f segment with 0.2 V across it. Span = R_f x change of (I_sum_p - I_sum_n) between codes, by three operating points. |
 | DNL and INL | the same, summing nodes at vsum, all 64 codes by `alter` and `op` |
 | DAC glitch | transient 011111 to 100000 with 50 ps edges, charge beyond the final current over 20 ns |
-| Comparator timing, kickback, idle | deck described above, 450 ns transient, 5 ps step |
-| Comparator offset | 33 strobes 20 ns apart with inputs stepping from -4 to +4 mV, one run per seed |
+| Comparator timing, kickback, idle (first cut) | +/-1 mV over five 40 ns cycles from 4 kohm and 1 pF, 450 ns transient, 5 ps step |
+| Comparator offset (first cut) | 33 strobes 20 ns apart with inputs stepping from -4 to +4 mV, one run per seed |
 | Input capacitance | ac at 1 MHz with strobe held low or high |
 | Bias voltages and currents | op with ibias = 10 uA and a unit sink on vbdac |
 | Servo loop | the pair gate on R_ref broken by a 1 MH inductor, ac injected through a 1 F capacitor |
@@ -106,8 +148,8 @@ All runs used `ngspice -b` with one thread on scratch decks that are not in the 
 
 - The step is 2.45 mV at tt against the 2.4 mV of the residual budget, because R_ref must be a whole number of R_f segments. 16 segments would give 2.30 mV and a 71 mV span at tt, 67 mV at ss_cold.
 - The span follows vocm, so it is smallest at 1.7 V (71.5 mV). It has not been run on the TIA bench with the real TIA.
-- The comparator's kickback is about 50 mV of common mode into 4 kohm || 1 pF. How fast the real TIA recovers has not been simulated here. The TIA bench assumes 100 fF of comparator input, while the device shows 51 to 230 fF.
-- The comparator offset is 0.99 mV sigma over 48 seeds at tt only. No mismatch run was made at the other corners.
+- The comparator's kickback is -70 / +97 mV of common mode into 4 kohm || 1 pF at ss_cold. How fast the real TIA recovers has not been simulated here. The TIA bench assumes 100 fF of comparator input, while the first-cut device showed 51 to 230 fF and the present inputs are four times larger.
+- The comparator offset is 0.52 mV sigma over 16 instances at tt only. No mismatch run was made at the other corners, and the whole-circuit mismatch run has not been repeated with the larger comparator.
 - The unit current varies by 3.6% sigma under mismatch. Larger PMOS mirror devices would help but lower the servo's phase margin, and we have not tried them.
 - The start-up figures above were taken with a 16-unit master at 4.9 uA, whose 250 ns time constant on the DACs' 8 pF was too slow for the search. The master now has 128 units fed eight copies of the reference current, and the start-up bench settles 43 ns after a 1 us ramp at tt (`signoff sim signoff/woomix.toml startup --corner tt`).
 - The whole-circuit start-up deck was run at tt and ss_cold only.
