@@ -73,6 +73,7 @@ in the frozen period and over the tone record.
 |---|---|
 | noise_tone.txt | time, if_ip, if_in, emf (the tone's EMF amplitude on every row) |
 | noise_phases.txt | phase_time, n_dev (V^2/Hz), error_xi, error_xq, error_gai, error_gbi, error_gaq, error_gbq, error_sum (mV) |
+| noise_devices.raw | ngspice's noise summary of every kept phase (ascii raw, one plot a phase, every device's output noise in V/sqrt(Hz)) |
 
 | Figure | Meaning |
 |---|---|
@@ -82,48 +83,134 @@ in the frozen period and over the tone record.
 | phases_averaged | number of frozen phases |
 | frozen_x_error_max_mv | largest distance of x (either path) from the transient |
 | frozen_gate_error_max_mv | largest distance of a gate from the transient |
+| noise_GROUP_pct | share of N_dev from one device group, summed over the phases before it is divided by N_dev |
+
+The groups are taken from the instance path: the transconductors (`xg*` in the core, channel and
+flicker apart), the pairs (`xpa*`, `xpb*`, channel and flicker apart), the bleeders with their
+degeneration resistors (`xb*`, `xrd*`), the OTA, R_f (`xrf_*` of the TIA), the balun, the DAC, and
+everything else (servo, bias, LO chains, comparators, bench resistors). A device's channel part is its
+total less its `1overf` part. The groups must add up to each phase's output noise within 1%, and each
+summary must carry the n_dev of its own phase.
 
 The post step fails on a missing file or column, ragged or non-numeric data, NaN, an EMF column that is
 not one positive value, fewer than 32 phases, phases that are not spaced evenly by 1/32 of 823 ps, a
 phase without output noise, a gate that missed by more than 1 mV, a tone record shorter than one IF
-period, or a missing `SIGNOFF_TEMP`. `tests/test_noise.py` covers these and checks the figure against
+period, a missing `SIGNOFF_TEMP`, or a noise summary that is missing, cut short, one short of the
+phases, from another run, or whose groups do not add up. `tests/test_noise.py` covers these and checks the figure against
 known answers.
 
 ## Results
 
 Made with `signoff sim signoff/woomix.toml noise --corner tt` and `--corner ss_hot` (schematic, one
-ngspice thread each), with the circuit files as they stood at the time of the runs. The port gain column
-is 2 G_emf, which holds at match (S11 below -19 dB).
+ngspice thread each) on the first-cut core (transconductors 40/0.5, pairs 10/0.15, 250 fF coupling caps)
+and the balun with the 3 pF return. The port gain column is 2 G_emf, which holds at match.
 
-| Corner | nf_dsb_db | G_emf | Port gain | N_dev | N_dev/N_src | Frozen x error, worst (median) | Gates | Wall time |
+| Corner | nf_dsb_db | G_emf | Port gain | N_dev | N_dev/N_src | Frozen x error, worst | Gates | Wall time |
 |---|---|---|---|---|---|---|---|---|
-| tt | 24.04 dB | 4.43 | 18.9 dB | 7.90e-15 V^2/Hz | 252 | 77 mV (25 mV) | 1.1 uV | 3:05 |
-| ss_hot | 31.02 dB | 1.84 | 11.3 dB | 6.84e-15 V^2/Hz | 1262 | 46 mV (20 mV) | 1.2 uV | 2:47 |
+| tt | 24.11 dB | 4.50 | 19.1 dB | 8.27e-15 V^2/Hz | 256 | 81 mV | 1.1 uV | 2:29 |
+| ss_hot | 30.28 dB | 2.05 | 12.2 dB | 7.14e-15 V^2/Hz | 1064 | 50 mV | 1.2 uV | 2:48 |
 
-Both corners miss the 20 dB limit of the specification, and the 14 dB stretch row. Referred to the
-plan's gain of 21 dB, N_dev is about 6 dB over the plan's noise budget (F - 1 of 40.7), and the gain
-itself is 2 dB under the plan at tt. At ss_hot the port gain of 11.3 dB is under the 12 dB gain row as
-well. The output noise
-moves by a factor of 9 to 11 over the 32 phases (1.05e-15 to 1.16e-14 V^2/Hz at tt), so the average
-needs all of them. A breakdown at phase 6 of the tt run (1.15e-14 V^2/Hz, a copy of the deck with the
-noise summary on) gave 84% from the two
-I transconductors (xgp, xgn), more than half of it their flicker noise at 10 MHz, 7% from the bleeder
-degeneration resistors and 3% from the bleeders, 2% from the OTA inputs and 1% from R_f. The balun's
-resistors give under 1%.
+Both corners miss the 20 dB limit of the specification, and the 14 dB stretch row. The output noise
+moves by a factor of about 10 over the 32 phases (1.0e-15 to 1.1e-14 V^2/Hz at tt), so the average
+needs all of them.
 
-The summing nodes held 1.102 V over the tone record at tt. At ss_hot they moved from 1.108 V to 1.078 V
+### Breakdown by device group
+
+The same runs, from the `noise_GROUP_pct` figures. The F - 1 column is the group's share of N_dev/N_src,
+so the columns of one corner add up to the figure less 1 + T/T0.
+
+| Group | tt share | tt F - 1 | ss_hot share | ss_hot F - 1 |
+|---|---|---|---|---|
+| transconductor channel | 22.2% | 57 | 17.9% | 190 |
+| transconductor flicker | 34.9% | 89 | 11.5% | 122 |
+| pair channel | 1.8% | 5 | 5.6% | 60 |
+| pair flicker | 23.0% | 59 | 39.0% | 416 |
+| bleeders and their degeneration | 11.5% | 29 | 15.8% | 169 |
+| OTA | 3.6% | 9 | 6.2% | 66 |
+| R_f | 1.5% | 4 | 2.4% | 26 |
+| balun | 0.6% | 1.5 | 0.3% | 2.7 |
+| DAC | 0.8% | 1.9 | 1.1% | 12 |
+| other | 0.1% | 0.4 | 0.2% | 2.5 |
+
+Two things stand out. The pairs (10/0.15) are the second source at tt and the first at ss_hot, almost
+all of it flicker. Their noise shows in the phases where x sits low and the transconductor is in
+triode, because the pair then works as a common-gate stage with a low source impedance and passes its
+own drain noise to the summing node. At tt the pairs give 43 to 79% of the output noise in the 7 of
+every 16 phases around a gate crossing, and 0 to 5% in the others, where the transconductors give 80%
+or more. A short channel gives the most flicker, so the pair's L is a lever as strong as the
+transconductor's area. The second point is that even with silent transconductors, F - 1 at tt would be
+about 110 (20.5 dB) at today's gain, so the transconductor alone cannot bring the row in.
+
+An earlier note took the breakdown from phase 6 alone (84% transconductors). That phase sits between
+crossings, where the pairs are quiet, so the average over the phases above replaces it.
+
+The residual offset budget takes its IF noise term from N_dev, with the TIA's pole as the noise
+bandwidth (see the DAC, comparator and bias notes).
+
+In an earlier run of the first cut the summing nodes held 1.102 V over the tone record at tt. At ss_hot they moved from 1.108 V to 1.078 V
 over the record (vsum is 1.039 V there) and sat at 1.071 V in the frozen period.
 
 A run with the transient's maximum step at 5 ps instead of 10 ps (at tt, with earlier versions of the
 deck and the circuit) moved G_emf by 0.2% and N_dev by less than 0.01%, and took 50% longer.
+
+## Attempts on the noise figure
+
+Each attempt ran the noise bench at tt and ss_hot (`signoff sim signoff/woomix.toml noise --corner tt`
+and `--corner ss_hot`, schematic) with the circuit files named. The shares are of N_dev, and N_dev/G_emf^2
+is the output noise per unit of gain, which every attempt must lower.
+
+| Attempt | Corner | nf_dsb_db | G_emf | N_dev (V^2/Hz) | N_dev/G_emf^2 | F - 1 | gm channel | gm flicker | pair channel | pair flicker | bleeders | OTA | R_f | Frozen x error |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0, first cut | tt | 24.11 dB | 4.50 | 8.27e-15 | 4.1e-16 | 256 | 22% | 35% | 2% | 23% | 11% | 4% | 2% | 81 mV |
+| 0, first cut | ss_hot | 30.28 dB | 2.05 | 7.14e-15 | 1.7e-15 | 1064 | 18% | 11% | 6% | 39% | 16% | 6% | 2% | 50 mV |
+| 1, core candidate, first-cut balun | tt | 22.06 dB | 8.31 | 1.75e-14 | 2.5e-16 | 159 | 26% | 46% | 1% | 16% | 7% | 2% | 1% | 104 mV |
+| 1, core candidate, first-cut balun | ss_hot | 23.85 dB | 6.26 | 1.51e-14 | 3.9e-16 | 240 | 27% | 27% | 4% | 26% | 9% | 3% | 1% | 71 mV |
+| 2, core candidate, retuned balun | tt | 20.63 dB | 9.77 | 1.74e-14 | 1.8e-16 | 114 | 26% | 46% | 1% | 16% | 7% | 2% | 1% | 122 mV |
+| 2, core candidate, retuned balun | ss_hot | 23.08 dB | 6.81 | 1.49e-14 | 3.2e-16 | 201 | 28% | 27% | 4% | 27% | 10% | 3% | 1% | 80 mV |
+| 3, core candidate, balun at 500 ohm | tt | 20.40 dB | 10.05 | 1.74e-14 | 1.7e-16 | 108 | 26% | 46% | 1% | 16% | 7% | 2% | 1% | 122 mV |
+| 3, core candidate, balun at 500 ohm | ss_hot | 22.80 dB | 7.04 | 1.49e-14 | 3.0e-16 | 188 | 28% | 27% | 4% | 27% | 10% | 3% | 1% | 79 mV |
+
+The core candidate is commit a79d389 of the core's branch: transconductors 80/0.5 at the replica's
+density (0.71 mA a branch at tt, 0.58 mA at ss_hot), pairs 20/0.15, 530 fF coupling caps, stronger last
+inverters and a vbpair replica at 80 uA. The retuned balun is `circuits/balun.spice` as it stands (466 ohm,
+tuned for the 80/0.5 gates, see the balun notes).
+
+**Attempt 1.** The candidate doubles the gain at tt and triples it at ss_hot, while N_dev roughly
+doubles, so the output noise per unit of gain falls by 2.1 dB at tt and 6.4 dB at ss_hot. With the
+first-cut balun the 80/0.5 gates detune the lattice (A_b 2.1 to 2.2 instead of 2.8 in `balun_ac.sp`),
+which costs about 1.4 dB of gain. Flicker of the transconductors is now the largest term at tt (46%).
+
+**Attempt 2.** The retuned balun gives back the lattice's gain with 466 ohm (0.67 dB more step-up than
+400 ohm). N_dev stays put and G_emf rises by 18% at tt and 9% at ss_hot, so the figure drops by 1.4 dB
+and 0.8 dB. The compression bench at ss_cold with this combination
+(`signoff sim signoff/woomix.toml compression --corner ss_cold`) reads -3.3 dB of small-signal gain on I
+and a 22 dB gain change, because the IF outputs sit at 0.01 to 0.04 V in the small-signal window: the
+TIA and bleeders, not resized for 0.71 mA a branch and twice the gain, do not hold the candidate's
+current there. The candidate with the first-cut balun fails there as well (Q path 8.8 dB of
+small-signal gain and an 11 dB gain change, I path 18.7 dB and 0.3 dB), so compression cannot decide
+the step-up on this candidate.
+
+**Attempt 3.** The same lattice retuned for 500 ohm (termination l = 3.36 um, the full 1 dB over
+400 ohm) gives A_b of 2.87 to 2.90 at tt in `balun_ac.sp` and 3% more G_emf, 0.23 dB at tt and 0.28 dB
+at ss_hot. It is not kept, because compression at ss_cold could not be shown on this candidate and the
+step-up is what costs linearity there. Its values were xcport 29.25 um, lshunt 15.76 nH, lp 9.90 nH,
+xcp 15.05 um, lgate 9.82 nH, xcn 14.71 um and ln 5.00 nH.
+
+The best figure so far is 20.40 dB at tt and 22.80 dB at ss_hot (attempt 3), and 20.63 dB and 23.08 dB
+with the balun as committed (attempt 2), against the 20 dB row.
+
+What is left at tt is mostly the transconductors (72%). Their flicker term falls with gate area at the
+same current, and the channel term with gm per unit of G_c. The pairs' flicker (16 to 27%) falls with
+their gate area at the same drive, and the bleeders (7 to 10%) with more degeneration. At ss_hot the
+row needs another 3.1 dB, which G_c (the swing of x) has to give.
 
 ## Open problems
 
 - The frozen point is not the running circuit. Away from the gate crossings x lies 18 to 27 mV
   (median) from the transient. Part of that is the summing node, which the servo sets in the operating
   point, up to 20 mV from the transient at tt and 20 to 42 mV at ss_hot. Near the crossings x misses by
-  up to 77 mV at tt, because there it moves fast and the pair carries the charging current of the node
-  as well as the transconductor's.
+  up to 81 mV at tt on the first-cut core and 122 mV on the core candidate, because there it moves fast
+  and the pair carries the charging current of the node as well as the transconductor's.
 - At a frozen phase the servo makes the bleeders carry that phase's mixer current, where in the running
   circuit they carry the average, so the bleeder noise follows the phase.
 - The LO chains sit at the DC response to the frozen source value, not at their state in the transient,
