@@ -54,19 +54,24 @@ the balun with the same network on both gates (200 ohm, 10 nH and 0.24 pF to the
 open. The extra gate loads are two 40/0.5 devices on each gate, which give the gate capacitance of the
 80/0.5 transconductors to the first-cut core.
 
-| Balun | Extra gate load | Offset on I | Offset on Q | rfp - rfn at 2.43 GHz |
+| Balun | Core and gate load | Offset on I | Offset on Q | rfp - rfn at 2.43 GHz |
 |---|---|---|---|---|
-| first cut, 3 pF return | none | 20.8 mV | 4.6 mV | 5.2 mV |
-| symmetric stand-in | none | 1.2 mV | 1.2 mV | |
-| first cut, 3 pF return | as 80/0.5 | 9.9 mV | 11.4 mV | 3.5 mV |
-| this balun | as 80/0.5 | 0.63 mV | 3.4 mV | 0.59 mV |
+| first cut, 3 pF return | first cut | 20.8 mV | 4.6 mV | 5.2 mV |
+| symmetric stand-in | first cut | 1.2 mV | 1.2 mV | |
+| first cut, 3 pF return | first cut, extra load as 80/0.5 | 9.9 mV | 11.4 mV | 3.5 mV |
+| this balun | first cut, extra load as 80/0.5 | 0.63 mV | 3.4 mV | 0.59 mV |
+| first cut, 3 pF return | core candidate with 80/0.5 | 37.5 mV | 40.0 mV | 6.6 mV |
+| this balun | core candidate with 80/0.5 | -0.37 mV | 9.7 mV | 1.05 mV |
 
 The runs are scratch copies of the noise deck's netlist at tt (`signoff sim signoff/woomix.toml noise
 --corner tt` writes it), with `prf_dbm` at -200, the main transient cut at 200 ns, and the offset taken
 as the mean of `v(if_ip) - v(if_in)` (and of Q). It reads the same from 60 to 130 ns and from 130 to
-200 ns. With the first-cut balun the
-differential gate voltage lies 16 degrees from x of the I path and 113 degrees from x of Q, which is why
-I takes most of it. The 1.2 mV left with the symmetric stand-in is common to both paths and comes from
+200 ns. With the first-cut balun and core the differential gate voltage lies 16 degrees from x of the
+I path and 113 degrees from x of Q, which is why I takes most of it. The last two rows run the core
+candidate (commit a79d389 of the core's branch, with its bias block) in place of the first-cut core.
+Its 80/0.5 transconductors have twice the Cgd, so the first-cut balun gives it about 40 mV on both
+paths. With this balun the differential gate voltage is 6 times smaller and lies 31 degrees from x of
+Q, which is why Q keeps 9.7 mV. The 1.2 mV left with the symmetric stand-in is common to both paths and comes from
 the rest of the chain. The figure that `balun_ac.sp` prints for this is `common_to_differential_ohm`,
 the differential gate voltage for 1 A of common-mode current into each gate at 2.43 GHz: 48 ohm for
 the first-cut balun (34 ohm with the 80/0.5 gates) and 5.7 ohm for this one at tt.
