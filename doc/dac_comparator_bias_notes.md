@@ -84,6 +84,16 @@ last two decisions are each taken three times and the majority kept, a wrong dec
 votes, and a single vote may then fail with 2.1% instead of 0.13%. The noise term shrinks from 3 sigma
 to 2 sigma (2.2 to 1.5 mV at tt on the first-cut core), at four more SAR cycles (160 ns) a search.
 
+## Offset before calibration
+
+The DAC must cover the systematic offset plus 4 sigma of mismatch within its 64 mV. The systematic part
+was the balun's self-mixing of x (see the balun notes). In steady state at tt with the DAC at mid code
+it is 20.8 mV on I with the first-cut core and balun, 37.5 and 40.0 mV on I and Q with the core
+candidate and the first-cut balun, and -0.4 and 9.7 mV with the candidate and the retuned balun. With
+9.7 mV systematic, 4 sigma must stay under 54 mV, so the raw offset sigma must be 13.6 mV or less,
+against 14 mV in the plan's budget. The mismatch run has not been repeated with the candidate, whose
+doubled gain scales the transconductor's share of the raw offset with it.
+
 ## Bias
 
 | Port | Generator | tt | ss_cold | ss_hot | ff_hot |
