@@ -17,7 +17,9 @@ woomix DSB noise figure, an estimate from .noise at 32 frozen LO phases (ngspice
 * probe run: LO alone, summing nodes clamped, current taken over periods 8 and 9
 * main run: settle, frozen period, tone, IF settle, 101 ns record
 .param probe_periods=10
-.param settle_periods=14
+* The frozen period starts 70 ns in. At 11.5 ns the 80/0.5 core's gates sat 7 to 18 mV above
+* vbpair and the summing nodes still drifted by 25 mV over the tone record.
+.param settle_periods=85
 .param tone_on={(settle_periods+1)*tlo}
 .param tone_from={(settle_periods+13)*tlo}
 .param tstop={tone_from+101n}

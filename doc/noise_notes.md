@@ -33,7 +33,9 @@ The deck runs four steps in one ngspice session.
 2. A probe transient of 8.2 ns runs the LO with the I summing nodes clamped at their operating point
    through 1 ohm, and takes how much more current the running mixer draws from each node (333 uA at tt).
 3. The main transient runs the LO from time zero. It is sampled 32 times over one half-rate period from
-   11.5 ns, the tone starts at 12.3 ns, and the IF is recorded from 22.2 ns to 123.2 ns.
+   70.0 ns, the tone starts at 70.8 ns, and the IF is recorded from 80.7 ns to 181.7 ns. Until the
+   80/0.5 core the frozen period started at 11.5 ns, where that core's gates still sat 7 to 18 mV above
+   vbpair.
 4. For each of the 32 samples, the four LO bench sources are set to their value at that instant, the
    pair gates are set to their transient value, and `.noise` runs. With `option keepopinfo` the noise
    run keeps its operating point, so one solve a phase gives both the noise and the frozen node voltages.
@@ -169,6 +171,8 @@ is the output noise per unit of gain, which every attempt must lower.
 | 2, core candidate, retuned balun | ss_hot | 23.08 dB | 6.81 | 1.49e-14 | 3.2e-16 | 201 | 28% | 27% | 4% | 27% | 10% | 3% | 1% | 80 mV |
 | 3, core candidate, balun at 500 ohm | tt | 20.40 dB | 10.05 | 1.74e-14 | 1.7e-16 | 108 | 26% | 46% | 1% | 16% | 7% | 2% | 1% | 122 mV |
 | 3, core candidate, balun at 500 ohm | ss_hot | 22.80 dB | 7.04 | 1.49e-14 | 3.0e-16 | 188 | 28% | 27% | 4% | 27% | 10% | 3% | 1% | 79 mV |
+| 2 with the frozen period at 70 ns | tt | 20.59 dB | 9.75 | 1.71e-14 | 1.8e-16 | 113 | 26% | 46% | 1% | 17% | 7% | 2% | 1% | 120 mV |
+| 2 with the frozen period at 70 ns | ss_hot | 23.02 dB | 6.71 | 1.43e-14 | 3.2e-16 | 199 | 27% | 24% | 4% | 29% | 10% | 4% | 1% | 78 mV |
 
 The core candidate is commit a79d389 of the core's branch: transconductors 80/0.5 at the replica's
 density (0.71 mA a branch at tt, 0.58 mA at ss_hot), pairs 20/0.15, 530 fF coupling caps, stronger last
@@ -189,6 +193,11 @@ TIA and bleeders, not resized for 0.71 mA a branch and twice the gain, do not ho
 current there. The candidate with the first-cut balun fails there as well (Q path 8.8 dB of
 small-signal gain and an 11 dB gain change, I path 18.7 dB and 0.3 dB), so compression cannot decide
 the step-up on this candidate.
+
+Attempts 1 to 3 froze their phases at 11.5 ns, where the candidate's pair gates sat 7 to 18 mV above
+vbpair and the summing node drifted by 25 mV over the tone record at tt. The bench now freezes at
+70 ns, where the gate means lie within 0.1 mV of vbpair. Attempt 2 run that way moved by 0.04 dB at tt
+and 0.06 dB at ss_hot (last two rows of the table).
 
 **Attempt 3.** The same lattice retuned for 500 ohm (termination l = 3.36 um, the full 1 dB over
 400 ohm) gives A_b of 2.87 to 2.90 at tt in `balun_ac.sp` and 3% more G_emf, 0.23 dB at tt and 0.28 dB
@@ -217,10 +226,11 @@ row needs another 3.1 dB, which G_c (the swing of x) has to give.
   which lags by the chain delay. Only noise that passes the 150 fF coupling caps depends on this, and
   at 10 MHz they are about 100 kohm against the 22 kohm bias resistors.
 - The summing-node current is measured on the I path and sunk from the Q nodes as well. At ss_hot the
-  nodes still move by 30 mV over the tone record, so G_emf there is taken in a state that is not
-  quite steady.
-- The gates are still 8 to 10 mV above their running mean in the frozen period at ss_hot (0 to 2 mV at
-  tt), because the precharge is a fixed fraction of vdd.
+  summing node still falls by 14 mV over the tone record with the core candidate and the frozen period
+  at 70 ns (1.055 to 1.041 V, vsum is 1.039 V), so G_emf there is taken in a state that is not quite
+  steady.
+- The LO chains, the coupling caps and the bias resistors of the core candidate differ from the text
+  above (530 fF, about 11 kohm), so the third point holds with other numbers.
 - Only the I path is analysed. Q would need a second `.noise` output and a second tone measure.
 - Not run: ss_cold and ff_hot (the rows name tt and ss_hot only), mismatch, and the extracted core.
 - The estimate cannot be checked against a periodic noise analysis here, since ngspice has none.
