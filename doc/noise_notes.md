@@ -223,14 +223,12 @@ row needs another 3.1 dB, which G_c (the swing of x) has to give.
 - At a frozen phase the servo makes the bleeders carry that phase's mixer current, where in the running
   circuit they carry the average, so the bleeder noise follows the phase.
 - The LO chains sit at the DC response to the frozen source value, not at their state in the transient,
-  which lags by the chain delay. Only noise that passes the 150 fF coupling caps depends on this, and
-  at 10 MHz they are about 100 kohm against the 22 kohm bias resistors.
+  which lags by the chain delay. Only noise that passes the coupling caps depends on this, and at
+  10 MHz the core candidate's 530 fF are about 30 kohm against bias resistors of about 11 kohm.
 - The summing-node current is measured on the I path and sunk from the Q nodes as well. At ss_hot the
   summing node still falls by 14 mV over the tone record with the core candidate and the frozen period
   at 70 ns (1.055 to 1.041 V, vsum is 1.039 V), so G_emf there is taken in a state that is not quite
   steady.
-- The LO chains, the coupling caps and the bias resistors of the core candidate differ from the text
-  above (530 fF, about 11 kohm), so the third point holds with other numbers.
 - Only the I path is analysed. Q would need a second `.noise` output and a second tone measure.
 - Not run: ss_cold and ff_hot (the rows name tt and ss_hot only), mismatch, and the extracted core.
 - The estimate cannot be checked against a periodic noise analysis here, since ngspice has none.
