@@ -43,7 +43,7 @@ xdut rf lo0 lo45 lo180 lo225 ibias
 
 .control
 set num_threads=1
-save v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done) v(vdd) i(vdd)
+save v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done) v(strobe) v(vdd) i(vdd)
 tran 10p 610n 0 10p
 
 let if_i = v(if_ip) - v(if_in)
@@ -68,6 +68,6 @@ echo "power_mw = $&power_mw"
 
 set wr_singlescale
 set wr_vecnames
-wrdata system_tone.txt v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done)
+wrdata system_tone.txt v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done) v(strobe)
 .endc
 .end

@@ -247,7 +247,7 @@ def test_nf_dsb_rejects_bad_input():
 
 # bench post steps
 
-HEADER = "time v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done)"
+HEADER = "time v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done) v(strobe)"
 
 
 def tone_record(rf_amplitude, gains, phases, ratios=(0.0, 0.0)):
@@ -259,6 +259,7 @@ def tone_record(rf_amplitude, gains, phases, ratios=(0.0, 0.0)):
         half = cosine(t, amplitude / 2, F_IF, phase)
         columns += [0.9 + half + cosine(t, 0.01, F_LO), 0.9 - half + cosine(t, 0.01, F_LO)]
     columns.append(np.full_like(t, 1.8))
+    columns.append(np.where((t > 50e-9) & (t < 70e-9), 1.8, 0.0))
     return np.column_stack(columns)
 
 
@@ -290,6 +291,7 @@ def test_post_system(tmp_path, gain_i, gain_q, phase_i, phase_q):
     assert figures["gain_i_db"] == pytest.approx(20 * np.log10(gain_i), abs=0.01)
     assert figures["gain_q_db"] == pytest.approx(20 * np.log10(gain_q), abs=0.01)
     assert figures["phase_error_deg"] == pytest.approx(2.0, abs=0.05)
+    assert "first_cycle_drift_mv" in figures
 
 
 def test_post_system_measures_only_after_start(tmp_path):
@@ -396,6 +398,40 @@ def test_post_fails_without_run_folder_or_bench():
     assert result.returncode != 0
 
 
+# drift in the first search cycle
+
+def search_record(slopes, strobe_at=120e-9):
+    """Differential IF ramps of the given slopes (V/s) under LO ripple, strobe high for 20 ns."""
+    t = np.arange(0.0, 200e-9, 5e-12)
+    columns = [t, np.zeros_like(t)]
+    for slope in slopes:
+        ripple = cosine(t, 0.02, 2 * F_LO / 2) + cosine(t, 0.005, F_LO / 2)
+        columns += [0.9 + slope * t / 2 + ripple, 0.9 - slope * t / 2 - 0.5 * ripple]
+    columns.append(np.full_like(t, 1.8))
+    columns.append(np.where((t >= strobe_at) & (t < strobe_at + 20e-9), 1.8, 0.0))
+    return np.column_stack(columns)
+
+
+@pytest.mark.parametrize("slope_i, slope_q", [(1e6, -2.5e6), (-2.5e6, 1e6)])
+def test_first_cycle_drift_of_a_ramp(slope_i, slope_q):
+    data = search_record((slope_i, slope_q))
+    names = ("scale", "rf", "if_ip", "if_in", "if_qp", "if_qn", "done", "strobe")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+
+    # means over one LO period at each end, so the ramp is seen over 20 ns less that period
+    expected = 2.5e6 * (20e-9 - 1 / 1.215e9) * 1000
+    assert post.first_cycle_drift_mv(table) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("strobe_at", [5e-9, 300e-9])
+def test_first_cycle_drift_needs_a_whole_cycle(strobe_at):
+    data = search_record((1e6, 1e6), strobe_at)
+    names = ("scale", "rf", "if_ip", "if_in", "if_qp", "if_qn", "done", "strobe")
+    table = {name: data[:, index] for index, name in enumerate(names)}
+    with pytest.raises(post.PostError):
+        post.first_cycle_drift_mv(table)
+
+
 # settling
 
 def settling_record(tau):
@@ -410,20 +446,46 @@ def test_settle_time_of_an_exponential():
     assert measure.settle_time(t, v, 0.01, 2.7e-6) == pytest.approx(100e-9 * np.log(110), abs=2e-9)
 
 
-@pytest.mark.parametrize("first, second", [(50e-9, 200e-9), (200e-9, 50e-9)])
-def test_post_startup_takes_the_slowest_node(tmp_path, first, second):
-    t, fast = settling_record(first)
-    _, slow = settling_record(second)
-    nodes = {name: fast for name in post.STARTUP_NODES}
-    nodes["vbp_q"] = slow
-    columns = [t, np.full_like(t, 1.8)] + [nodes[name] for name in post.STARTUP_NODES]
-    header = "time vdd " + " ".join(post.STARTUP_NODES)
-    np.savetxt(tmp_path / "startup.txt", np.column_stack(columns), header=header, comments="", fmt="%.12e")
+def startup_record(path, lo_start, tau, slow_tau=None, if_tau=40e-9):
+    """Bias nodes settling from the later of a 20 ns supply ramp and lo_start, under LO ripple."""
+    t = np.arange(0.0, 800e-9, 20e-12)
+    reference = max(20e-9, lo_start)
+    after = np.clip(t - reference, 0.0, None)
+    ripple = cosine(t, 0.02, F_LO) * (t >= lo_start)
+    nodes = {name: 1.1 * (1 - np.exp(-after / tau)) + ripple for name in post.STARTUP_NODES}
+    if slow_tau:
+        nodes["vbp_q"] = 1.1 * (1 - np.exp(-after / slow_tau)) + ripple
+    nodes["if_ip"] = 0.9 + 0.05 * np.exp(-after / if_tau) + ripple
+    nodes["if_in"] = np.full_like(t, 0.9) + ripple
+    vdd = np.clip(t / 20e-9, 0.0, 1.0) * 1.8
+    lo0 = np.where((t >= lo_start) & (np.sin(2 * np.pi * F_LO / 2 * (t - lo_start)) >= 0), vdd, 0.0)
+    columns = [t, vdd, lo0] + [nodes[name] for name in post.STARTUP_NODES]
+    header = "time vdd lo0 " + " ".join(post.STARTUP_NODES)
+    np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.12e")
 
-    result, figures = run_post("startup", tmp_path, "--from", "0")
+
+@pytest.mark.parametrize("slow_in_late", [False, True])
+def test_post_startup_takes_the_slowest_node_of_either_case(tmp_path, slow_in_late):
+    startup_record(tmp_path / "startup_running.txt", 0.0, 20e-9, None if slow_in_late else 60e-9)
+    startup_record(tmp_path / "startup_late.txt", 300e-9, 20e-9, 60e-9 if slow_in_late else None)
+
+    result, figures = run_post("startup", tmp_path)
 
     assert result.returncode == 0, result.stderr
-    assert figures["settle_ns"] == pytest.approx(max(first, second) * np.log(110) * 1e9, abs=2.0)
+    assert figures["settle_ns"] == pytest.approx(60 * np.log(110), abs=2.0)
+    # 50 mV of differential IF falls under one DAC step of 2.4 mV at 40 ns ln(50/2.4)
+    assert figures["if_settle_ns"] == pytest.approx(40 * np.log(50 / 2.4), abs=2.0)
+    assert figures["reset_release_ns"] == pytest.approx(40 * np.log(50 / 2.4) - 60, abs=2.0)
+
+
+def test_post_startup_fails_without_the_lo_or_the_second_case(tmp_path):
+    startup_record(tmp_path / "startup_running.txt", 0.0, 20e-9)
+    result, _ = run_post("startup", tmp_path)
+    assert result.returncode != 0 and "startup_late.txt" in result.stderr
+
+    startup_record(tmp_path / "startup_late.txt", 900e-9, 20e-9)
+    result, _ = run_post("startup", tmp_path)
+    assert result.returncode != 0 and "LO never starts" in result.stderr
 
 
 def test_settle_time_fails_when_still_moving():

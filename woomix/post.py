@@ -82,8 +82,50 @@ def from_time(table, start):
     return {name: values[keep] for name, values in table.items()}
 
 
+CAL_CLOCK_PERIOD = 40e-9
+LO_PERIOD = 1 / 1.215e9
+
+
+def window_mean(t, v, start, length):
+    """Mean of v over [start, start + length], linear between samples."""
+    if start < t[0] or start + length > t[-1]:
+        raise PostError(f"window {start:g} to {start + length:g} s lies outside the record")
+    inside = (t > start) & (t < start + length)
+    edges = np.interp([start, start + length], t, v)
+    times = np.concatenate([[start], t[inside], [start + length]])
+    values = np.concatenate([[edges[0]], v[inside], [edges[1]]])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / length)
+
+
+def first_cycle_drift_mv(table):
+    """Worst change of the differential IF over I and Q during the first search cycle.
+
+    The first trial cycle starts on the rising clock edge half a clock period before the first
+    rising strobe, where the comparators decide. Each end is the mean over one LO period (ending
+    at the strobe, starting at the clock edge), so the LO ripple drops out.
+    """
+    t, strobe = table["scale"], table["strobe"]
+    level = 0.5 * strobe.max()
+    rising = np.flatnonzero((strobe[:-1] < level) & (strobe[1:] >= level))
+    if not rising.size or strobe.max() - strobe.min() < 0.5:
+        raise PostError("the strobe never rises")
+    first = rising[0]
+    t_strobe = t[first] + (level - strobe[first]) * (t[first + 1] - t[first]) / (strobe[first + 1] - strobe[first])
+    t_edge = t_strobe - CAL_CLOCK_PERIOD / 2
+
+    drifts = []
+    for path in ("i", "q"):
+        difference = table[f"if_{path}p"] - table[f"if_{path}n"]
+        start = window_mean(t, difference, t_edge, LO_PERIOD)
+        end = window_mean(t, difference, t_strobe - LO_PERIOD, LO_PERIOD)
+        drifts.append(1000 * (end - start))
+    return measure.worst_abs(drifts)
+
+
 def system(start=None):
-    table = from_time(read_wrdata(run_folder() / "system_tone.txt", TONE_COLUMNS + ("done",)), start)
+    whole = read_wrdata(run_folder() / "system_tone.txt", TONE_COLUMNS + ("done", "strobe"))
+    drift = first_cycle_drift_mv(whole)
+    table = from_time(whole, start)
 
     # no gain figure from a run whose search never finished
     if table["done"].min() < 0.5 * table["done"].max() or table["done"].max() < 0.5:
@@ -98,6 +140,7 @@ def system(start=None):
     return {
         "gain_db": measure.lowest(list(gains.values())),
         "phase_error_deg": measure.iq_phase_error_deg(phases["i"], phases["q"]),
+        "first_cycle_drift_mv": drift,
         "gain_i_db": gains["i"],
         "gain_q_db": gains["q"],
         "phase_i_deg": phases["i"],
@@ -125,18 +168,61 @@ def compression(start=None):
 
 STARTUP_NODES = ("vocm", "vsum", "vbn", "vbrf", "vbpair", "vbdac", "vbp_i", "vbp_q",
                  "sum_ip", "sum_in", "sum_qp", "sum_qn", "if_ip", "if_in", "if_qp", "if_qn")
+STARTUP_RECORDS = ("startup_running.txt", "startup_late.txt")
+
+# one DAC step at the IF output, and the shortest time from reset release to the first strobe
+# (release just ahead of a clock edge, two synchronizer edges, then half a cycle)
+DAC_STEP = 2.4e-3
+RELEASE_TO_STROBE = 60e-9
+
+
+def lo_average(t, v):
+    """v averaged over the LO period ending at each point of a uniform 10 ps grid."""
+    grid = np.arange(t[0], t[-1], 10e-12)
+    values = np.interp(grid, t, v)
+    width = max(1, int(round(LO_PERIOD / 10e-12)))
+    running = np.cumsum(np.concatenate([[0.0], values]))
+    averaged = (running[width:] - running[:-width]) / width
+    return grid[width - 1:], averaged
+
+
+def startup_reference(table):
+    """The later of supply valid (99% of its final value) and the first LO edge."""
+    t = table["scale"]
+    vdd = table["vdd"]
+    supply = t[np.flatnonzero(vdd >= 0.99 * vdd[-1])[0]]
+    lo = table["lo0"]
+    edges = np.flatnonzero((lo[:-1] < 0.5 * vdd[-1]) & (lo[1:] >= 0.5 * vdd[-1]))
+    if not edges.size:
+        raise PostError("the LO never starts")
+    return max(supply, t[edges[0]])
 
 
 def startup(start=None):
-    """Settling after the supply has reached its final value, slowest node first."""
-    table = read_wrdata(run_folder() / "startup.txt", STARTUP_NODES + ("vdd",))
-    t = table["scale"]
-    if start is None:
-        raise PostError("startup needs --from, the time at which the supply ramp ends")
-    final_from = t[-1] - 0.1 * (t[-1] - start)
-    settled = {name: measure.settle_time(t, table[name], 0.01, final_from) for name in STARTUP_NODES}
-    slowest = max(settled, key=settled.get)
-    return {"settle_ns": max(0.0, settled[slowest] - start) * 1e9}
+    """Settling from the later of supply valid and LO running, slowest node and slower case first."""
+    settle = []
+    if_settle = []
+    for name in STARTUP_RECORDS:
+        table = read_wrdata(run_folder() / name, STARTUP_NODES + ("vdd", "lo0"))
+        reference = startup_reference(table)
+        t = table["scale"]
+        final_from = t[-1] - 0.1 * (t[-1] - reference)
+        if final_from - reference < 100e-9:
+            raise PostError(f"{name}: the record ends {1e9 * (t[-1] - reference):.0f} ns after the reference")
+
+        for node in STARTUP_NODES:
+            grid, averaged = lo_average(t, table[node])
+            settle.append(measure.settle_time(grid, averaged, 0.01, final_from) - reference)
+        for path in ("i", "q"):
+            grid, averaged = lo_average(t, table[f"if_{path}p"] - table[f"if_{path}n"])
+            if_settle.append(measure.settle_time(grid, averaged, DAC_STEP, final_from) - reference)
+
+    worst_if = max(0.0, max(if_settle))
+    return {
+        "settle_ns": max(0.0, max(settle)) * 1e9,
+        "if_settle_ns": worst_if * 1e9,
+        "reset_release_ns": max(0.0, worst_if - RELEASE_TO_STROBE) * 1e9,
+    }
 
 
 F_LO_HALF = 1.215e9
