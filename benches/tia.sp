@@ -6,7 +6,7 @@ tia testbench: bandwidth, loop stability and DAC span with the mixer stand-in, D
 .include ../circuits/comparator.spice
 
 * Stand-in for the mixer core's DC current and output impedance, until the core exists: an NMOS
-* sink of about 0.55 mA and 150 fF of pair-device capacitance on each summing node, and the
+* sink of about 0.4 mA and 150 fF of pair-device capacitance on each summing node, and the
 * degenerated PMOS bleeders that move into the core.
 .subckt mixer_standin sum_p sum_n vbp sink_ref vdd vss
 xmref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,8 +31,8 @@ vmix vdd 0 {vdd}
 ibias vdd ibias dc 10u
 xbias ibias vbrf vbpair vbn vbdac vocm vsum vdd 0 bias
 
-* mixer: 50 uA reference for about 0.55 mA a side
-isink vdd sink_ref dc 50u
+* mixer: 36 uA reference for about 0.4 mA a side, the resized core's branch current
+isink vdd sink_ref dc 36u
 xmix sum_p sum_n vbp_mix sink_ref vdd 0 mixer_standin
 
 * Servo loop break between the TIA's vbp and the bleeder gates

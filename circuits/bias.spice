@@ -97,15 +97,29 @@ xccomp vgref vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * (at ff_hot) or below it, so xmst is off.
 xmst vdd nmir vgref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* reference start-up kick
+* At 1.7 V the diode xmpd holds nmir only one |Vtp| below vdd with no current, so xmst cannot
+* lift vgref, and the 2.4 uA tail alone took 130 ns to do it at ss_hot. xmkg lifts vgref until a
+* copy of xmref and its degeneration carries the 2 uA of xmkl2, about half the final current,
+* and then lets go, so the servo takes over below its final value at every corner.
+xmkl2 kickg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkr kickg vgref nkr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrkr nkr vss vss sky130_fd_pr__res_high_po w=0.5 l=37
+xmkg vdd kickg vgref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwkickg kickg vss 3f
+* estimated wire load
+
 * reference current, about 4.8 uA
 xmref nmir vgref nrd vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdeg nrd vss vss sky130_fd_pr__res_high_po w=0.5 l=37
 * The 25 kohm degeneration cuts the loop gain, so a 0.5 pF compensation cap gives
 * 64 degrees or more.
-xmpd nmir nmir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpr nref nmir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The nmir mirrors are 8/0.5 rather than 16/1, so the reference current charges a quarter
+* of the gate capacitance at power-up.
+xmpd nmir nmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpr nref nmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * eight copies feed the master, so vbdac settles in tens of ns against the DACs' 8 pF
-xmpo vbdac nmir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 m=8 mult=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpo vbdac nmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwmir nmir vss 5f
 * estimated wire load
 cwref nref vss 10f
@@ -140,7 +154,7 @@ cwvbdac vbdac vss 30f
 * the sense device would take about 1.5 times the load (the load runs at a higher Vsd
 * than its master), so the kick node sits near ground and xmkick is off. Fewer than
 * 8 units leave too little margin for mismatch.
-xmkl kick nmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmkl kick nmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmks kick vbdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmkick vdd kick vbdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwkick kick vss 3f

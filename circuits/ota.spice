@@ -8,12 +8,13 @@ xm2 stage_n inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=1 nf=4 ad=6.96 as=6.96 p
 * tail, 100 uA (10x the bias diode)
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=10 ad=14.5 as=14.5 pd=55.8 ps=65.8
 
-* First-stage loads: 40 uA fixed and 10 uA from the CMFB, which can move each load between
-* 40 and 60 uA. The small CMFB share keeps the CM loop slower than the differential one.
-xm3 stage_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 stage_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3b stage_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16
-xm4b stage_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=1 nf=2 ad=5.22 as=5.22 pd=19.16 ps=37.16
+* First-stage loads: 30 uA fixed and 20 uA from the CMFB, which can move each load between
+* 30 and 70 uA. The CMFB needs that much authority to pull the OTA out of overload at power-up,
+* where with a 10 uA share the outputs sat at the rail for 100 ns at ss_cold.
+xm3 stage_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xm4 stage_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xm3b stage_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1 nf=2 ad=3.92 as=3.92 pd=15.16 ps=29.16
+xm4b stage_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=13.5 l=1 nf=2 ad=3.92 as=3.92 pd=15.16 ps=29.16
 
 * NMOS second stage, so that the first-stage outputs sit one NMOS Vgs up and the input pair
 * keeps its drain headroom at ss_cold. Each also sinks the DC current of its feedback resistor.

@@ -22,10 +22,11 @@ xcs_n sum_n vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xra_p sum_p average vss sky130_fd_pr__res_high_po w=0.5 l=75
 xra_n sum_n average vss sky130_fd_pr__res_high_po w=0.5 l=75
 
-* Two stages. The PMOS common-source output reaches from about 0.1 V (bleeders at full
-* current, ss_cold) up to 1.5 V (bleeders off), and the 60 uA first stage slews the 5 pF
-* Miller capacitor at about 12 V/us, so the servo recovers within tens of ns when the
-* mixer current steps at power-up.
+* The bleeders are set in two parts. A 1/10 replica of a bleeder and its degeneration, fed
+* from a fixed sink, presets vbp within nanoseconds of the supply ramp to a little above the
+* branch current with the LO running. The servo then only trims that current down through xmo,
+* and its integrator starts from the trim's turn-on point (von), so it has little to slew.
+* An earlier servo built vbp from zero at power-up, and the OTA sat at a rail until 300 ns.
 
 * first stage, 60 uA. Two inversions, so vbp rises with the summing-node common mode.
 xms1 mirror vsum deg_ref vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,13 +37,23 @@ xms3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 
 xms4 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 xms5 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* output stage, PMOS pull-up against a 100 uA sink
-xmo vbp first vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
-xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=10 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bleeder replica, 60 uA for up to about 0.56 mA a bleeder
+xrep vbp vbp rep_s vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+xrrep vdd rep_s vss sky130_fd_pr__res_high_po w=2 l=16.5
+xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Miller compensation, nulling resistor near 1/gm of the output device
-xrzs first szero vss sky130_fd_pr__res_high_po w=1 l=4.5
-xccs szero vbp sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* trim, up to about 60 uA so that the bleeders can follow an idle LO
+xmo vbp first trim_s vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
+xrmo vdd trim_s vss sky130_fd_pr__res_high_po w=1 l=30
+
+* integrator, 5 pF
+xccs first von sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* trim start point, a copy of xmo at 5 uA
+xmon von von von_s vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
+xrmon vdd von_s vss sky130_fd_pr__res_high_po w=1 l=30
+xmsn von vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+xcvon von vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * summing-node clamps
 * At power-up the mixer current arrives within tens of ns, faster than the servo can follow,
@@ -70,4 +81,6 @@ cw_vcp vcp vss 3f
 cw_mirror mirror vss 3f
 cw_stail stail vss 3f
 cw_first first vss 3f
+cw_von von vss 3f
+cw_rep rep_s vss 3f
 .ends tia
