@@ -1,4 +1,4 @@
-woomix start-up: supply ramp 0 to vdd in 1 us with the LO inputs static
+woomix start-up: supply ramp with the LO running, then the LO started after the supply has settled
 .include ../circuits/balun.spice
 .include ../circuits/lo_driver.spice
 .include ../circuits/mixer_core.spice
@@ -9,17 +9,28 @@ woomix start-up: supply ramp 0 to vdd in 1 us with the LO inputs static
 .include ../circuits/bias.spice
 .include ../circuits/woomix.spice
 
-vdd vdd 0 pwl(0 0 1u {vdd})
+.param flo=1.215e9 tlo={1/flo} tedge=50p
+* LO start: 0 for the first run, after the supply and bias have settled for the second
+.param lo_start=0
+
+* supply ramps over 20 ns as in the system bench
+vdd vdd 0 pwl(0 0 20n {vdd})
 ibias vdd ibias dc 10u
 
-* LO inputs held low, RF port terminated
-rl0 lo0 0 50
-rl45 lo45 0 50
-rl180 lo180 0 50
-rl225 lo225 0 50
+* synthesizer LO phases, 50 ohm lines, held low until lo_start
+vl0 s0 0 pulse(0 {vdd} {lo_start+0*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vl45 s45 0 pulse(0 {vdd} {lo_start+1*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vl180 s180 0 pulse(0 {vdd} {lo_start+4*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vl225 s225 0 pulse(0 {vdd} {lo_start+5*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+rl0 s0 lo0 50
+rl45 s45 lo45 50
+rl180 s180 lo180 50
+rl225 s225 lo225 50
+
+* RF port terminated and silent
 rrf rf 0 50
 
-* DAC at mid code 100000, comparators idle
+* DAC at mid code 100000 and comparators idle, as logic levels through 1 kohm
 rd5i vdd dac_i5 1k
 rd5q vdd dac_q5 1k
 rdi0 dac_i0 0 1k
@@ -40,9 +51,14 @@ xdut rf lo0 lo45 lo180 lo225 ibias
 
 .control
 set num_threads=1
-save v(vdd) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vocm) v(xdut.vsum) v(xdut.vbn) v(xdut.vbrf)
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(lo0) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vocm) v(xdut.vsum) v(xdut.vbn) v(xdut.vbrf)
 + v(xdut.vbpair) v(xdut.vbdac) v(xdut.vbp_i) v(xdut.vbp_q) v(xdut.sum_ip) v(xdut.sum_in) v(xdut.sum_qp) v(xdut.sum_qn)
-tran 1n 3u 0 1n uic
+
+* LO running through the supply ramp
+* A 20 ps step cap is enough here, since every figure is an average over the LO period.
+tran 20p 400n 0 20p
 let vocm = v(xdut.vocm)
 let vsum = v(xdut.vsum)
 let vbn = v(xdut.vbn)
@@ -55,8 +71,24 @@ let sum_ip = v(xdut.sum_ip)
 let sum_in = v(xdut.sum_in)
 let sum_qp = v(xdut.sum_qp)
 let sum_qn = v(xdut.sum_qn)
-set wr_singlescale
-set wr_vecnames
-wrdata startup.txt vdd vocm vsum vbn vbrf vbpair vbdac vbp_i vbp_q sum_ip sum_in sum_qp sum_qn if_ip if_in if_qp if_qn
+wrdata startup_running.txt vdd lo0 vocm vsum vbn vbrf vbpair vbdac vbp_i vbp_q sum_ip sum_in sum_qp sum_qn if_ip if_in if_qp if_qn
+
+* LO idle until the bias has settled, as while the synthesizer locks
+alterparam lo_start=200n
+reset
+tran 20p 500n 0 20p
+let vocm = v(xdut.vocm)
+let vsum = v(xdut.vsum)
+let vbn = v(xdut.vbn)
+let vbrf = v(xdut.vbrf)
+let vbpair = v(xdut.vbpair)
+let vbdac = v(xdut.vbdac)
+let vbp_i = v(xdut.vbp_i)
+let vbp_q = v(xdut.vbp_q)
+let sum_ip = v(xdut.sum_ip)
+let sum_in = v(xdut.sum_in)
+let sum_qp = v(xdut.sum_qp)
+let sum_qn = v(xdut.sum_qn)
+wrdata startup_late.txt vdd lo0 vocm vsum vbn vbrf vbpair vbdac vbp_i vbp_q sum_ip sum_in sum_qp sum_qn if_ip if_in if_qp if_qn
 .endc
 .end
