@@ -17,7 +17,9 @@ woomix DSB noise figure, an estimate from .noise at 32 frozen LO phases (ngspice
 * probe run: LO alone, summing nodes clamped, current taken over periods 8 and 9
 * main run: settle, frozen period, tone, IF settle, 101 ns record
 .param probe_periods=10
-.param settle_periods=14
+* The frozen period starts 70 ns in. At 11.5 ns the 80/0.5 core's gates sat 7 to 18 mV above
+* vbpair and the summing nodes still drifted by 25 mV over the tone record.
+.param settle_periods=85
 .param tone_on={(settle_periods+1)*tlo}
 .param tone_from={(settle_periods+13)*tlo}
 .param tstop={tone_from+101n}
@@ -97,6 +99,8 @@ xdut rf lo0 lo45 lo180 lo225 ibias
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set filetype=ascii
+unset appendwrite
 
 * Every operating point of this circuit needs gmin stepping, so skip the plain Newton
 * attempt that always fails first. It saves about 1 s a phase.
@@ -306,7 +310,7 @@ while k lt phases
     alter igaq dc = $&value
     let value = current[3]
     alter igbq dc = $&value
-    noise v(if_ip,if_in) vrf dec 1 10meg 10meg
+    noise v(if_ip,if_in) vrf dec 1 10meg 10meg 1
     let density = onoise_spectrum*onoise_spectrum
     set noiseplot = $curplot
     setplot previous
@@ -327,7 +331,6 @@ while k lt phases
     let error_gaq[k] = 1e3*({$opplot}.gaq_op - gaq_run[k])
     let error_gbq[k] = 1e3*({$opplot}.gbq_op - gbq_run[k])
     let error_sum[k] = 1e3*({$opplot}.sum_op - sum_run[k])
-    destroy $noiseplot $opplot
 
     * one correction where a gate missed by more than 0.5 mV
     let gate_error = vector(4)
@@ -341,6 +344,15 @@ while k lt phases
     if passes gt 1
       let miss = 0
     end
+
+    * device contributions of the phase that is kept
+    if miss le 0.5
+      setplot $noiseplot
+      write noise_devices.raw
+      set appendwrite
+      setplot $benchplot
+    end
+    destroy $noiseplot $opplot
   end
 
   let time_ns = 1e9*phase_time[k]
