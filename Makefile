@@ -37,9 +37,9 @@ system: setup rtl
 characterize:
 	$(PYTHON) -m woomix.characterize $(CORNER)
 
-# doc/figures/x_waveform.png from the characterization runs at tt, ss_cold and ff_hot
+# doc/figures/x_waveform.png from the characterization runs at the four corners
 plots:
-	for corner in tt ss_cold ff_hot; do $(PYTHON) -m woomix.characterize $$corner || exit 1; done
+	for corner in tt ss_hot ss_cold ff_hot; do $(PYTHON) -m woomix.characterize $$corner || exit 1; done
 	$(PYTHON) -m woomix.plots
 
 # shortest benches at the crossed corners of benches/crossed_corners.toml, outside CI

@@ -112,7 +112,7 @@ def characterize(corner, params, folder, jobs=3):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m woomix.characterize")
-    parser.add_argument("corner", choices=sorted(corners.CORNERS))
+    parser.add_argument("corner", choices=sorted({**corners.CORNERS, **corners.CROSSED}))
     parser.add_argument("params", nargs="*", help="deck .param overrides as name=value")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--dbm", type=float, help="also run a port tone at this level, e.g. -20")

@@ -11,6 +11,18 @@ CORNERS = {
     "ff_hot": ("ff", "low", "low", 1.9, 85),
 }
 
+# crossings of the specification's ranges that the sign-off corners leave out (design runs only)
+CROSSED = {
+    "ff_hot_lowv": ("ff", "low", "low", 1.7, 85),
+    "ff_hot_highrc": ("ff", "high", "high", 1.9, 85),
+    "ff_cold": ("ff", "low", "low", 1.9, -40),
+    "ss_cold_lowrc": ("ss", "low", "low", 1.7, -40),
+    "ss_hot_lowrc": ("ss", "low", "low", 1.7, 85),
+    "ss_cold_highv": ("ss", "high", "high", 1.9, -40),
+    "sf_hot": ("sf", "nom", "nom", 1.7, 85),
+    "fs_hot": ("fs", "nom", "nom", 1.7, 85),
+}
+
 
 def _section(path, name):
     body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
@@ -27,7 +39,7 @@ def _section(path, name):
 
 
 def header(corner, pdk_root):
-    process, res, cap, vdd, temp = CORNERS[corner]
+    process, res, cap, vdd, temp = {**CORNERS, **CROSSED}[corner]
     library = Path(pdk_root) / "sky130A/libs.tech/combined/sky130.lib.spice"
     text = "\n".join(_section(library, process))
 

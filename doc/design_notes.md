@@ -213,13 +213,49 @@ would have timed the bench out. The deck now runs one transient in which reset i
 **Differential measures in the control block.** `meas ... v(a,b)` finds no vector when only v(a) and v(b)
 are saved, so the first system run measured no offset. The decks now build the difference with `let`.
 
-## Open failures
+**OTA held at a rail after power-up.** At ss_cold and ss_hot the search ended 30 and 33 mV off. With the
+summing nodes, vbp, the codes and the comparator outputs saved, the cause was the servo output vbp, which
+started from 0 V. The bleeders came up fully on, the summing nodes rose to 1.5 V and the IF outputs to
+1.6 V, and when the servo caught up the OTA flipped to its low rail: the outputs sat at 0.01 to 0.03 V
+from 130 to 230 ns at ss_hot, while the NMOS clamps held the summing nodes at 0.65 V. With its gates at
+1.5 V the input pair and its tail collapse to about 0.13 V, and a CMFB share of only 10 uA left 4 uA to
+recharge the Miller capacitor, about 100 ns. The OTA loads now have 30 uA fixed plus 20 uA from the CMFB
+(30 to 70 uA), and vbp is preset from a replica of the bleeder (next paragraph). At ss_cold the IF
+now moves by 0.065 mV during the first decision, against 17.3 mV with the bias fix alone, and the
+residual fell from 28.4 to 1.6 mV (system bench at ss_cold, before the TIA was resized for the new core).
 
-**Residual offset at the slow corners.** At ss_cold and ss_hot the search ends 30 and 33 mV away from
-zero, although the offset before the search is only 1 to 3 mV there. The IF output drifts for about
-100 ns after each DAC step at those corners, so later decisions see the tail of earlier steps. The cause
-is not yet found; the TIA's slower settling, the DAC reference and the comparator's kickback at 1.7 V are
-the candidates.
+**Servo preset.** A 1/10 replica of the bleeder, fed from a fixed sink, sets vbp within nanoseconds of the
+supply ramp, and the servo can only take current away from that point through a degenerated trim
+device. A 50 uA sink put the tia bench's operating point in the OTA's low-rail state at ss_cold, and a
+1.25 pF integrator gave 11.7 degrees of servo margin at tt (5 pF gives about 60). With the integrator
+capacitor tied to vdd the trim started from zero and had to slew more than 1 V, so the common mode
+stayed 0.2 to 0.35 V high for more than 300 ns. The integrator now returns to a copy of the trim device
+at 5 uA, so it starts where the trim turns on.
+
+**Late DAC reference.** vbdac came up 125 to 150 ns after the supply ramp at ss_hot and ss_cold. At
+1.7 V the diode on nmir holds that node one |Vtp| below vdd with no current, so the start-up device
+xmst could not lift vgref, and the 2.4 uA servo tail took 130 ns. A kick that pulled nmir down while a
+copy of the mirror carried less than 2.5 uA oscillated with a period of about 50 ns at ss_cold, and an
+inverter-driven follower stopped at about 0.75 V at every corner, short of the final value at ss_cold and
+above it at ff_hot. The kick now lets go when a copy of xmref with its own degeneration carries 2 uA,
+about half the final current, and the nmir mirrors are 8/0.5 instead of 16/1. The reference settles
+within 100 to 130 ns at the slow corners and ff_hot.
+
+**Balun phase error from a 3 pF return.** The 3 pF RF ground that lets vbrf settle within the supply ramp
+is 22 ohm at 2.44 GHz, which put 23 degrees of phase error between the gates at tt and 48 ohm of
+common-to-differential conversion. An inductor in series makes the bypass resonate at 2.44 GHz
+(`benches/balun_ac.sp`, `doc/balun_notes.md`).
+
+**Systematic offset on I.** The first cut had 18.5 mV on I before calibration at tt with no mismatch and
+0.3 mV on Q. Node x carries the doubled LO identically on both transconductors of a path, their Cgd
+couples it to the gates as common mode, and the unbalanced lattice turned part of it into a differential
+gate voltage at 2.43 GHz (5.2 mV), which the transconductors mix with x down to DC. A symmetric stand-in
+for the balun gave 1.2 mV, the 80/0.5 core on the first-cut balun 37.5 and 40.0 mV on I and Q, and on
+the retuned balun -0.4 and 9.7 mV (noise-deck netlists with the tone off, tt, 200 ns,
+`doc/balun_notes.md`). With 9.7 mV systematic, the raw offset sigma must stay at or below 13.6 mV for
+systematic plus 4 sigma to stay inside the 64 mV span.
+
+## Open failures
 
 **Noise figure.** The steady-state NF is 20.5 dB at tt and 23.7 dB at ss_hot (noise deck with its frozen
 period at 70 ns), against the 20 dB row. Two thirds of N_dev at tt is transconductor noise, most of it
