@@ -5,8 +5,8 @@ tia testbench: bandwidth, loop stability and DAC span with the mixer stand-in, D
 .include ../circuits/dac.spice
 .include ../circuits/comparator.spice
 
-* Stand-in for the mixer core's DC current and output impedance, until the core exists: an NMOS
-* sink of about 0.4 mA and 150 fF of pair-device capacitance on each summing node, and the
+* Stand-in for the mixer core's DC current and output impedance, because .ac cannot run with the
+* LO switching: an NMOS sink of about 0.57 mA and 150 fF of pair-device capacitance on each summing node, and the
 * degenerated PMOS bleeders that move into the core.
 .subckt mixer_standin sum_p sum_n vbp sink_ref vdd vss
 xmref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -17,10 +17,10 @@ cdev_p sum_p vss 150f
 cdev_n sum_n vss 150f
 
 * bleeders
-xrs_p vdd bleed_p vss sky130_fd_pr__res_high_po w=20 l=16.5
-xrs_n vdd bleed_n vss sky130_fd_pr__res_high_po w=20 l=16.5
-xmb_p sum_p vbp bleed_p vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=116 as=116 pd=423.2 ps=443.2
-xmb_n sum_n vbp bleed_n vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=116 as=116 pd=423.2 ps=443.2
+xrs_p vdd bleed_p vss sky130_fd_pr__res_high_po w=30 l=16.5
+xrs_n vdd bleed_n vss sky130_fd_pr__res_high_po w=30 l=16.5
+xmb_p sum_p vbp bleed_p vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
+xmb_n sum_n vbp bleed_n vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
 .ends mixer_standin
 
 * supplies: the TIA alone on vdd_tia so that its power can be read
@@ -31,8 +31,8 @@ vmix vdd 0 {vdd}
 ibias vdd ibias dc 10u
 xbias ibias vbrf vbpair vbn vbdac vocm vsum vdd 0 bias
 
-* mixer: 36 uA reference for about 0.4 mA a side, the resized core's branch current
-isink vdd sink_ref dc 36u
+* mixer: 52 uA reference for about 0.57 mA a side, the core's branch current at tt
+isink vdd sink_ref dc 52u
 xmix sum_p sum_n vbp_mix sink_ref vdd 0 mixer_standin
 
 * Servo loop break between the TIA's vbp and the bleeder gates

@@ -126,22 +126,22 @@ cwmir nmir vss 5f
 * estimated wire load
 cwref nref vss 10f
 
-* R_ref: 15 segments of the R_f unit (w=2, l=23.4), so I_unit * R_f = (vocm/3) / (15 * 16)
-xrr1 nref nr1 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr2 nr1 nr2 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr3 nr2 nr3 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr4 nr3 nr4 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr5 nr4 nr5 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr6 nr5 nr6 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr7 nr6 nr7 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr8 nr7 nr8 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr9 nr8 nr9 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr10 nr9 nr10 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr11 nr10 nr11 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr12 nr11 nr12 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr13 nr12 nr13 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr14 nr13 nr14 vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrr15 nr14 vss vss sky130_fd_pr__res_high_po w=2 l=23.4
+* R_ref: 15 segments of the R_f unit (w=2, l=14.6), so I_unit * R_f = (vocm/3) / (15 * 16)
+xrr1 nref nr1 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr2 nr1 nr2 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr3 nr2 nr3 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr4 nr3 nr4 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr5 nr4 nr5 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr6 nr5 nr6 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr7 nr6 nr7 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr8 nr7 nr8 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr9 nr8 nr9 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr10 nr9 nr10 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr11 nr10 nr11 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr12 nr11 nr12 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr13 nr12 nr13 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr14 nr13 nr14 vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrr15 nr14 vss vss sky130_fd_pr__res_high_po w=2 l=14.6
 
 * DAC unit-sink master: 128 units in parallel, 0.3 uA each
 xmdac vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=128 mult=128 ad=0.145 as=0.145 pd=1.58 ps=1.58

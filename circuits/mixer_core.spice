@@ -41,11 +41,12 @@ xpan sum_n ga xn vss sky130_fd_pr__nfet_01v8 w=27 l=0.2 nf=6 ad=3.92 as=5.22 pd=
 xpbn sum_n gb xn vss sky130_fd_pr__nfet_01v8 w=27 l=0.2 nf=6 ad=3.92 as=5.22 pd=28.7 ps=38.3
 
 * PMOS bleeders with degeneration, gates from the TIA servo
-* 200 um2 and 290 ohm keep sigma(dI) near 1.5 uA at 0.7 mA
-xbp sum_p vbp bsp vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=63.8 pd=420 ps=460
-xbn sum_n vbp bsn vdd sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=63.8 pd=420 ps=460
-xrdp vdd bsp vss sky130_fd_pr__res_high_po w=20 l=16.5
-xrdn vdd bsn vss sky130_fd_pr__res_high_po w=20 l=16.5
+* 300 um2 and about 190 ohm keep sigma(dI) near 2 uA at 0.65 mA and leave vbp
+* about 0.3 V at ss_cold, so the servo's preset sink stays saturated.
+xbp sum_p vbp bsp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
+xbn sum_n vbp bsn vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
+xrdp vdd bsp vss sky130_fd_pr__res_high_po w=30 l=16.5
+xrdn vdd bsn vss sky130_fd_pr__res_high_po w=30 l=16.5
 
 * estimated wire loads
 cwla la vss 5f

@@ -8,11 +8,11 @@ xota sum_n sum_p out_p out_n vocm vbn vdd vss ota
 vbreak_p if_p out_p dc 0
 vbreak_n if_n out_n dc 0
 
-* feedback: Rf about 4 kohm, Cf 1 pF for a 40 MHz pole at tt
-xrf_p if_p sum_p vss sky130_fd_pr__res_high_po w=2 l=23.4
-xrf_n if_n sum_n vss sky130_fd_pr__res_high_po w=2 l=23.4
-xcf_p if_p sum_p sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcf_n if_n sum_n sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* feedback: Rf about 2.5 kohm, Cf 1.6 pF for a 40 MHz pole at tt
+xrf_p if_p sum_p vss sky130_fd_pr__res_high_po w=2 l=14.6
+xrf_n if_n sum_n vss sky130_fd_pr__res_high_po w=2 l=14.6
+xcf_p if_p sum_p sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xcf_n if_n sum_n sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * summing-node filter for the 2.43 GHz common-mode current, 1 pF
 xcs_p sum_p vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -37,21 +37,21 @@ xms3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 
 xms4 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 xms5 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* bleeder replica, 60 uA for up to about 0.56 mA a bleeder
-xrep vbp vbp rep_s vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
-xrrep vdd rep_s vss sky130_fd_pr__res_high_po w=2 l=16.5
-xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* bleeder replica, 80 uA for up to about 0.75 mA a bleeder
+xrep vbp vbp rep_s vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=63.48 ps=84.64
+xrrep vdd rep_s vss sky130_fd_pr__res_high_po w=3 l=16.5
+xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * trim, up to about 60 uA so that the bleeders can follow an idle LO
 xmo vbp first trim_s vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
-xrmo vdd trim_s vss sky130_fd_pr__res_high_po w=1 l=30
+xrmo vdd trim_s vss sky130_fd_pr__res_high_po w=1 l=12
 
 * integrator, 5 pF
 xccs first von sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * trim start point, a copy of xmo at 5 uA
 xmon von von von_s vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
-xrmon vdd von_s vss sky130_fd_pr__res_high_po w=1 l=30
+xrmon vdd von_s vss sky130_fd_pr__res_high_po w=1 l=12
 xmsn von vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
 xcvon von vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -66,8 +66,8 @@ xrcr vdd vcn vss sky130_fd_pr__res_high_po w=0.35 l=430
 xcr vcn vcn vocm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc2 vdd vcp vss sky130_fd_pr__res_high_po w=0.5 l=215
 xrc3 vcp vss vss sky130_fd_pr__res_high_po w=0.5 l=115
-xcln_p vdd vcn sum_p vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xcln_n vdd vcn sum_n vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xcln_p vdd vcn sum_p vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xcln_n vdd vcn sum_n vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xclp_p vss vcp sum_p vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xclp_n vss vcp sum_n vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
