@@ -37,7 +37,7 @@ xms3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 
 xms4 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 xms5 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* bleeder replica, 80 uA for up to about 0.75 mA a bleeder
+* bleeder replica, 80 uA for up to about 0.8 mA a bleeder
 xrep vbp vbp rep_s vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=63.48 ps=84.64
 xrrep vdd rep_s vss sky130_fd_pr__res_high_po w=3 l=16.5
 xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -62,6 +62,9 @@ xcvon von vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * when a summing node falls to about vocm whatever the corner, and carry well under 1 uA
 * at vsum. The PMOS clamps (gate at 0.35 vdd) catch the upward run when the bleeders
 * come up before the mixer.
+* The NMOS clamps are 20/0.15 because at ss_cold a low-railed OTA output draws about 0.26 mA
+* through each R_f, more than the bleeders can add, and with 10/0.15 clamps the operating
+* point settled there (summing nodes at 0.76 V, IF at 20 mV).
 xrcr vdd vcn vss sky130_fd_pr__res_high_po w=0.35 l=430
 xcr vcn vcn vocm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc2 vdd vcp vss sky130_fd_pr__res_high_po w=0.5 l=215
