@@ -102,7 +102,7 @@ xmst vdd nmir vgref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 p
 * reference start-up kick
 * At 1.7 V the diode xmpd holds nmir only one |Vtp| below vdd with no current, so xmst cannot
 * lift vgref, and the 2.4 uA tail alone took 130 ns to do it at ss_hot. xmkg lifts vgref until a
-* copy of xmref and its degeneration carries the 2 uA of xmkl2, about half the final current,
+* copy of xmref and its degeneration carries the 2 uA of xmkl2, about a quarter of the final current,
 * and then lets go, so the servo takes over below its final value at every corner.
 xmkl2 kickg vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkr kickg vgref nkr vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -111,7 +111,7 @@ xmkg vdd kickg vgref vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 cwkickg kickg vss 3f
 * estimated wire load
 
-* reference current, about 4.8 uA
+* reference current, about 7.5 uA
 xmref nmir vgref nrd vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdeg nrd vss vss sky130_fd_pr__res_high_po w=0.5 l=37
 * The 25 kohm degeneration cuts the loop gain, so a 0.5 pF compensation cap gives
@@ -143,7 +143,7 @@ xrr13 nr12 nr13 vss sky130_fd_pr__res_high_po w=2 l=14.6
 xrr14 nr13 nr14 vss sky130_fd_pr__res_high_po w=2 l=14.6
 xrr15 nr14 vss vss sky130_fd_pr__res_high_po w=2 l=14.6
 
-* DAC unit-sink master: 128 units in parallel, 0.3 uA each
+* DAC unit-sink master: 128 units in parallel, about 0.47 uA each
 xmdac vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=128 mult=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcvbdac vbdac vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 cwvbdac vbdac vss 30f

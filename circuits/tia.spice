@@ -42,7 +42,9 @@ xrep vbp vbp rep_s vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd
 xrrep vdd rep_s vss sky130_fd_pr__res_high_po w=3 l=16.5
 xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* trim, up to about 60 uA so that the bleeders can follow an idle LO
+* trim, up to 45 uA at ss_cold and 65 uA at ff_hot
+* That is not enough to follow an idle LO all the way down. The summing nodes then rest on
+* the PMOS clamps (1.28 V at tt, 1.54 V at ss_cold) with the IF still at vocm.
 xmo vbp first trim_s vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
 xrmo vdd trim_s vss sky130_fd_pr__res_high_po w=1 l=12
 
