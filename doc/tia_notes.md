@@ -5,25 +5,42 @@ R_f and C_f from each output back to its summing node, a 1 pF MIM filter capacit
 node, and a servo that holds the summing-node common mode at vsum by driving the gates of the two
 PMOS bleeders in the mixer core. The TIA is inverting, and current sunk out of sum_p raises if_p.
 
+R_f is about 2.5 kohm (res_high_po w=2 l=14.6) and C_f 1.6 pF, so the feedback pole stays near
+40 MHz at tt. With the resized core (G_c about 2.0 mS at tt) that gives about 21 dB of whole-circuit
+gain. We dropped R_f from 4 kohm because the residual-offset budget carries three sigma of the IF
+noise at the comparator, and that term grows with R_f. The DAC span at the IF is a resistor ratio,
+because R_ref in the bias block is 15 segments of exactly the R_f unit. Any change of R_f must be
+made in both places.
+
 The OTA has an NMOS input pair, PMOS first-stage loads and an NMOS common-source second stage. We
 chose an NMOS second stage because sky130's pfet_01v8 has a threshold near 1 V. With a PMOS second
 stage the first-stage outputs would sit near 0.45 V at ss_cold and leave the input pair almost no
-drain headroom. The NMOS stage also sinks the 50 uA that each R_f carries. The output CMFB senses
-the output common mode with two 25 kohm resistors and steers 10 uA of each 50 uA first-stage load.
-The other 40 uA is fixed, which keeps the CM loop slower than the differential one.
+drain headroom. The NMOS stage also sinks the DC current of R_f, (vsum - vocm)/R_f or about 80 uA
+at tt. Each first-stage load is 30 uA fixed and 20 uA steered by the output CMFB, which senses the
+output common mode with two 25 kohm resistors.
 
-The servo has two stages. Its output is a PMOS common-source stage against a 100 uA NMOS sink,
-which reaches from about 0.1 V (bleeders at full current at ss_cold) to 1.5 V (bleeders off). The
-first stage is an NMOS pair with 10 kohm of degeneration and a 60 uA tail, Miller compensated with
-5 pF, so it slews at about 12 V/us and crosses over near 2.5 MHz, below the summing-node pole
-(R_f with C_s + C_f, about 15 MHz). An earlier servo with an NMOS output stage and a 3.7 uA first
-stage slewed at 1 V/us and could not turn the bleeders off, and the summing nodes ran to a rail at
-power-up (see the design notes).
+## Summing-node servo
+
+The servo sets the bleeder current to the branch current of the mixer plus the R_f and DAC
+currents, about 0.57 to 0.67 mA a bleeder with the LO running. It is built in two parts, so that
+the front end settles before the SAR search starts.
+
+The preset is a 1/10 replica of one bleeder and its degeneration (pfet 60/0.5 over res_high_po
+w=3 l=16.5) fed from an 80 uA NMOS sink on vbn. It sets vbp within nanoseconds of the supply ramp
+for about 0.8 mA a bleeder, a little above the largest branch current we expect.
+
+The trim is a PMOS (xmo, 24/0.5 over about 4 kohm) that pushes current into vbp and so takes
+current away from the preset. It is driven by a degenerated NMOS pair with a 60 uA tail that compares
+the average of the summing nodes with vsum. A 5 pF capacitor from its output to von integrates, and
+von is a copy of xmo at 5 uA, so the integrator starts at the trim's turn-on point and has little
+to slew. There are two inversions, so vbp rises with the summing-node common mode.
 
 Clamps keep the summing nodes inside the OTA's input range while the servo catches up at power-up.
 The NMOS clamps copy a 1 uA replica diode whose source sits on vocm, so they conduct only when a
-summing node falls to about vocm. The PMOS clamps (gate at 0.35 vdd) catch the upward run when the
-bleeders come up before the mixer current.
+summing node falls to about vocm. They are 20/0.15, twice the earlier size, because a lower R_f
+makes a railed-low OTA output pull more current out of the summing node (see the failures below).
+The PMOS clamps (gate at 0.35 vdd) catch the upward run when the bleeders come up before the mixer
+current.
 
 ## Sizes
 
@@ -31,15 +48,18 @@ bleeders come up before the mixer current.
 |---|---|---|
 | OTA input pair (xm1, xm2) | nfet W=24 L=1, 50 uA each | 24 um2 for offset |
 | OTA tail (xm5) | nfet W=50 L=1, 100 uA | 10x the vbn diode |
-| First-stage loads | pfet W=18 L=1 (40 uA, fixed) and W=4 L=0.5 (10 uA, CMFB) | CMFB range 40 to 60 uA |
-| Second stage (xm6, xm7) | nfet W=40 L=0.5, 182 uA | output pole, sinks R_f current |
+| First-stage loads | pfet W=13.5 L=1 (30 uA, fixed) and W=8 L=0.5 (20 uA, CMFB) | CMFB range 30 to 70 uA |
+| Second stage (xm6, xm7) | nfet W=40 L=0.5, about 210 uA | output pole, sinks the R_f current |
 | Second-stage loads (xm8, xm9) | pfet W=60 L=1, 130 uA | 15x the PMOS bias diode |
 | Miller network | R_z 1.5 kohm (w=1 l=3.44), C_c 0.5 pF | |
 | CMFB | sense 25 kohm each, pair nfet W=20 L=0.5, 20 uA tail | wide pair for tail headroom at ss_cold |
-| R_f | res_high_po w=2 l=23.4, 3.99 kohm at tt | |
-| C_f, C_s | MIM 22.2 x 22.2 um, 1.0 pF | RC pole 39.9 MHz at tt, 30.4 MHz at ss_hot |
-| Servo | averaging 50 kohm each, pair nfet W=4 L=2 with 10 kohm degeneration, 60 uA tail, output pfet W=24 L=0.5 against a 100 uA sink, Miller 1.5 kohm and 5 pF | slew 12 V/us |
-| Clamps | nfet 10/0.15 from a 1/0.15 replica on vocm, pfet 20/0.15 with gate at 0.35 vdd | off at vsum |
+| R_f | res_high_po w=2 l=14.6, about 2.5 kohm at tt | gain and offset budget |
+| C_f | MIM 28 x 28 um, 1.6 pF | RC pole near 40 MHz at tt |
+| C_s | MIM 22.2 x 22.2 um, 1.0 pF | summing-node filter |
+| Servo first stage | averaging 50 kohm each, pair nfet W=4 L=2 with 10 kohm degeneration, 60 uA tail | |
+| Preset | replica pfet W=60 L=0.5 over res w=3 l=16.5, sink nfet W=8 L=1 m=5 (80 uA) | 1/10 of a bleeder |
+| Trim | pfet W=24 L=0.5 over res w=1 l=12, start copy at 5 uA, 5 pF integrator | |
+| Clamps | nfet 20/0.15 from a 1/0.15 replica on vocm, pfet 20/0.15 with gate at 0.35 vdd | off at vsum |
 
 ### Bleeders for the mixer core
 
@@ -48,40 +68,53 @@ and a copy of them stands in `mixer_standin` of `benches/tia.sp`.
 
 | Part | Size |
 |---|---|
-| PMOS | pfet_01v8 W=400 L=0.5 nf=40, gate on vbp, drain on the summing node |
-| Source degeneration | res_high_po w=20 l=16.5 (about 290 ohm) to vdd |
+| PMOS | pfet_01v8 W=600 L=0.5 nf=60, gate on vbp, drain on the summing node |
+| Source degeneration | res_high_po w=30 l=16.5 (about 190 ohm) to vdd |
 
-Their current mismatch is sigma(dI) = 1.36 uA at 0.61 mA, from 75 pairs at tt_mm (seeds 1 to 3,
-25 pairs a run) with the gates at a fixed 0.47 V and the drains at 1.1 V. At ss_cold with
-0.73 mA each, the bleeders keep 0.29 V of Vds above Vdsat. Each bleeder puts about 1.0 pF of
-gate capacitance on vbp, and the servo compensation counts on it.
+The earlier 400/0.5 bleeders with 290 ohm needed vbp near 0.12 V at ss_cold, which left the
+preset sink no headroom. The wider device and smaller resistor hold vbp at about 0.31 V there.
+Their current mismatch has not been simulated at this size. Scaling the 75-pair figure of the
+400/0.5 device (1.36 uA at 0.61 mA) by the gate area and the higher effective transconductance
+gives about 1.7 uA.
 
 ## Figures
 
-The sign-off figures of the tia bench (`signoff sim signoff/woomix.toml tia --corner CORNER`, or the
-whole `signoff run`) are in the README's results table. The first pm_cm_deg line is the output CMFB
-loop, the second the summing-node servo. The bench now also holds the real bias block, the DAC (whose
-span it prints) and a comparator as the load on the outputs.
+Every figure below comes from `signoff sim signoff/woomix.toml BENCH --corner CORNER --samples 0 -j 1`
+on the sizes above, except the operating points, which come from scratch copies of the tia deck that
+the tia runs wrote (`op` with the stand-in's reference at 52 uA for the running LO and at 5 uA for an
+idle LO).
 
-The rest was run with plain ngspice in a scratch folder, on copies of the tia deck with the
-models loaded as sign-off loads them for the corner (ss and ff sections with the res and cap
-parameter files swapped), and is not in any committed bench:
+| Bench | Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| tia | bw_mhz | 43.7 | 32.7 | 33.9 | 48.7 |
+| tia | pm_dm_deg | 78.8 | 81.1 | 86.3 | 80.0 |
+| tia | pm_cm_deg, CMFB | 56.8 | 59.6 | 60.4 | 55.3 |
+| tia | pm_cm_deg, servo | 68.4 | 67.5 | 72.9 | 108.3 |
+| tia | dac_span_mv | 72.7 | 68.6 | 68.1 | 76.9 |
+| tia | TIA supply current (uA) | 517 | 512 | 496 | 534 |
+| compression | gain_db | 20.5 | 17.1 | 21.8 | 17.9 |
+| compression | gain_change_db | 0.13 | 0.17 | 0.24 | 0.05 |
+| startup | settle_ns, if_settle_ns | | | 218, 63 | |
+| system | gain_db | SYS_TT_GAIN | 17.3 | 22.0 | SYS_FF_GAIN |
+| system | residual_mv | SYS_TT_RES | 0.70 | 1.63 | SYS_FF_RES |
+| system | first_cycle_drift_mv | SYS_TT_DRIFT | 0.058 | 0.059 | SYS_FF_DRIFT |
 
-- Every device is saturated at ss_cold and ff_hot (`op`, then `show m : id vds vdsat`), with the
-  mixer sinks at 0, 0.55 and 0.64 to 0.69 mA. The smallest Vds - Vdsat is 47 mV on the CMFB tail
-  (xm14) at ss_cold, 64 mV on the servo output device at ss_cold and full current, and 74 mV on
-  the servo pair at ff_hot.
-- Over the same currents the servo holds the summing nodes within 2.5 mV (ss_cold) and 4.3 mV
-  (ff_hot) of vsum, with vbp between 0.17 and 1.05 V.
-- With the mixer sinks at 0 and at 0.64 to 0.69 mA, the lowest loop margin over the four corners
-  is 58.9 degrees (CMFB at ff_hot with no mixer current).
-- The output common mode stays within 22 mV of vocm over the corners. The error comes from the
-  CMFB pair's imbalance with the fixed load share.
-- In 30 seeds at tt_mm, with ideal 0.55 mA sinks in place of the stand-in's NMOS, the differential
-  IF offset has a sigma of 5.6 mV (OTA, R_f and bleeders). With the stand-in's NMOS sinks it is
-  23 mV, and the difference is the stand-in transconductor's share, not the TIA's.
-- After a 1 us supply ramp with 0.55 mA of mixer current, the summing-node common mode is within
-  1 mV of its final value by 2.2 us at ss_cold and by 2 us at tt.
+In the operating points with the LO running, every OTA device is saturated. The second stage
+(xm6) carries 187 uA at ss_cold and 221 uA at ff_hot, and the smallest margin is still the CMFB tail
+(xm14, Vds 0.149 V against Vdsat 0.102 V at ss_cold). The preset sink keeps 0.21 V above its Vdsat
+at ss_cold (vbp 0.31 V). The bleeders carry 0.64 to 0.68 mA with the trim at 14 to 18 uA, so the
+trim has room both ways. The NMOS clamps carry at most 0.5 uA at vsum (ff_hot).
+
+| Corner | vbp (V) | Bleeder (mA) | Trim (uA) | Sum node, idle LO (V) |
+|---|---|---|---|---|
+| tt | 0.557 | 0.665 | 16.2 | 1.28 |
+| ss_hot | 0.518 | 0.642 | 17.8 | 1.33 |
+| ss_cold | 0.312 | 0.675 | 14.4 | 1.54 |
+| ff_hot | 0.784 | 0.681 | 14.8 | 1.19 |
+
+With an idle LO the trim runs out (45 uA at ss_cold, 65 uA at ff_hot) and the summing nodes rest
+on the PMOS clamps, while the IF stays within 31 mV of vocm. The startup bench starts the LO from
+that state, and the IF settles 63 ns after the LO starts at ss_cold.
 
 ## How the loops are broken
 
@@ -97,17 +130,17 @@ earlier sizing.
 
 Each figure is a `meas` that the deck prints directly, so a measure that finds no crossing is
 reported as failed by sign-off rather than leaving an old value. Phase margin uses the principal
-phase at the crossover. With no mixer current, the circuit with the CMFB opened has
-right-half-plane poles between 100 kHz and 1 MHz, and the CMFB loop gain leads in phase by about
-250 degrees below its crossover. We take the cause to be the servo, which then has nothing
-holding the output common mode. The principal phase still gives the margin at the crossover, and
-closed-loop transients with differential and common-mode current steps at ss_cold and ff_hot,
-with no mixer current, settle with at most 2.2% overshoot.
+phase at the crossover.
+
+The testbench stands in for the mixer core with an NMOS sink of about 0.57 mA and 150 fF on each
+summing node, plus copies of the bleeders, because `.ac` cannot run with the LO switching. The
+real core's time-varying output impedance is only seen in the transient benches.
 
 ## Planted fault
 
 `tests/faults/tia_nulling_resistor.patch` draws the OTA's Miller nulling resistors ten times too
-long (11.6 kohm instead of 1.5 kohm). Run on a copy of the repository after `patch -p1`:
+long (11.6 kohm instead of 1.5 kohm). These figures come from a copy of the repository after
+`patch -p1` with R_f at 4 kohm, and have not been repeated at 2.5 kohm.
 
 | Corner | pm_dm_deg clean | pm_dm_deg with the patch |
 |---|---|---|
@@ -116,10 +149,32 @@ long (11.6 kohm instead of 1.5 kohm). Run on a copy of the repository after `pat
 | ss_cold | 86.4 | 12.7 |
 | ff_hot | 71.6 | 24.3 |
 
+## Design failures
+
+**Bleeders short of the branch current.** The 60 uA preset allowed at most 0.6 mA a bleeder, but
+the resized core needs 0.63 to 0.67 mA once the R_f and DAC currents are added. On the merged design
+the compression bench at ss_cold gave -28.6 dB of gain and 14.6 dB of gain change, with the servo out
+of range and the IF at a rail. The preset sink is now 80 uA, for about 0.8 mA a bleeder.
+
+**OTA latched low at ss_cold.** The first run with R_f at 2.5 kohm, the 80 uA preset, 600/0.5
+bleeders, the trim over res w=1 l=20 and 10/0.15 NMOS clamps met every tia figure at tt and ss_hot,
+but at ss_cold (tia bench) the operating point had the summing nodes at 0.76 V and the IF at 21 mV.
+The loop measures found no crossing, and the bench read 10.9 MHz and 19.4 mV of span. With the output
+railed low, each R_f draws about 0.26 mA out of its summing node, and the bleeders at full preset
+(0.82 mA) plus 46 uA of clamp current could not lift it back into the OTA's input range. The NMOS
+clamps are now 20/0.15, which gives the normal operating point at every corner.
+
+**Trim out of range.** In the same scratch operating points the trim over l=20 reached only 26 to
+29 uA at ss_cold. A 100 uA preset then left the summing nodes at 1.2 V, and the stand-in's reference
+at 40 uA in place of 52 uA left them at 1.1 V, both out of regulation. The trim resistor is now w=1 l=12, which gives
+45 uA at ss_cold.
+
 ## Open problems
 
-- The CMFB margin relies on the Norton injection described above, not on a zero-volt source.
-- The tia bench still uses `mixer_standin` (an NMOS sink of 0.55 mA with 150 fF on each summing
-  node, and copies of the core's bleeders) because `.ac` cannot run with the LO switching. The
-  real core's time-varying output impedance is only seen in the transient benches.
-- Only 30 mismatch seeds were run for the offset, in scratch, not by sign-off.
+- The servo's first-stage tail (xms5) sits in triode at every corner (Vds 31 to 83 mV against
+  a Vdsat of 0.1 to 0.14 V), so it carries 26 to 42 uA instead of 60 uA. The pair's 10 kohm
+  degeneration drops too much of vsum. The loop margins above include it.
+- The PMOS clamps conduct 15 uA at vsum at ff_hot with the LO running (0.1 uA at tt).
+- The bleeders' mismatch and their share of the output noise have not been simulated at 600/0.5.
+- The preset is a fixed sink on vbn. Routing vbrf into the TIA, so that the preset copies the
+  transconductor's current over corners, would need a new tia port.
