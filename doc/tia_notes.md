@@ -95,9 +95,9 @@ idle LO).
 | compression | gain_db | 20.5 | 17.1 | 21.8 | 17.9 |
 | compression | gain_change_db | 0.13 | 0.17 | 0.24 | 0.05 |
 | startup | settle_ns, if_settle_ns | | | 218, 63 | |
-| system | gain_db | SYS_TT_GAIN | 17.3 | 22.0 | SYS_FF_GAIN |
-| system | residual_mv | SYS_TT_RES | 0.70 | 1.63 | SYS_FF_RES |
-| system | first_cycle_drift_mv | SYS_TT_DRIFT | 0.058 | 0.059 | SYS_FF_DRIFT |
+| system | gain_db | 20.7 | 17.3 | 22.0 | 18.1 |
+| system | residual_mv | 1.40 | 0.70 | 1.63 | 1.27 |
+| system | first_cycle_drift_mv | 0.018 | 0.058 | 0.059 | 0.009 |
 
 In the operating points with the LO running, every OTA device is saturated. The second stage
 (xm6) carries 187 uA at ss_cold and 221 uA at ff_hot, and the smallest margin is still the CMFB tail
