@@ -5,9 +5,9 @@ tia testbench: bandwidth, loop stability and DAC span with the mixer stand-in, D
 .include ../circuits/dac.spice
 .include ../circuits/comparator.spice
 
-* Stand-in for the mixer core's DC current and output impedance, because .ac cannot run with the
-* LO switching: an NMOS sink of about 0.57 mA and 150 fF of pair-device capacitance on each summing node, and the
-* degenerated PMOS bleeders that move into the core.
+* Stand-in for the mixer core's DC current and output impedance, because .ac cannot run with
+* the LO switching: an NMOS sink of about 0.57 mA and 150 fF of pair-device capacitance on each
+* summing node, and copies of the core's degenerated PMOS bleeders.
 .subckt mixer_standin sum_p sum_n vbp sink_ref vdd vss
 xmref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rgate sink_ref sink_gate 10k

@@ -41,8 +41,8 @@ xpan sum_n ga xn vss sky130_fd_pr__nfet_01v8 w=27 l=0.2 nf=6 ad=3.92 as=5.22 pd=
 xpbn sum_n gb xn vss sky130_fd_pr__nfet_01v8 w=27 l=0.2 nf=6 ad=3.92 as=5.22 pd=28.7 ps=38.3
 
 * PMOS bleeders with degeneration, gates from the TIA servo
-* 300 um2 and about 190 ohm keep sigma(dI) near 2 uA at 0.65 mA and leave vbp
-* about 0.3 V at ss_cold, so the servo's preset sink stays saturated.
+* 300 um2 and about 190 ohm leave vbp near 0.3 V at ss_cold, so the servo's preset sink
+* stays saturated. Scaled from the 400/0.5 device, sigma(dI) is about 1.7 uA at 0.65 mA.
 xbp sum_p vbp bsp vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
 xbn sum_n vbp bsn vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
 xrdp vdd bsp vss sky130_fd_pr__res_high_po w=30 l=16.5
