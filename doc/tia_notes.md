@@ -94,7 +94,7 @@ idle LO).
 | tia | TIA supply current (uA) | 517 | 512 | 496 | 534 |
 | compression | gain_db | 20.5 | 17.1 | 21.8 | 17.9 |
 | compression | gain_change_db | 0.13 | 0.17 | 0.24 | 0.05 |
-| startup | settle_ns, if_settle_ns | | | 218, 63 | |
+| startup | settle_ns, if_settle_ns | | 281, 138 | 218, 63 | |
 | system | gain_db | 20.7 | 17.3 | 22.0 | 18.1 |
 | system | residual_mv | 1.40 | 0.70 | 1.63 | 1.27 |
 | system | first_cycle_drift_mv | 0.018 | 0.058 | 0.059 | 0.009 |
@@ -114,7 +114,7 @@ trim has room both ways. The NMOS clamps carry at most 0.5 uA at vsum (ff_hot).
 
 With an idle LO the trim runs out (45 uA at ss_cold, 65 uA at ff_hot) and the summing nodes rest
 on the PMOS clamps, while the IF stays within 31 mV of vocm. The startup bench starts the LO from
-that state, and the IF settles 63 ns after the LO starts at ss_cold.
+that state, and the IF settles 63 ns (ss_cold) and 138 ns (ss_hot) after the LO starts.
 
 ## How the loops are broken
 
