@@ -31,6 +31,8 @@ woomix DSB noise figure, an estimate from .noise at 32 frozen LO phases (ngspice
 .csparam first_phase={32*settle_periods}
 .csparam tone_first={32*(settle_periods+13)}
 .csparam phases=32
+.csparam tlo={tlo}
+.csparam tedge={tedge}
 
 * The operating point has every LO phase low, so the coupling caps start this far below
 * their running charge. With 0.42 vdd the gates are within 10 mV of their running mean by
@@ -71,8 +73,8 @@ rdq4 dac_q4 0 1k
 rstb strobe 0 1k
 
 * Pair-gate currents. They return to vbpair, so a gate sits at vbpair plus the drop on its
-* bias resistor and the replica is left alone. The pwl precharges the coupling caps at time
-* zero and the dc value holds a gate at a frozen phase. Both are set in the control block.
+* bias resistor and the replica is left alone. They precharge the coupling caps in the main
+* run's operating point and hold a gate at a frozen phase. Both are set in the control block.
 igai xdut.vbpair xdut.xcore.xi.ga dc 0 pwl(0 0 10p 0)
 igbi xdut.vbpair xdut.xcore.xi.gb dc 0 pwl(0 0 10p 0)
 igaq xdut.vbpair xdut.xcore.xq.ga dc 0 pwl(0 0 10p 0)
@@ -86,10 +88,37 @@ vclin clin 0 dc 0
 
 * Summing-node currents, sunk at time zero only. The servo takes them up in the operating
 * point, so the bleeders start at the current that the running mixer draws.
+* A preset goes in both the dc value and the pwl at time zero. ngspice 45 takes the dc value
+* when Newton or gmin stepping converges, and the t = 0 value when it falls back to a
+* transient operating point.
 isip xdut.sum_ip 0 dc 0 pwl(0 0 10p 0)
 isin xdut.sum_in 0 dc 0 pwl(0 0 10p 0)
 isqp xdut.sum_qp 0 dc 0 pwl(0 0 10p 0)
 isqn xdut.sum_qn 0 dc 0 pwl(0 0 10p 0)
+
+* Frozen-point holds, open outside the phase loop. In the loop the 1 ohm series resistors
+* pin the summing-node common mode and the servo integrator (node first) of each TIA to their
+* running values at DC only. A 1 H inductor is 63 Mohm at 10 MHz, so the holds add neither
+* loop gain nor noise to the .noise run. The common-mode hold feeds back through current
+* sources, so the differential summing-node voltage stays free.
+ecmi cmi 0 vol='(v(xdut.sum_ip) + v(xdut.sum_in))/2'
+ecmq cmq 0 vol='(v(xdut.sum_qp) + v(xdut.sum_qn))/2'
+rhci cmi hci_r 1e12
+rhcq cmq hcq_r 1e12
+lhci hci_r hci 1
+lhcq hcq_r hcq 1
+vhci hci 0 dc 0
+vhcq hcq 0 dc 0
+fhcip xdut.sum_ip 0 vhci 0.5
+fhcin xdut.sum_in 0 vhci 0.5
+fhcqp xdut.sum_qp 0 vhcq 0.5
+fhcqn xdut.sum_qn 0 vhcq 0.5
+vhfi hfi 0 dc 0
+vhfq hfq 0 dc 0
+rhfi hfi hfi_r 1e12
+rhfq hfq hfq_r 1e12
+lhfi hfi_r xdut.xtia_i.first 1
+lhfq hfq_r xdut.xtia_q.first 1
 
 xdut rf lo0 lo45 lo180 lo225 ibias
 + dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5
@@ -151,17 +180,17 @@ let current = target/slope
 let current = target/(slope + bow*current)
 let current = target/(slope + bow*current)
 let value = current[0]
+alter igai dc = $&value
 alter @igai[pwl] = [ 0 $&value 10p 0 ]
 let value = current[1]
+alter igbi dc = $&value
 alter @igbi[pwl] = [ 0 $&value 10p 0 ]
 let value = current[2]
+alter igaq dc = $&value
 alter @igaq[pwl] = [ 0 $&value 10p 0 ]
 let value = current[3]
+alter igbq dc = $&value
 alter @igbq[pwl] = [ 0 $&value 10p 0 ]
-alter igai dc = 0
-alter igbi dc = 0
-alter igaq dc = 0
-alter igbq dc = 0
 
 * Extra current that the running mixer draws from each summing node. The servo would take
 * microseconds to follow it, and at ss_hot the nodes fall to ground first, so it is
@@ -188,6 +217,10 @@ alter rclin = 1e12
 let sink_ua = 1e6*sink
 echo running mixer draws $&sink_ua uA more from each summing node, sunk at time zero
 let value = sink
+alter isip dc = $&value
+alter isin dc = $&value
+alter isqp dc = $&value
+alter isqn dc = $&value
 alter @isip[pwl] = [ 0 $&value 10p 0 ]
 alter @isin[pwl] = [ 0 $&value 10p 0 ]
 alter @isqp[pwl] = [ 0 $&value 10p 0 ]
@@ -197,6 +230,7 @@ alter @isqn[pwl] = [ 0 $&value 10p 0 ]
 save v(if_ip) v(if_in) v(s0) v(s45) v(s180) v(s225) v(xdut.vbpair) v(xdut.sum_ip)
 save v(xdut.xcore.xi.ga) v(xdut.xcore.xi.gb) v(xdut.xcore.xq.ga) v(xdut.xcore.xq.gb)
 save v(xdut.xcore.xi.xp) v(xdut.xcore.xq.xp)
+save v(xdut.sum_in) v(xdut.sum_qp) v(xdut.sum_qn) v(xdut.xtia_i.first) v(xdut.xtia_q.first)
 tran $&tstep $&tstop 0 10p
 set tranplot = $curplot
 delete all
@@ -226,6 +260,12 @@ let xi_run = v(xdut.xcore.xi.xp)[first_phase,last_phase]
 let xq_run = v(xdut.xcore.xq.xp)[first_phase,last_phase]
 let sum_run = v(xdut.sum_ip)[first_phase,last_phase]
 let vbpair_run = v(xdut.vbpair)[first_phase,last_phase]
+let cmi_all = (v(xdut.sum_ip) + v(xdut.sum_in))/2
+let cmq_all = (v(xdut.sum_qp) + v(xdut.sum_qn))/2
+let cmi_run = cmi_all[first_phase,last_phase]
+let cmq_run = cmq_all[first_phase,last_phase]
+let firsti_run = v(xdut.xtia_i.first)[first_phase,last_phase]
+let firstq_run = v(xdut.xtia_q.first)[first_phase,last_phase]
 
 setplot new
 set toneplot = $curplot
@@ -250,6 +290,10 @@ let xi_run = {$runplot}.xi_run
 let xq_run = {$runplot}.xq_run
 let sum_run = {$runplot}.sum_run
 let vbpair_run = {$runplot}.vbpair_run
+let cmi_run = {$runplot}.cmi_run
+let cmq_run = {$runplot}.cmq_run
+let firsti_run = {$runplot}.firsti_run
+let firstq_run = {$runplot}.firstq_run
 let sum_tone = {$runplot}.sum_tone
 destroy $runplot $toneplot
 
@@ -277,17 +321,49 @@ let error_sum = 0*phase_time
 * The noise run leaves its operating point in a plot of its own, so one solve a phase
 * gives both the noise and the distance from the running state.
 option keepopinfo
+
+* A frozen point that misses gmin and source stepping falls back to a transient operating
+* point, which runs every source from its t = 0 value. Every source is therefore made
+* constant at its frozen value, or such a point lands with the LO low, the gates at the
+* precharge and the summing-node sinks on.
+alter isip dc = 0
+alter isin dc = 0
+alter isqp dc = 0
+alter isqn dc = 0
+alter @isip[pwl] = [ 0 0 10p 0 ]
+alter @isin[pwl] = [ 0 0 10p 0 ]
+alter @isqp[pwl] = [ 0 0 10p 0 ]
+alter @isqn[pwl] = [ 0 0 10p 0 ]
+alter rhci = 1
+alter rhcq = 1
+alter rhfi = 1
+alter rhfq = 1
+
 let k = 0
 while k lt phases
   * LO sources at their value at this phase
   let value = lo0_run[k]
   alter vl0 dc = $&value
+  alter @vl0[pulse] = [ $&value $&value 0 $&tedge $&tedge $&tlo $&tlo ]
   let value = lo45_run[k]
   alter vl45 dc = $&value
+  alter @vl45[pulse] = [ $&value $&value 0 $&tedge $&tedge $&tlo $&tlo ]
   let value = lo180_run[k]
   alter vl180 dc = $&value
+  alter @vl180[pulse] = [ $&value $&value 0 $&tedge $&tedge $&tlo $&tlo ]
   let value = lo225_run[k]
   alter vl225 dc = $&value
+  alter @vl225[pulse] = [ $&value $&value 0 $&tedge $&tedge $&tlo $&tlo ]
+
+  * summing-node common mode and servo integrator at their running values
+  let value = cmi_run[k]
+  alter vhci dc = $&value
+  let value = cmq_run[k]
+  alter vhcq dc = $&value
+  let value = firsti_run[k]
+  alter vhfi dc = $&value
+  let value = firstq_run[k]
+  alter vhfq dc = $&value
 
   * gate currents from the bias resistor I-V
   let target = vector(4)
@@ -304,12 +380,16 @@ while k lt phases
   while miss gt 0.5
     let value = current[0]
     alter igai dc = $&value
+    alter @igai[pwl] = [ 0 $&value 10p $&value ]
     let value = current[1]
     alter igbi dc = $&value
+    alter @igbi[pwl] = [ 0 $&value 10p $&value ]
     let value = current[2]
     alter igaq dc = $&value
+    alter @igaq[pwl] = [ 0 $&value 10p $&value ]
     let value = current[3]
     alter igbq dc = $&value
+    alter @igbq[pwl] = [ 0 $&value 10p $&value ]
     noise v(if_ip,if_in) vrf dec 1 10meg 10meg 1
     let density = onoise_spectrum*onoise_spectrum
     set noiseplot = $curplot
@@ -322,7 +402,13 @@ while k lt phases
     let xi_op = v(xdut.xcore.xi.xp)
     let xq_op = v(xdut.xcore.xq.xp)
     let sum_op = v(xdut.sum_ip)
+    let hold_op = vector(4)
+    let hold_op[0] = 1e6*i(vhci)
+    let hold_op[1] = 1e6*i(vhcq)
+    let hold_op[2] = 1e6*i(vhfi)
+    let hold_op[3] = 1e6*i(vhfq)
     setplot $benchplot
+    let hold = {$opplot}.hold_op
     let n_dev[k] = {$noiseplot}.density
     let error_xi[k] = 1e3*({$opplot}.xi_op - xi_run[k])
     let error_xq[k] = 1e3*({$opplot}.xq_op - xq_run[k])
@@ -372,6 +458,11 @@ while k lt phases
   let e5 = errors[5]
   let e6 = error_sum[k]
   echo frozen_error_mv = $&worst (phase $&k at $&time_ns ns, $&passes runs: x_i $&e0, x_q $&e1, gates $&e2 $&e3 $&e4 $&e5, sum_ip $&e6 mV)
+  let h0 = hold[0]
+  let h1 = hold[1]
+  let h2 = hold[2]
+  let h3 = hold[3]
+  echo hold currents at phase $&k: common mode $&h0 $&h1 uA, integrator $&h2 $&h3 uA
   let k = k + 1
 end
 
