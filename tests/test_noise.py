@@ -228,6 +228,7 @@ def test_phase_average_of_unequal_values(tmp_path, order):
     assert result.returncode == 0, result.stderr
     assert figures["nf_dsb_db"] == pytest.approx(10 * np.log10(1 + 300.15 / 290 + 100), abs=0.01)
     assert figures["frozen_x_error_max_mv"] == pytest.approx(111.0)
+    assert figures["frozen_sum_error_max_mv"] == pytest.approx(20.0)
 
 
 @pytest.mark.parametrize("values", [[1.0, 3.0, 2.0, 6.0], [6.0, 2.0, 3.0, 1.0]])

@@ -227,7 +227,7 @@ def startup(start=None):
 
 F_LO_HALF = 1.215e9
 NOISE_PHASES = 32
-NOISE_PHASE_COLUMNS = ("n_dev", "error_xi", "error_xq", "error_gai", "error_gbi", "error_gaq", "error_gbq")
+NOISE_PHASE_COLUMNS = ("n_dev", "error_xi", "error_xq", "error_gai", "error_gbi", "error_gaq", "error_gbq", "error_sum")
 GATE_ERRORS = ("error_gai", "error_gbi", "error_gaq", "error_gbq")
 
 # The deck sets each gate by a current from the bias resistor's I-V, which lands within microvolts.
@@ -321,6 +321,7 @@ def noise(start=None):
         "phases_averaged": float(phases["n_dev"].size),
         "frozen_x_error_max_mv": measure.worst_abs(np.concatenate([phases["error_xi"], phases["error_xq"]])),
         "frozen_gate_error_max_mv": gate_error,
+        "frozen_sum_error_max_mv": measure.worst_abs(phases["error_sum"]),
     }
     figures.update(noise_shares(folder, phases["n_dev"]))
     return figures
