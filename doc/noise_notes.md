@@ -44,9 +44,26 @@ The pair gates are AC coupled and biased from vbpair through res_high_po, so a p
 would put all four at vbpair. Bench current sources hold each gate at its transient value instead. They
 are connected from vbpair to the gate, so their current flows round the bias resistor and vbpair itself
 does not move, which makes the gate voltage a function of the current alone. The current comes from the
-quadratic I-V, and one correction runs if a gate misses by more than 0.5 mV. So far none has (the gates
-land within 2 uV). An ideal current source adds no noise and no conductance, so the small-signal circuit
-is the one that runs.
+quadratic I-V, and one correction runs if a gate misses by more than 0.5 mV. On the integrated design
+none has (the gates land within 8 uV, and the 7 kohm resistor fits with no curvature). An ideal current
+source adds no noise and no conductance, so the small-signal circuit is the one that runs.
+
+Two slow states of each TIA are held as well, because a DC solve has no memory of them. The servo's
+5 pF integrator would be open, so its first stage would try to set the summing nodes to vsum at every
+phase, and the summing-node caps would be open, so the phase's common-mode current mismatch (up to
+0.9 mA at ss_hot) would move the nodes by hundreds of millivolts. In the phase loop the bench pins the
+integrator node (first) and the common mode of the summing nodes to their transient values. Each hold is
+a bench source behind 1 ohm and a 1 H inductor, and the common-mode one senses the mean of the two nodes
+and feeds both through current-controlled current sources, so the differential voltage stays free. At DC
+the holds carry the current that the running circuit puts into the integrator and the summing caps. At
+10 MHz the inductor is 63 Mohm, so the holds add no loop gain and no noise to the `.noise` run. Outside
+the loop the 1 ohm resistors are 1e12 ohm. The deck prints the hold currents of every phase, and the post
+step reports the worst summing-node distance (`frozen_sum_error_max_mv`).
+
+Every frozen source is constant at its frozen value, with the LO pulses flattened and the pwl of every
+gate source and summing-node sink set to its dc value. A frozen point that misses gmin and source
+stepping falls back to ngspice's transient operating point, which runs the sources from their t = 0
+value. For the same reason the presets below go into both the dc value and the pwl.
 
 Two presets keep the transients short, and both act at time zero only (their sources are zero after
 10 ps):
@@ -85,6 +102,7 @@ in the frozen period and over the tone record.
 | phases_averaged | number of frozen phases |
 | frozen_x_error_max_mv | largest distance of x (either path) from the transient |
 | frozen_gate_error_max_mv | largest distance of a gate from the transient |
+| frozen_sum_error_max_mv | largest distance of sum_ip from the transient |
 | noise_GROUP_pct | share of N_dev from one device group, summed over the phases before it is divided by N_dev |
 
 The groups are taken from the instance path: the transconductors (`xg*` in the core, channel and
@@ -102,6 +120,40 @@ phases, from another run, or whose groups do not add up. `tests/test_noise.py` c
 known answers.
 
 ## Results
+
+### Integrated design
+
+The integrated design has the resized core (0.35/7.5 gate bias resistors of about 7 kohm, 740 fF
+coupling caps) and the TIA with R_f of 2.5 kohm, 600/0.5 bleeders and the replica-preset servo. The runs
+are `signoff sim signoff/woomix.toml noise --corner tt -j 1 --out /tmp/nfix_tt2` and
+`--corner ss_hot -j 1 --out /tmp/nfix_ss3` (schematic, bench with the holds).
+
+| Corner | nf_dsb_db | G_emf | N_dev | Frozen x error, median and worst | Gates, worst | sum_ip, worst |
+|---|---|---|---|---|---|---|
+| tt | 19.60 dB | 6.25 | 5.57e-15 V^2/Hz | 37 mV, 133 mV | 3.8 uV | 1.3 mV |
+| ss_hot | 24.44 dB | 3.27 | 4.73e-15 V^2/Hz | 21 mV, 63 mV | 0.5 uV | 0.9 mV |
+
+tt meets the 20 dB row by 0.4 dB and ss_hot misses it by 4.4 dB. Both miss the 14 dB stretch row.
+The output noise moves from 1.1e-15 to 1.1e-14 V^2/Hz over the phases at tt. In the phase loop the
+common-mode hold carries -0.71 to +1.32 mA at tt and -0.88 to +0.90 mA at ss_hot, and the integrator
+hold 1.7 to 4 uA. The latter means the servo still slews its 5 pF at 70 ns, and the summing node moves
+from 1.078 V to 1.086 V over the tone record at tt and from 0.975 V to 1.005 V at ss_hot, so G_emf is
+not yet taken in steady state.
+
+| Group | tt share | ss_hot share |
+|---|---|---|
+| transconductor channel | 24.3% | 22.7% |
+| transconductor flicker | 40.5% | 18.6% |
+| pair channel | 2.6% | 6.6% |
+| pair flicker | 12.8% | 22.4% |
+| bleeders and their degeneration | 12.4% | 17.4% |
+| OTA | 4.8% | 8.7% |
+| R_f | 1.4% | 2.3% |
+| balun | 0.4% | 0.3% |
+| DAC | 0.5% | 0.8% |
+| other | 0.1% | 0.3% |
+
+### First cut
 
 Made with `signoff sim signoff/woomix.toml noise --corner tt` and `--corner ss_hot` (schematic, one
 ngspice thread each) on the first-cut core (transconductors 40/0.5, pairs 10/0.15, 250 fF coupling caps)
@@ -213,15 +265,34 @@ same current, and the channel term with gm per unit of G_c. The pairs' flicker (
 their gate area at the same drive, and the bleeders (7 to 10%) with more degeneration. At ss_hot the
 row needs another 3.1 dB, which G_c (the swing of x) has to give.
 
+## Frozen points on the integrated design
+
+The first run on the integrated design (`signoff sim signoff/woomix.toml noise --corner tt -j 1 --out
+/tmp/lead_noise2_tt`) failed the landing check with gates up to 1.7 V off, sum_ip about 300 mV off and
+N_dev near 1e-16 V^2/Hz in 26 of the 32 phases. In those phases dynamic gmin, true gmin and source
+stepping all failed, and ngspice 45 fell back to its transient operating point. That solve runs every
+source from its t = 0 value, so the LO pulses were low, the gate sources gave the precharge current
+(every gate at vbpair - 0.42 vdd, -0.204 V) and the summing-node sinks were on, whatever dc value the
+phase had set. The fix makes every source constant at its frozen value. The same mechanism means that
+the presets of the main run only ever acted through the fallback, so they now go into the dc value too.
+The main run's operating point still falls back, so the transient is unchanged.
+
+With the sources fixed but no holds (`--out /tmp/nfix_tt1` and `/tmp/nfix_ss1`) the gates landed within
+8 uV, but sum_ip lay -243 to +290 mV from the transient at tt and up to 427 mV at ss_hot, because the
+DC solve closes the servo loop and opens the summing caps. That run gave 20.72 dB at tt and 22.28 dB at
+ss_hot, with the OTA at 28% of N_dev in both and one ss_hot phase at 4e-18 V^2/Hz. Holding the
+summing-node common mode and the integrator brings sum_ip within 1.3 mV and gives the figures above
+(19.60 dB and 24.44 dB). The holds also let gmin stepping converge in every frozen phase.
+
 ## Open problems
 
-- The frozen point is not the running circuit. Away from the gate crossings x lies 18 to 27 mV
-  (median) from the transient. Part of that is the summing node, which the servo sets in the operating
-  point, up to 20 mV from the transient at tt and 20 to 42 mV at ss_hot. Near the crossings x misses by
-  up to 81 mV at tt on the first-cut core and 122 mV on the core candidate, because there it moves fast
-  and the pair carries the charging current of the node as well as the transconductor's.
-- At a frozen phase the servo makes the bleeders carry that phase's mixer current, where in the running
-  circuit they carry the average, so the bleeder noise follows the phase.
+- The frozen x is not the running one. With the summing nodes held it lies 37 mV (median) from the
+  transient at tt and 21 mV at ss_hot on the integrated design. Near the crossings it misses by up to
+  133 mV at tt, because there it moves fast and the pair carries the charging current of the node as
+  well as the transconductor's.
+- Until the holds, the servo made the bleeders carry each phase's mixer current at a frozen phase,
+  where in the running circuit they carry the average. The integrator hold now keeps vbp at its
+  running value.
 - The LO chains sit at the DC response to the frozen source value, not at their state in the transient,
   which lags by the chain delay. Only noise that passes the coupling caps depends on this, and at
   10 MHz the core candidate's 530 fF are about 30 kohm against bias resistors of about 11 kohm.
