@@ -31,13 +31,14 @@ The deck runs four steps in one ngspice session.
 1. Two operating points with +30 and -30 uA into every pair gate give a quadratic I-V of each gate bias
    resistor.
 2. A probe transient of 8.2 ns runs the LO with the I summing nodes clamped at their operating point
-   through 1 ohm, and takes how much more current the running mixer draws from each node (333 uA at tt).
+   through 1 ohm, and takes how much more current the running mixer draws from each node (616 uA at tt and 348 uA at
+   ss_hot on the integrated design).
 3. The main transient runs the LO from time zero. It is sampled 32 times over one half-rate period from
    70.0 ns, the tone starts at 70.8 ns, and the IF is recorded from 80.7 ns to 181.7 ns. Until the
    80/0.5 core the frozen period started at 11.5 ns, where that core's gates still sat 7 to 18 mV above
    vbpair.
 4. For each of the 32 samples, the four LO bench sources are set to their value at that instant, the
-   pair gates are set to their transient value, and `.noise` runs. With `option keepopinfo` the noise
+   pair gates and the TIA holds are set to their transient value, and `.noise` runs. With `option keepopinfo` the noise
    run keeps its operating point, so one solve a phase gives both the noise and the frozen node voltages.
 
 The pair gates are AC coupled and biased from vbpair through res_high_po, so a plain operating point
