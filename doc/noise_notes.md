@@ -138,8 +138,20 @@ tt meets the 20 dB row by 0.4 dB and ss_hot misses it by 4.4 dB. Both miss the 1
 The output noise moves from 1.1e-15 to 1.1e-14 V^2/Hz over the phases at tt. In the phase loop the
 common-mode hold carries -0.71 to +1.32 mA at tt and -0.88 to +0.90 mA at ss_hot, and the integrator
 hold 1.7 to 4 uA. The latter means the servo still slews its 5 pF at 70 ns, and the summing node moves
-from 1.078 V to 1.086 V over the tone record at tt and from 0.975 V to 1.005 V at ss_hot, so G_emf is
-not yet taken in steady state.
+from 1.078 V to 1.086 V over the tone record at tt and from 0.975 V to 1.005 V at ss_hot.
+
+To check that this does not move the figure, the same runs were repeated with the frozen period at
+206 ns (`--at settle_periods=250`, out folders `/tmp/nfix_tt_settle250` and `/tmp/nfix_ss_settle250`).
+
+| Corner | settle_periods | nf_dsb_db | G_emf | N_dev | sum_ip over the tone record |
+|---|---|---|---|---|---|
+| tt | 85 | 19.60 dB | 6.250 | 5.57e-15 | 1.078 to 1.086 V |
+| tt | 250 | 19.60 dB | 6.255 | 5.59e-15 | 1.090 to 1.093 V |
+| ss_hot | 85 | 24.44 dB | 3.273 | 4.73e-15 | 0.975 to 1.005 V |
+| ss_hot | 250 | 24.40 dB | 3.305 | 4.78e-15 | 1.014 to 1.026 V |
+
+The figure moves by 0.04 dB at most, so the bench keeps settle_periods at 85. At ss_hot the summing
+node is still 13 mV below vsum (1.039 V) at the end of the longer run.
 
 | Group | tt share | ss_hot share |
 |---|---|---|
