@@ -23,16 +23,18 @@ the runs named in the last column (schematic, typical corner unless a corner is 
        see 150 to 300 ps edges and x swings into the transconductor's triode region every half
        period. The pair gates are biased near the crossing that turns the pair off, so x falls to
        the source.
-     - ``woomix.characterize`` at tt: G_c = 0.93 mS, x from 0.024 to 0.481 V; system bench at
-       tt: 18.3 dB after calibration.
+     - ``python3 -m woomix.characterize tt`` in steady state (70 to 78 ns): G_c = 2.0 mS, x from
+       0.007 to 0.485 V; system bench at tt: 20.8 dB after calibration.
    * - 2
      - ff_hot: x turns around far above the source and the gain falls 14 to 20 dB below typical,
        with a cliff between corners.
      - fatal
      - Gates AC coupled and biased from a replica diode of the pair (vbpair), transconductor gates
        from a replica of the transconductor (vbrf), so the crossing level tracks Vt.
-     - ``woomix.characterize``: G_c 0.66 to 1.0 mS over the four corners (design notes);
-       compression bench gain 15.2 to 21.4 dB, but 11.9 dB at ss_hot, where the row is pending.
+     - ``woomix.characterize`` in steady state: G_c 1.23 mS at ss_hot to 2.17 mS at ss_cold, x
+       within 11 mV of the source at every corner (design notes). The first cut's 0.66 to 1.0 mS were
+       read from 12 to 20 ns, before the gate bias had settled, and were start-up figures.
+       Compression bench gain 17.3 to 22.4 dB over the four corners.
    * - 3
      - Nothing holds the summing-node common mode, which wanders 0.82 to 1.14 V over corners, out of
        reach of a PMOS-input OTA.
@@ -128,3 +130,99 @@ Second reading of the plan
      - The port table in the README says that the RF input must stay below about -70 dBm from
        the release of reset until done.
      - not simulated yet: a bench with a tone during the search is on the pending list.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was reviewed by rerunning its benches with more nodes saved (the one-path
+characterization with a later window, the system bench at ss_cold with the codes, strobe and summing
+nodes, the noise bench at tt), then by reading the revised plan once more, and then by a trial of the
+levers on a copy of the characterization deck. Figures in the last column come from the runs named
+there, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - ss_hot in steady state: G_c is 0.31 mS, not 0.66, and x peaks at 164 mV under a 215 mV
+       saturation edge. The characterization had read 12 to 20 ns, before the gate bias settled.
+     - fatal
+     - Characterization reads two windows after 60 ns and fails when they differ by more than 1%.
+       Transconductors 80/0.5 at the replica's density, pairs 27/0.2, long-channel last inverters
+       (3.5/0.5, 8.3/0.5) and 740 fF coupling caps give x a peak of 1.49 Vdsat or more at every corner.
+     - ``woomix.characterize`` at the four corners: G_c 1.23 mS at ss_hot, 2.0 mS at tt; system
+       gain 17.8 to 22.6 dB over the four corners; compression gain 17.3 to 22.4 dB.
+   * - 16
+     - ss_cold: the summing-node common mode moves 0.4 V during the first decisions, the IF moves by
+       48 mV inside the MSB cycle and the search ends 30 mV off.
+     - serious
+     - The servo output is preset from a 1/10 replica of the bleeder and only trims from there, the
+       OTA loads take 30 to 70 uA, and the bias reference has a kick that lets go at half its
+       current. No SAR wait was added.
+     - system bench ``first_cycle_drift_mv`` 0.009 to 0.059 mV; residual 0.32 to 2.06 mV over the four corners.
+   * - 17
+     - I/Q phase under mismatch: 4.6 degrees worst of 8 seeds, from the small last LO inverters.
+     - serious
+     - Last inverters with 23 times the gate area at the same drive, and the first two stages of every LO chain at L = 0.25 with W scaled alike (sample spread). A systematic error that appeared with the retuned balun is not yet fixed.
+     - system bench, 8 seeds at tt: 2.2 to 8.4 degrees, and 4.3 degrees with no mismatch, so the row is not met.
+   * - 18
+     - NF at tt: the transconductors give most of N_dev, more than half of it flicker at 10 MHz.
+     - serious
+     - Breakdown by device group in the noise bench; transconductor area by width at the same
+       density, pair length, LO drive and balun step-up chosen on the noise figure.
+     - noise bench: 19.7 dB at tt, 23.6 dB at ss_hot (met at tt, not met at ss_hot and pending after three recorded attempts).
+   * - 19
+     - 18.5 mV systematic offset on I at tt with no mismatch.
+     - minor
+     - Traced to the unbalanced lattice, which turns the common-mode 2.43 GHz that Cgd couples to the
+       gates into a differential gate voltage. The retuned balun leaves -0.4 and 9.7 mV on I and Q.
+     - noise-deck netlists with the tone off (``doc/balun_notes.md``); system ``before_mv``
+       3.5 to 11.7 mV over the corners with no mismatch.
+   * - 20
+     - The README quoted 250 core-minutes and a 2-core pending row, where a clean run took 18 minutes
+       and about 105 core-minutes.
+     - minor
+     - ``.ci/run`` prints its time and the core count, and the README quotes that clean run.
+     - ``.ci/run`` on a clean clone: {{CI_TIME}}.
+   * - 21
+     - A balun step-up to 800 ohm would lose 3 dB of IIP3 and more than 1 dB of compression at
+       ss_cold.
+     - serious
+     - Termination 466 ohm differential, and the transconductor's overdrive at ss_cold unchanged
+       (same density as the first cut, Vdsat 0.139 V).
+     - compression bench at ss_cold: 0.18 dB at 22.4 dB of gain; the IIP3 row waits for the model.
+   * - 22
+     - NF at ss_hot needs G_c of about 0.85 mS or more, and flicker needs area at L of 0.5 um or less.
+     - serious
+     - G_c 1.23 mS at ss_hot with 80/0.5 transconductors.
+     - noise bench at ss_hot: 23.6 dB, not met.
+   * - 23
+     - A fixed SAR wait long enough for the ss_cold servo would add 200 ns or more to every search run.
+     - serious
+     - The front end settles before the first decision without a wait (finding 16).
+     - ``first_cycle_drift_mv`` as above; CI time as above.
+   * - 24
+     - The LO starts after reset release, so the search trims the idle-LO state.
+     - serious
+     - Reset release is timed from the later of supply valid and LO running (README port table), and
+       the startup bench also starts the LO after the supply has settled.
+     - startup bench: {{STARTUP}}.
+   * - 25
+     - 3 sigma of IF noise at the comparator (about 2.1 mV) pushes the residual budget over 8 mV.
+     - minor
+     - Comparator inputs and latch at four times the area (offset sigma 0.52 mV over 16 instances) and
+       R_f lowered with the gain, so the budget sum is 7.7 mV at tt.
+     - ``benches/comparator_offset.sp``; budget in ``doc/dac_comparator_bias_notes.md``.
+   * - 26
+     - The levers did not act as assumed: a wider pair or a larger cap alone lost gate swing, and a
+       wider transconductor at the same current raised N_dev more than G_emf.
+     - serious
+     - The trials were repeated in steady state and judged on the noise figure (design notes,
+       "Choosing the sizes"); R_f and the TIA were resized for the new branch current and gain.
+     - characterization and noise bench trials in the design notes; compression 0.01 to 0.18 dB over the four corners.

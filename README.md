@@ -15,34 +15,33 @@ transimpedance amplifier, and a SAR loop trims the IF offset of both paths after
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads, no layout yet). Each
-names the run that made it; `signoff run` is the whole check that CI runs, and `signoff sim` one bench.
+All figures below are from the schematic (transistors with estimated wire loads, no layout yet) and come
+from the `signoff run` inside `bash .ci/run` on a clean clone of commit eae1883 ({{CI_TIME}}), unless the
+row says otherwise. `signoff sim` runs one bench.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Conversion gain, whole circuit after calibration (function_tt) | at least 12 dB | 18.3 dB | tt | system bench, schematic |
-| Conversion gain, whole circuit (function) | at least 12 dB | 15.5 to 20.8 dB, 11.9 dB at ss_hot (not met) | all four | system bench, schematic |
-| Small-signal conversion gain (conversion_gain) | at least 12 dB | 15.2 to 21.4 dB, 11.9 dB at ss_hot (not met); no layout yet | all four | compression bench, schematic |
-| Gain change at -20 dBm (compression) | at most 1 dB | 0.07 to 0.56 dB | all four | compression bench, schematic |
-| Residual IF offset after calibration (residual_offset) | at most 8 mV | 0.8 mV at tt, 2.4 mV at ff_hot, 30 and 33 mV at ss_cold and ss_hot (not met) | all four | system bench, schematic |
-| Residual offset under mismatch | at most 8 mV | 0.25 to 3.10 mV | tt, 8 seeds | system bench, schematic |
-| IF offset before calibration (reported) | none | 18.5 mV at tt nominal; 4.1 to 35.6 mV under mismatch | tt | system bench, schematic |
-| I/Q phase error under mismatch (iq_phase) | at most 3 deg | 0.75 to 4.56 deg, 3 of 8 samples over (not met) | tt, 8 seeds | system bench, schematic |
-| Residual offset after searches that start at -21 and +61 mV of offset (calibration_either_sign) | at most 8 mV | 2.44 and 0.85 mV | tt | inject bench, schematic (`signoff sim`) |
-| Power (power) | at most 18 mW | 7.08 mW | tt | system bench, schematic |
-| DSB noise figure, estimate (nf) | at most 20 dB | 24.1 dB at tt, 30.3 dB at ss_hot (not met) | tt, ss_hot | noise bench, schematic |
-| TIA closed-loop bandwidth | at least 20 MHz | 32.6 to 44.1 MHz | all four | tia bench, schematic |
-| TIA phase margin, differential loop | at least 45 deg | 79.1 to 86.8 deg | all four | tia bench, schematic |
-| TIA phase margin, CMFB and servo loops | at least 45 deg | 57.3 to 74.4 deg | all four | tia bench, schematic |
-| DAC span, smaller side | at least 64 mV | 71.5 to 80.2 mV | all four | tia bench, schematic |
-| Start-up settling after a 1 us ramp | at most 2000 ns | 33 to 103 ns | all four | startup bench, schematic |
+| Conversion gain, whole circuit after calibration (function_tt) | at least 12 dB | 20.8 dB | tt | system bench |
+| Conversion gain, whole circuit (function) | at least 12 dB | 17.8 dB (ff_hot) to 22.6 dB (ss_cold) | all four | system bench |
+| Small-signal conversion gain (conversion_gain) | at least 12 dB | 17.3 dB (ss_hot) to 22.4 dB (ss_cold); no layout yet, so the extracted-core item stays open | all four | compression bench |
+| Gain change at -20 dBm (compression) | at most 1 dB | 0.01 to 0.18 dB | all four | compression bench |
+| Residual IF offset after calibration (residual_offset) | at most 8 mV | 0.32 to 2.06 mV | all four | system bench |
+| Residual offset under mismatch | at most 8 mV | 0.39 to 3.13 mV | tt, 8 seeds | system bench |
+| IF offset before calibration (reported) | none | 3.5 to 11.7 mV over the corners; 9.0 to 23.8 mV under mismatch | all four; tt, 8 seeds | system bench |
+| IF drift during the first decision (first_cycle_drift_mv, reported) | none | 0.009 to 0.059 mV | all four | system bench |
+| I/Q phase error under mismatch (iq_phase) | at most 3 deg | 2.2 to 8.4 deg over the 8 samples, 4.3 deg with no mismatch (not met) | tt, 8 seeds | system bench |
+| Residual offset after searches of either sign (calibration_either_sign) | at most 8 mV | {{INJECT}} | tt | inject bench |
+| Power (power) | at most 18 mW | 11.1 mW | tt | system bench |
+| DSB noise figure, estimate (nf) | at most 20 dB | 19.7 dB at tt, 23.6 dB at ss_hot (not met) | tt, ss_hot | noise bench |
+| TIA closed-loop bandwidth | at least 20 MHz | 32.7 to 48.7 MHz | all four | tia bench |
+| TIA phase margin, differential loop | at least 45 deg | 78.8 to 86.3 deg | all four | tia bench |
+| TIA phase margin, CMFB and servo loops | at least 45 deg | 55.3 to 108.3 deg | all four | tia bench |
+| DAC span, smaller side | at least 64 mV | 68.1 to 76.9 mV | all four | tia bench |
+| Settling after a 20 ns supply ramp, LO running or started late (startup) | at most 2000 ns | {{STARTUP}} | all four | startup bench |
 
-The figures come from the `signoff run` inside `bash .ci/run` on a clean clone of commit 0af5d45 (the
-circuits have not changed since), except the injected-offset row, which comes from
-`signoff sim signoff/woomix.toml inject --corner tt` after the inject bench was rewritten to run both
-signs in one transient. The IIP3, model agreement, logic bench, reset test and flow rows have no bench
-yet. The whole check takes about 250 core-minutes (about 55 minutes on 8 cores), so on a 2-core machine
-it would not fit CI's 120 minutes; that stands in the pending list.
+The IIP3, model agreement, logic bench, reset test and flow rows have no bench yet. The mixer core's
+steady-state conversion (G_c 1.23 mS at ss_hot to 2.17 mS at ss_cold) is in `doc/design_notes.md`, from
+`python3 -m woomix.characterize`.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise bench averages
 `.noise` at 32 frozen LO phases and refers it to the source with the gain of a tone in the same deck
@@ -65,12 +64,14 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make system` | the main job: the whole circuit at typical (supply ramp, offset search, 2.44 GHz tone), about 10 min |
+| `make system` | the main job: the whole circuit at typical (supply ramp, offset search, 2.44 GHz tone), about 12 min |
 | `make test` | the Python tests of the measurement code and of the SAR in co-simulation |
 | `make check` | the README's test command and CI's: build, tests, `signoff run` on `signoff/woomix.toml`, then the pending list |
 
-`bash .ci/run` installs what is missing and runs `make check`. `make characterize CORNER=tt` measures
-one mixer path (design run), and `make plots` redraws `doc/figures/x_waveform.png`.
+`bash .ci/run` installs what is missing, runs `make check` and prints its own time and the core count.
+`make characterize CORNER=tt` measures one mixer path in steady state (design run), `make plots` redraws
+`doc/figures/x_waveform.png`, and `make crossed` runs the tia, startup and compression benches at the
+crossed corners of `benches/crossed_corners.toml` (design runs, outside CI).
 
 ## Ports
 
@@ -88,7 +89,7 @@ one mixer path (design run), and `make plots` redraws `doc/figures/x_waveform.pn
 | SAR port | Dir | Meaning |
 |---|---|---|
 | clk | in | 25 MHz |
-| rst_n | in | asynchronous assert, synchronous release |
+| rst_n | in | asynchronous assert, synchronous release; release at least 120 ns after the later of supply valid and LO running |
 | cmp_i, cmp_q | in | comparator decisions |
 | dac_i[5:0], dac_q[5:0] | out | 6'b100000 during reset, final codes after done |
 | strobe | out | high in the second half of each search cycle, low after done |
@@ -103,7 +104,7 @@ moves the codes as the offset does and can leave a residual far above 8 mV.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `woomix.spice` is the top level |
-| benches/ | ngspice decks of the sign-off benches, and `path_char.sp` for the characterization |
+| benches/ | ngspice decks of the sign-off benches; design runs outside CI: `path_char.sp` (characterization), `balun_ac.sp`, `comparator_offset.sp`, `comparator_speed.sp`, `iq_sensitivity.py` and `crossed_corners.toml` (`make crossed`) |
 | rtl/ | the SAR, its d_cosim wrapper and their Makefile |
 | woomix/ | measurement code that the benches call as their post step, corner headers, characterization, plots |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |

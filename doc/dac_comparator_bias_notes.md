@@ -10,6 +10,10 @@ Each bit's sink node feeds two NMOS switches of 1/0.3, one to each summing node.
 
 The unit current comes from vbdac. With R_ref = 15 R_f segments and a master of 128 units fed eight copies of the reference current, I_unit R_f = (vocm/3)/(15 x 16) = vocm/720, which is 1.25 mV at vocm = 0.9 V. The span is therefore a resistor ratio times vocm, so it follows the supply (vocm = vdd/2) but not the resistor corner.
 
+The table below is from the first cut, with R_f of one w=2 l=23.4 segment (4 kohm). R_f and each R_ref
+segment are now w=2 l=14.6 (about 2.5 kohm), so I_unit is about 0.47 uA at tt and the step at the IF is
+unchanged. The tia bench gives 68.1 to 76.9 mV on the smaller side over the four corners.
+
 | Corner | R_f (one w=2 l=23.4 segment) | I_unit | Step at IF | 100000 to 111111 | 100000 to 000000 |
 |---|---|---|---|---|---|
 | tt | 3.999 kohm | 0.306 uA | 2.45 mV | 76.0 mV | 78.4 mV |
@@ -62,21 +66,24 @@ sqrt(N_dev (pi/2) f_p), and the budget carries three times that. Flicker makes t
 below 10 MHz and smaller above, and a pole at 40 MHz weights the band above, so the flat estimate errs
 high.
 
-| Term | First cut | Now, first-cut core | Now, 80/0.5 core candidate at R_f = 4 kohm |
-|---|---|---|---|
-| DAC step | 2.4 mV | 2.4 mV | 2.4 mV |
-| Comparator offset, 3 sigma | 3.0 mV | 1.6 mV | 1.6 mV |
-| Settling | 1.0 mV | 1.0 mV | 1.0 mV |
-| DNL and ripple | 0.8 mV | 0.8 mV | 0.8 mV |
-| IF noise at the comparator, 3 sigma (tt, f_p = 40 MHz) | 2.2 mV | 2.2 mV | 3.1 mV |
-| Sum, against 8 mV | 9.4 mV | 7.9 mV | 8.9 mV |
+| Term | First cut | First-cut core, new comparator | 80/0.5 core candidate at R_f = 4 kohm | Design at R_f = 2.5 kohm |
+|---|---|---|---|---|
+| DAC step | 2.4 mV | 2.4 mV | 2.4 mV | 2.4 mV |
+| Comparator offset, 3 sigma | 3.0 mV | 1.6 mV | 1.6 mV | 1.6 mV |
+| Settling | 1.0 mV | 1.0 mV | 1.0 mV | 1.0 mV |
+| DNL and ripple | 0.8 mV | 0.8 mV | 0.8 mV | 0.8 mV |
+| IF noise at the comparator, 3 sigma (tt) | 2.2 mV | 2.2 mV | 3.1 mV | 1.9 mV |
+| Sum, against 8 mV | 9.4 mV | 7.9 mV | 8.9 mV | 7.7 mV |
 
 The noise rows come from N_dev of 8.3e-15 V^2/Hz (first-cut core, 0.72 mV rms) and 1.7e-14 V^2/Hz
 (core candidate with the retuned balun, 1.05 mV rms), both at tt from the noise bench (see the noise
 notes). At ss_hot the pole is at 30 MHz and N_dev is lower, so tt is the worse corner. The candidate
 doubles the gain as well as the noise at the IF. Once R_f comes down so that the gain change at -20 dBm
 holds, the IF noise falls with it: at the plan's 21 dB of gain (R_f about 2.3 kohm on the candidate)
-the noise term is about 1.8 mV and the sum 7.6 mV.
+the noise term is about 1.8 mV and the sum 7.6 mV. The design now has R_f of about 2.5 kohm: the noise
+bench gives N_dev of 5.6e-15 V^2/Hz at tt, and with the TIA's 43.7 MHz bandwidth (tia bench) that is
+0.62 mV rms, 1.9 mV at three sigma, for a sum of 7.7 mV. At ss_hot (4.7e-15 V^2/Hz, 32.7 MHz) the term is
+1.5 mV.
 
 More comparator area cannot pay for the noise term on its own, because the comparator's 3 sigma is
 already 1.6 mV of the sum. Majority decisions for the last bits act on the noise term only. If the
@@ -107,7 +114,7 @@ doubled gain scales the transconductor's share of the raw offset with it.
 
 vocm and vsum come from one string of 18 equal res_high_po segments (w=1, l=4) with 1 pF MIM caps on both taps. A third tap at 3/18 of vdd (vfrac = vocm/3) is the servo reference.
 
-The DAC reference is a small servo. A PMOS pair (8/1, 2.4 uA tail) compares vfrac with the top of R_ref and drives a degenerated NMOS (4/2 over 25 kohm), whose current a 16/1 PMOS diode mirrors 1:1 into R_ref and into the 16-unit DAC master. R_ref is 15 segments of w=2, l=23.4, exactly the TIA's R_f segment, so it tracks R_f over the res corners and temperature. We used a PMOS input pair because vfrac sits at 0.28 to 0.32 V. The degeneration lowers the loop gain so that a 0.5 pF compensation cap is enough. The servo holds R_ref within 0.7% of vfrac.
+The DAC reference is a small servo. A PMOS pair (8/1, 2.4 uA tail) compares vfrac with the top of R_ref and drives a degenerated NMOS (4/2 over 25 kohm), whose current a 16/1 PMOS diode mirrors 1:1 into R_ref and into the 16-unit DAC master. R_ref is 15 segments of w=2, l=14.6, exactly the TIA's R_f segment, so it tracks R_f over the res corners and temperature. We used a PMOS input pair because vfrac sits at 0.28 to 0.32 V. The degeneration lowers the loop gain so that a 0.5 pF compensation cap is enough. The servo holds R_ref within 0.7% of vfrac.
 
 | Corner | Loop gain | Crossover | Phase margin |
 |---|---|---|---|

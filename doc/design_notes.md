@@ -87,7 +87,7 @@ load. The 80/0.5 core with the first cut's 0.15 um last inverter scaled up was c
 only the LO drive, the pairs and the caps moved after that.
 
 The design's branch current is 0.57 mA at tt, 0.50 at ss_hot, 0.54 at ss_cold and 0.57 at ff_hot, which
-the PMOS bleeders (400/0.5, 290 ohm) carry with about 1.5 uA of sigma(dI). That is a hand estimate from
+the PMOS bleeders carried with about 1.5 uA of sigma(dI) at their first size (400/0.5, 290 ohm); they are now 600/0.5 over about 190 ohm (see the budgets below). That is a hand estimate from
 the kit's mismatch figures (0.41 mV of Vt sigma on 2.6 mS of degenerated transconductance, and 0.1% of
 resistor mismatch), not yet a mismatch run at the new current.
 
@@ -97,29 +97,31 @@ The eight last inverters draw 0.48 to 0.65 mA of the LO supply current in the ta
 
 ## Budgets on the measured G_c
 
-Gain is A_b G_c R_f. With A_b from the balun's ac runs (2.59 at tt, 2.9 at ss_cold and ss_hot, 2.2 at
-ff_hot, before its retune for the larger gates) and the G_c above, ff_hot is the low corner (1.8 mS, A_b
-2.2, R_f 0.86 times nominal at res low), so an R_f of about 1.6 kohm nominal gives 15 dB there and
-about 18.4 dB at tt. The R_f of about 4 kohm that suited the first cut would give 26 dB at tt and
-overload the TIA at -20 dBm.
+Gain is A_b G_c R_f. The retuned balun gives A_b of 2.8 at tt (3.1 to 3.25 with res and cap high, 2.4 with
+them low, `benches/balun_ac.sp`), and G_c runs from 1.23 mS at ss_hot to 2.17 mS at ss_cold. R_f of
+4 kohm, which suited the first cut, would give about 25 dB at tt and 3 sigma of IF noise at the
+comparator of 3.1 mV, which the residual budget cannot carry. R_f is now about 2.5 kohm (res_high_po
+w=2 l=14.6, C_f 1.6 pF for the same pole), and the R_ref segments of the DAC reference changed with it,
+so the DAC span stays a resistor ratio. The compression bench gives 20.5 dB at tt, 17.1 dB at ss_hot,
+21.8 dB at ss_cold and 17.9 dB at ff_hot, with 0.05 to 0.24 dB of gain change at -20 dBm
+(`signoff sim signoff/woomix.toml compression --corner C`, before the LO chains' last change). The
+bleeders are 600/0.5 over about 190 ohm for the 0.5 to 0.6 mA branch current plus the R_f and DAC
+currents.
 
-The noise budget moved. In the noise bench at tt, most of the frozen output noise at 10 MHz comes from the
-mixer core, and most of that is flicker noise at 10 MHz, which the plan's budget had not counted. With
-the sizes above the breakdown at tt is 68% transconductors (61% of it flicker), 18% pairs (83% flicker),
-8% bleeders and their degeneration and about 4% TIA. The noise figure is 20.4 dB at tt and 25.9 dB at
-ss_hot in `signoff sim signoff/woomix.toml noise`, against 24.1 dB at tt with the first cut in the same
-bench and 30.3 dB at ss_hot in the review of the first whole circuit, so the nf row is not met. The ss_hot figure is low in gain rather than high in noise (G_emf of 3.66 against 8.13 at
-tt, a ratio of 0.45 where G_c and A_b predict about 0.7). The bench
-freezes its phases at 11.5 ns and records its tone from 22 ns, while the gate means still sit 45 mV (tt)
-and 67 mV (ss_hot) below vbpair and the summing node at ss_hot moves from 0.81 to 1.06 V over the tone
-record, so both figures are still start-up figures for this core. A copy of the deck with the frozen
-period moved to 70 ns (settle_periods of 85 in place of 14) has the gate means within 0.4 mV of vbpair
-and gives 20.5 dB at tt (G_emf 8.34) and 23.7 dB at ss_hot (G_emf 5.68, summing node at 1.03 V with the
-first cut's servo). Those are the steady-state figures of this core.
+The noise figure is 19.7 dB at tt and 23.6 dB at ss_hot in the `signoff run` of `.ci/run` on a clean
+clone of eae1883, and 19.6 and 24.4 dB in the design runs (`signoff sim signoff/woomix.toml noise --corner
+C`, after the noise bench's frozen points were made to land on the running circuit, see below) whose
+breakdown follows, before the LO chains' last change. At tt the
+transconductors give 65% of N_dev (40% flicker), the pairs 15%, the bleeders 12% and the OTA 5%. At
+ss_hot the shares are flatter: transconductor channel 23%, pair flicker 22%, transconductor flicker 19%,
+bleeders 17% and OTA 9%, and G_emf is about half that of tt. `doc/noise_notes.md` has the attempts and
+their breakdowns.
 
-The offset budget keeps its terms. The transconductors are 40 um2, the bleeders 200 um2 each with 290 ohm
-of degeneration (sigma(dI) of 1.36 uA over 75 scratch seeds at 0.6 mA), and the OTA inputs 24 um2.
-TIA and bleeders gave 5.6 mV sigma at the IF output in 30 scratch seeds.
+The offset budget keeps its terms. The transconductors are 40 um2, the bleeders 300 um2 each with about
+190 ohm of degeneration (sigma(dI) of about 1.7 uA, scaled by hand from a 75-seed run of the 400/0.5
+device), and the OTA inputs 24 um2. The systematic offset on I is gone with the retuned balun (below),
+and the comparator inputs have four times their first area. The residual budget, with 3 sigma of IF noise
+at the comparator, is in `doc/dac_comparator_bias_notes.md`.
 
 ## Design failures on the way
 
@@ -255,24 +257,88 @@ the retuned balun -0.4 and 9.7 mV (noise-deck netlists with the tone off, tt, 20
 `doc/balun_notes.md`). With 9.7 mV systematic, the raw offset sigma must stay at or below 13.6 mV for
 systematic plus 4 sigma to stay inside the 64 mV span.
 
+**Bleeders short of the branch current.** On the first merge of the resized core with the preset
+servo, the 60 uA replica preset allowed at most 0.6 mA a bleeder, while the core needs 0.63 to 0.67 mA
+with the R_f and DAC currents. The compression bench at ss_cold gave -28.6 dB of gain and 14.6 dB of gain
+change, with the servo out of range and the IF at a rail. The preset sink is now 80 uA and the bleeders
+600/0.5 over about 190 ohm, with a 60/0.5 replica, so vbp sits at 0.31 V at ss_cold and the sink keeps
+0.21 V above its Vdsat.
+
+**OTA latched low at ss_cold in the tia bench.** With R_f at 2.5 kohm and 10/0.15 NMOS clamps, the tia
+bench's operating point at ss_cold had the summing nodes at 0.76 V and the IF at 21 mV (10.9 MHz, 19.4 mV
+of span, no loop crossing). With the outputs low each R_f draws about 0.26 mA out of its summing node,
+more than the bleeders and clamps could return. The NMOS clamps are now 20/0.15, which carry at most
+0.5 uA at vsum. The trim resistor of the servo went from l=20 to l=12 so that the trim reaches 45 uA at
+ss_cold.
+
+**Noise bench frozen points.** On the merged design the noise bench failed its landing check (gates up
+to 1.7 V off, the summing node about 300 mV off, N_dev near 1e-16 V^2/Hz). In 26 of 32 phases gmin and
+source stepping failed and ngspice fell back to a transient operating point, which takes every source
+from its value at time zero: the LO low, the gates at their precharge and the summing-node sinks on.
+Every source in the phase loop is now constant at its frozen value. With that alone the gates landed,
+but the summing node lay up to 290 mV (tt) and 427 mV (ss_hot) off, because the DC solve closes the
+servo loop and opens the summing caps, and the figure read 20.7 and 22.3 dB. The bench now holds each
+TIA's summing-node common mode and servo integrator at their running values through 1 ohm and 1 H, which
+acts at DC only, and the summing node lands within 1.3 mV.
+
+**I/Q phase spread from the LO chains.** A sensitivity run (`python3 benches/iq_sensitivity.py tt ...`,
+a 10 mV source in series with one LO gate at a time) moves the I angle by 0.02 to 0.03 degrees per mV for
+the devices that set ga's falling edge and by less than 0.007 for the others. The kit's NMOS threshold
+draw is scaled up for small devices (3.2 times at 0.6/0.15), so the first stage's NMOS has about 35 mV of
+sigma. Summed, each old chain gave 0.58 degrees sigma, 1.17 degrees for I against Q, with the first two
+stages the largest terms and the last inverters only 0.06 to 0.09 degrees. Stages 1 and 2 are now drawn
+at L = 0.25 with W scaled alike (2.8 times the area, the same drive). Mismatch sample 5 of the first
+resized run fell from 4.17 to 2.73 degrees on the earlier TIA and balun. L = 0.3 cost 10% of G_c at
+ss_hot and L = 0.225 cut it to 0.69 mS, because the P/N balance moves with the length and the weak last
+inverter's swing follows its input's duty cycle.
+
+## Crossed corners
+
+The locked corners pair slow devices with high passives and fast devices with low passives at one supply
+each. We ran the shortest bench of each block once at the crossings the specification's ranges allow
+(`benches/crossed_corners.toml`, `woomix.corners.CROSSED`), outside CI. The mixer path was characterized
+with `python3 -m woomix.characterize CORNER --dbm -20 --jobs 2` before the LO chains' stages 1 and 2
+were lengthened, and the TIA, DAC and bias with `signoff sim benches/crossed_corners.toml tia --corner
+...` on the final circuits.
+
+| Corner | Process, vdd, temp, passives | G_c I / Q (mS) | x peak / Vdsat | G_c change at -20 dBm | TIA bw, pm_dm, pm_cm (MHz, deg) | DAC span (mV) |
+|---|---|---|---|---|---|---|
+| ff_hot_lowv | ff, 1.7 V, 85 C, low | 1.06 / 1.03 | 1.31 | -0.11 dB | 54.8, 74.7, 54.5 | 68.5 |
+| ff_hot_highrc | ff, 1.9 V, 85 C, high | 1.86 / 1.84 | 2.71 | -0.08 dB | 26.6, 91.4, 62.2 | 77.5 |
+| ff_cold | ff, 1.9 V, -40 C, low | 2.66 / 2.74 | 4.58 | -0.12 dB | 60.3, 76.8, 53.9 | 76.7 |
+| ss_cold_lowrc | ss, 1.7 V, -40 C, low | 2.11 / 2.05 | 2.48 | -0.19 dB | no loop crossing found | 0.9 |
+| ss_hot_lowrc | ss, 1.7 V, 85 C, low | 1.15 / 1.11 | 1.35 | -0.12 dB | 61.5, 69.9, 52.6 | 68.1 |
+| ss_cold_highv | ss, 1.9 V, -40 C, high | not run | not run | not run | 33.8, 87.5, 60.6 | 76.4 |
+| sf_hot | sf, 1.7 V, 85 C, nominal | not run | not run | not run | 42.9, 76.6, 56.6 | 69.0 |
+| fs_hot | fs, 1.7 V, 85 C, nominal | not run | not run | not run | 41.6, 77.6, 57.1 | 68.1 |
+
+Fast devices at 1.7 V are the weak case of the mixer: G_c falls to 1.03 mS and x peaks at only 1.31 times
+Vdsat, just over the 1.3 the design needs, because the last inverter's swing follows the supply while
+the fast transconductor's saturation edge stays high at 85 C. With res and cap low the balun's step-up
+and R_f are low too, so that crossing sets the lowest gain. The whole circuit was not run there. At
+ss_cold with low passives the tia bench's operating point lands in the OTA's low-rail state (summing
+nodes low, DAC span 0.9 mV), so no loop crossing is found. That case is listed as not mended in
+`signoff/pending`. The startup bench, the comparator's speed deck and the whole circuit were not run at
+the crossings.
+
 ## Open failures
 
-**Noise figure.** The steady-state NF is 20.5 dB at tt and 23.7 dB at ss_hot (noise deck with its frozen
-period at 70 ns), against the 20 dB row. Two thirds of N_dev at tt is transconductor noise, most of it
-flicker at 10 MHz in the phases where x is above the saturation edge, and a fifth is pair flicker. The
-levers left are the time x spends in saturation at tt (it peaks at 2.7 times Vdsat there against 1.5 at
-ss_hot, because the gate swing follows the corner), the balun's step-up, and pair gate area.
+**Noise figure at ss_hot.** 23.6 dB against 20 dB, with 19.7 dB at tt (the `signoff run` of `.ci/run` on
+a clean clone of eae1883). The three attempts (80/0.5 transconductors at the replica's density with the
+first-cut balun, then with the balun retuned to 466 ohm, then at 500 ohm) and their breakdowns are in
+`doc/noise_notes.md`, with the LO drive and pair trials in "Choosing the sizes" above. G_emf at ss_hot is
+about 0.59 of that at tt in the noise bench (3.70 against 6.31), more than the 3.5 dB gain difference of
+the compression bench, and the summing node there still moves by about 12 mV over the tone record, so
+part of the gap may be the bench's state rather than the circuit.
 
-**I/Q phase under mismatch.** With the first cut three of eight mismatch seeds gave 3.2 to 4.6 degrees.
-Its last LO inverters were small (NMOS 0.5/0.15, PMOS 1.2/0.15), and on 200 ps edges their threshold
-mismatch became skew between the phases (10 mV on 6.5 mV/ps is 1.5 ps, 1.3 degrees at 2.43 GHz). The
-last inverters are now 3.5/0.5 and 8.3/0.5, 23 times the gate area, which cuts their threshold sigma
-from 12.3 and 13.8 mV to 2.5 and 2.9 mV (kit figures of 3.36 and 5.86 mV um). On edges of the same
-slope that is about 0.4 ps, 0.4 degrees an edge, so the worst of eight seeds should fall near
-1 degree. The mismatch run at tt (`signoff sim signoff/woomix.toml system --corner tt --samples 8`)
-does not bear that out. The nominal circuit gives 0.40 degrees and samples 1 to 5 give 1.71, 1.05,
-0.80, 0.54 and 4.17 degrees, and samples 6 and 7 give 0.38 and 0.67 degrees (sample 8 was not run
-to the end). In sample 5 the I path's phase
-moves by 3.7 degrees and the Q path's not at all, so a mismatch outside the last inverters now sets the
-worst case. The pairs, the I path's coupling caps and gate resistors, and the TIA's pole at 10 MHz are
-the candidates, and the row is not met.
+**Systematic I/Q phase error.** In the same run the system bench with no mismatch gives 4.3 degrees at
+tt, 5.2 at ss_hot, 5.6 at ff_hot and 0.8 at ss_cold, and the eight mismatch samples at tt give 2.2 to
+8.4 degrees. The one-path characterization, whose gates are driven from ideal sources, gives I and Q
+angles 90.0 to 91.4 degrees apart, and the same core on the first-cut balun gave 2.2 degrees in the
+system bench. Both paths share the gate nodes, which the balun resonates, so one likely path is the
+doubled LO that each path's Cgd couples onto the gates as common mode and that the other path's
+transconductors then mix with the RF. It is not yet shown by a run, and the row is not met.
+
+**Crossed corner ss_cold with low passives.** At ss, 1.7 V, -40 C with res and cap low (`make crossed`),
+the tia bench's operating point lands in the OTA's low-rail state and finds no loop crossing. The
+whole circuit was not run there.
