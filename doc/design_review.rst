@@ -212,7 +212,7 @@ there, on the schematic.
      - serious
      - Reset release is timed from the later of supply valid and LO running (README port table), and
        the startup bench also starts the LO after the supply has settled.
-     - startup bench: {{STARTUP}}.
+     - startup bench: settled 222 to 266 ns after the later of supply valid and LO running at ss_cold, ss_hot and ff_hot, IF within one DAC step after 63 to 137 ns; at tt the late-LO case had not settled when the record ended (listed).
    * - 25
      - 3 sigma of IF noise at the comparator (about 2.1 mV) pushes the residual budget over 8 mV.
      - minor

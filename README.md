@@ -30,14 +30,14 @@ row says otherwise. `signoff sim` runs one bench.
 | IF offset before calibration (reported) | none | 3.5 to 11.7 mV over the corners; 9.0 to 23.8 mV under mismatch | all four; tt, 8 seeds | system bench |
 | IF drift during the first decision (first_cycle_drift_mv, reported) | none | 0.009 to 0.059 mV | all four | system bench |
 | I/Q phase error under mismatch (iq_phase) | at most 3 deg | 2.2 to 8.4 deg over the 8 samples, 4.3 deg with no mismatch (not met) | tt, 8 seeds | system bench |
-| Residual offset after searches of either sign (calibration_either_sign) | at most 8 mV | {{INJECT}} | tt | inject bench |
+| Residual offset after searches of either sign (calibration_either_sign) | at most 8 mV | 2.15 and 1.68 mV | tt | inject bench |
 | Power (power) | at most 18 mW | 11.1 mW | tt | system bench |
 | DSB noise figure, estimate (nf) | at most 20 dB | 19.7 dB at tt, 23.6 dB at ss_hot (not met) | tt, ss_hot | noise bench |
 | TIA closed-loop bandwidth | at least 20 MHz | 32.7 to 48.7 MHz | all four | tia bench |
 | TIA phase margin, differential loop | at least 45 deg | 78.8 to 86.3 deg | all four | tia bench |
 | TIA phase margin, CMFB and servo loops | at least 45 deg | 55.3 to 108.3 deg | all four | tia bench |
 | DAC span, smaller side | at least 64 mV | 68.1 to 76.9 mV | all four | tia bench |
-| Settling after a 20 ns supply ramp, LO running or started late (startup) | at most 2000 ns | {{STARTUP}} | all four | startup bench |
+| Settling after a 20 ns supply ramp, LO running or started late (startup) | at most 2000 ns | 222 to 266 ns at ss_cold, ss_hot and ff_hot; at tt the late-LO case has not settled when the record ends (not met) | all four | startup bench |
 
 The IIP3, model agreement, logic bench, reset test and flow rows have no bench yet. The mixer core's
 steady-state conversion (G_c 1.23 mS at ss_hot to 2.17 mS at ss_cold) is in `doc/design_notes.md`, from

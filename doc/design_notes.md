@@ -297,8 +297,8 @@ inverter's swing follows its input's duty cycle.
 The locked corners pair slow devices with high passives and fast devices with low passives at one supply
 each. We ran the shortest bench of each block once at the crossings the specification's ranges allow
 (`benches/crossed_corners.toml`, `woomix.corners.CROSSED`), outside CI. The mixer path was characterized
-with `python3 -m woomix.characterize CORNER --dbm -20 --jobs 2` before the LO chains' stages 1 and 2
-were lengthened, and the TIA, DAC and bias with `signoff sim benches/crossed_corners.toml tia --corner
+with `python3 -m woomix.characterize CORNER --dbm -20` (ss_cold_highv, sf_hot and fs_hot on the final LO
+chains, the others before the chains' stages 1 and 2 were lengthened), and the TIA, DAC and bias with `signoff sim benches/crossed_corners.toml tia --corner
 ...` on the final circuits.
 
 | Corner | Process, vdd, temp, passives | G_c I / Q (mS) | x peak / Vdsat | G_c change at -20 dBm | TIA bw, pm_dm, pm_cm (MHz, deg) | DAC span (mV) |
@@ -308,12 +308,12 @@ were lengthened, and the TIA, DAC and bias with `signoff sim benches/crossed_cor
 | ff_cold | ff, 1.9 V, -40 C, low | 2.66 / 2.74 | 4.58 | -0.12 dB | 60.3, 76.8, 53.9 | 76.7 |
 | ss_cold_lowrc | ss, 1.7 V, -40 C, low | 2.11 / 2.05 | 2.48 | -0.19 dB | no loop crossing found | 0.9 |
 | ss_hot_lowrc | ss, 1.7 V, 85 C, low | 1.15 / 1.11 | 1.35 | -0.12 dB | 61.5, 69.9, 52.6 | 68.1 |
-| ss_cold_highv | ss, 1.9 V, -40 C, high | not run | not run | not run | 33.8, 87.5, 60.6 | 76.4 |
-| sf_hot | sf, 1.7 V, 85 C, nominal | not run | not run | not run | 42.9, 76.6, 56.6 | 69.0 |
-| fs_hot | fs, 1.7 V, 85 C, nominal | not run | not run | not run | 41.6, 77.6, 57.1 | 68.1 |
+| ss_cold_highv | ss, 1.9 V, -40 C, high | 2.31 / 2.34 | 4.25 | -0.19 dB | 33.8, 87.5, 60.6 | 76.4 |
+| sf_hot | sf, 1.7 V, 85 C, nominal | 1.05 / 1.02 | 1.29 | -0.10 dB | 42.9, 76.6, 56.6 | 69.0 |
+| fs_hot | fs, 1.7 V, 85 C, nominal | 1.28 / 1.25 | 1.61 | -0.12 dB | 41.6, 77.6, 57.1 | 68.1 |
 
-Fast devices at 1.7 V are the weak case of the mixer: G_c falls to 1.03 mS and x peaks at only 1.31 times
-Vdsat, just over the 1.3 the design needs, because the last inverter's swing follows the supply while
+Fast NMOS at 1.7 V and 85 C is the weak case of the mixer: G_c falls to 1.03 mS and x peaks at only 1.31
+times Vdsat (ff) and 1.29 times (sf, just under the 1.3 the design asks for), because the last inverter's swing follows the supply while
 the fast transconductor's saturation edge stays high at 85 C. With res and cap low the balun's step-up
 and R_f are low too, so that crossing sets the lowest gain. The whole circuit was not run there. At
 ss_cold with low passives the tia bench's operating point lands in the OTA's low-rail state (summing
@@ -338,6 +338,14 @@ angles 90.0 to 91.4 degrees apart, and the same core on the first-cut balun gave
 system bench. Both paths share the gate nodes, which the balun resonates, so one likely path is the
 doubled LO that each path's Cgd couples onto the gates as common mode and that the other path's
 transconductors then mix with the RF. It is not yet shown by a run, and the row is not met.
+
+**Start-up at tt with the LO started late.** In the startup bench at tt, with the LO held low until
+200 ns, the summing-node common mode still moves by 16 to 26 mV over the last 30 ns of the 300 ns that
+follow the LO start, so the bench gives no settling time there. With the LO idle the branch current is a
+few uA, the bleeders hold the summing nodes near the PMOS clamps, and when the LO starts the trim, which
+can only take current away from the preset, unwinds slowly. The differential IF is within one DAC step
+7 to 20 ns after the LO starts, so the search itself sees a settled offset, but the common mode is not
+settled. ss_cold, ss_hot and ff_hot settle in 222 to 266 ns (the `signoff run` of eae1883).
 
 **Crossed corner ss_cold with low passives.** At ss, 1.7 V, -40 C with res and cap low (`make crossed`),
 the tia bench's operating point lands in the OTA's low-rail state and finds no loop crossing. The
