@@ -189,7 +189,7 @@ there, on the schematic.
        and about 105 core-minutes.
      - minor
      - ``.ci/run`` prints its time and the core count, and the README quotes that clean run.
-     - ``.ci/run`` on a clean clone: {{CI_TIME}}.
+     - ``.ci/run`` on a clean clone: 2775 s on 8 cores and about 245 core-minutes (clean clone of eae1883), over the 30 minutes and 180 core-minutes and listed in ``signoff/pending``.
    * - 21
      - A balun step-up to 800 ohm would lose 3 dB of IIP3 and more than 1 dB of compression at
        ss_cold.

@@ -16,7 +16,7 @@ transimpedance amplifier, and a SAR loop trims the IF offset of both paths after
 ## Results
 
 All figures below are from the schematic (transistors with estimated wire loads, no layout yet) and come
-from the `signoff run` inside `bash .ci/run` on a clean clone of commit eae1883 ({{CI_TIME}}), unless the
+from the `signoff run` inside `bash .ci/run` on a clean clone of commit eae1883 (2775 s on 8 cores, about 245 core-minutes of simulation; its verdict was SIGNOFF FAIL only because the startup item at tt was not yet on the pending list), unless the
 row says otherwise. `signoff sim` runs one bench.
 
 | Row | Limit | Figure | Corner | Source |
