@@ -335,9 +335,14 @@ part of the gap may be the bench's state rather than the circuit.
 tt, 5.2 at ss_hot, 5.6 at ff_hot and 0.8 at ss_cold, and the eight mismatch samples at tt give 2.2 to
 8.4 degrees. The one-path characterization, whose gates are driven from ideal sources, gives I and Q
 angles 90.0 to 91.4 degrees apart, and the same core on the first-cut balun gave 2.2 degrees in the
-system bench. Both paths share the gate nodes, which the balun resonates, so one likely path is the
-doubled LO that each path's Cgd couples onto the gates as common mode and that the other path's
-transconductors then mix with the RF. It is not yet shown by a run, and the row is not met.
+system bench. Both paths share the gate nodes, which the balun resonates, so the doubled LO that each path's
+Cgd couples onto the gates reaches the other path's transconductors and mixes with the RF there. A
+diagnostic copy (not the design) with one balun for each path, both fed from the port, so that each
+path's transconductors have gate nodes of their own, gave 0.04 degrees and 20.18 / 20.08 dB on I and Q
+at tt (`signoff sim signoff/woomix.toml system --corner tt --samples 0` on that copy), against 4.3 degrees
+and 21.9 / 20.7 dB with the shared gates. So the coupling between the paths through the shared gate
+nodes sets the systematic error. The fix has to separate the paths' gates at 2.43 GHz while keeping one
+match at the port, and the row is not met until it does.
 
 **Start-up at tt with the LO started late.** In the startup bench at tt, with the LO held low until
 200 ns, the summing-node common mode still moves by 16 to 26 mV over the last 30 ns of the 300 ns that
