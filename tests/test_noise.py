@@ -336,23 +336,13 @@ def garble_summaries(folder, how):
         raw.write_text(raw.read_text().replace("Values:\n 0\t1.0e+07\n\t", "Values:\n 0\t1.0e+07\n\tfailed ", 1))
 
 
-@pytest.mark.parametrize("how", ["missing", "fewer", "other_run", "device_missing", "cut", "text"])
-def test_post_fails_on_garbled_summaries(tmp_path, how):
+@pytest.mark.parametrize("spoil, how",
+                         [(garble_summaries, how) for how in ("missing", "fewer", "other_run", "device_missing", "cut", "text")]
+                         + [(garble, how) for how in ("nan", "text", "ragged", "column", "short", "missing_phase", "zero_noise",
+                                                      "gate_missed", "emf", "short_tone", "tone_column")])
+def test_post_fails_on_garbled_input(tmp_path, spoil, how):
     write_run(tmp_path, 4.0, np.full(32, 1e-15))
-    garble_summaries(tmp_path, how)
-
-    result, figures = run_post(tmp_path)
-
-    assert result.returncode == 1, result.stdout
-    assert "nf_dsb_db" not in figures
-    assert result.stderr.startswith("woomix.post noise:")
-
-
-@pytest.mark.parametrize("how", ["nan", "text", "ragged", "column", "short", "missing_phase", "zero_noise",
-                                 "gate_missed", "emf", "short_tone", "tone_column"])
-def test_post_fails_on_garbled_input(tmp_path, how):
-    write_run(tmp_path, 4.0, np.full(32, 1e-15))
-    garble(tmp_path, how)
+    spoil(tmp_path, how)
 
     result, figures = run_post(tmp_path)
 
