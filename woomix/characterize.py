@@ -43,10 +43,25 @@ def parse_output(text):
     return found
 
 
-def run_phase(corner, phase, params, folder):
+# With --balun the tone comes from a 50 ohm port through the balun, so both paths share its
+# gate nodes as in the whole circuit; arf stays the differential gate amplitude that A_b gives.
+BALUN_RF = """* port tone through the balun, EMF twice the matched port peak
+.include {root}/circuits/balun.spice
+vport src 0 dc 0 sin(0 {{2*arf/ab}} {{2*flo}} 0 0 {{phase}})
+rport src rf 50
+xbal rf rfp rfn vbrf 0 balun
+"""
+
+
+def run_phase(corner, phase, params, folder, balun=False):
     run = folder / f"{corner}_{phase}"
     run.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches/path_char.sp").read_text()
+    if balun:
+        rf = re.search(r"(?m)^vrfp .*\nvrfn .*\n", deck)
+        if not rf:
+            raise CharacterizeError("benches/path_char.sp has no vrfp and vrfn lines to replace")
+        deck = deck.replace(rf[0], BALUN_RF.format(root=ROOT))
     deck = deck.replace("../circuits/", f"{ROOT}/circuits/")
     extra = " ".join(f"{name}={value}" for name, value in {"phase": phase, **params}.items())
     header = corners.header(corner, os.environ["PDK_ROOT"])
@@ -97,10 +112,10 @@ def check_windows(early, late, tolerance=WINDOW_TOLERANCE):
                 f"({change:.1%}, over {tolerance:.0%}), so the path is not in steady state")
 
 
-def characterize(corner, params, folder, jobs=3):
+def characterize(corner, params, folder, jobs=3, balun=False):
     arf = float(params.get("arf", SMALL_SIGNAL_ARF))
     with ThreadPoolExecutor(jobs) as pool:
-        results = dict(zip(PHASES, pool.map(lambda phase: run_phase(corner, phase, params, folder), PHASES)))
+        results = dict(zip(PHASES, pool.map(lambda phase: run_phase(corner, phase, params, folder, balun), PHASES)))
     rows = conversion(results, arf)
     try:
         check_windows(conversion(results, arf, "_a"), rows)
@@ -117,18 +132,21 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--dbm", type=float, help="also run a port tone at this level, e.g. -20")
     parser.add_argument("--ab", type=float, default=2.8, help="balun voltage step-up to the differential gates")
+    parser.add_argument("--balun", action="store_true", help="drive the port through the balun instead of the gates")
     parser.add_argument("--out", type=Path, default=ROOT / "build/characterize")
     options = parser.parse_args(argv)
     params = dict(argument.split("=", 1) for argument in options.params)
+    if options.balun:
+        params.setdefault("ab", f"{options.ab:g}")
     corner = options.corner
 
     try:
-        rows, first, problem = characterize(corner, params, options.out, options.jobs)
+        rows, first, problem = characterize(corner, params, options.out, options.jobs, options.balun)
         problems = [problem]
         large = None
         if options.dbm is not None:
             arf = port_to_gate(options.dbm, options.ab)
-            large, _, problem = characterize(corner, {**params, "arf": f"{arf:.6g}"}, options.out / f"dbm{options.dbm:g}", options.jobs)
+            large, _, problem = characterize(corner, {**params, "arf": f"{arf:.6g}"}, options.out / f"dbm{options.dbm:g}", options.jobs, options.balun)
             problems.append(problem and f"at {options.dbm:g} dBm, {problem}")
     except CharacterizeError as error:
         print(f"characterize {corner} FAILED: {error}", file=sys.stderr)
@@ -140,6 +158,11 @@ def main(argv=None):
           f"gate_min = {first['gmin']:.3f} gate_max = {first['gmax']:.3f}")
     print(f"{corner}: vbrf = {first['vbrf_v']:.3f} vbpair = {first['vbpair_v']:.3f} "
           f"lo_supply_ma = {-(first['ilo'] + first['icore']) * 1e3:.3f} (last inverters {-first['icore'] * 1e3:.3f})")
+    if "I" in rows and "Q" in rows:
+        # Q doubles the 45 degree LO, so its conversion angle sits 90 degrees from I's
+        apart = (rows["Q"]["angle_deg"] - rows["I"]["angle_deg"] + 180) % 360 - 180
+        error = abs(apart) - 90
+        print(f"{corner}: iq_phase_error_deg = {error:+.2f} iq_gain_db = {20 * math.log10(rows['Q']['gc_ms'] / rows['I']['gc_ms']):+.2f}")
     edges = {name: f"{first[name] * 1e12:.0f}" if name in first else "none" for name in EDGES}
     print(f"{corner}: lo0b {first['lob_min']:.3f} to {first['lob_max']:.3f} V, rise/fall_ps = {edges['lob_rise']}/{edges['lob_fall']}, "
           f"last inverter output {first['la_min']:.3f} to {first['la_max']:.3f} V")
