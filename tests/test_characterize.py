@@ -99,7 +99,7 @@ def test_parse_output_reads_measures_and_vdsat():
 def fake_runs(monkeypatch, early_gc, late_gc):
     results = phase_results(late_gc, 20.0)
     early = phase_results(early_gc, 20.0, suffix="_a")
-    monkeypatch.setattr(characterize, "run_phase", lambda corner, phase, params, folder: {**results[phase], **early[phase]})
+    monkeypatch.setattr(characterize, "run_phase", lambda corner, phase, params, folder, balun=False: {**results[phase], **early[phase]})
 
 
 def test_characterize_reports_a_run_not_in_steady_state(monkeypatch, tmp_path):
