@@ -32,24 +32,29 @@ rl225 s225 lo225 50
 rrf rf 0 50
 
 * 25 MHz calibration clock, rising at 20 ns + k 40 ns
-* Reset is released at 160 ns, asserted again at 490 ns while the injected offset changes sign, and
-* released at 560 ns. One transient holds both searches, because ngspice hangs in d_cosim when a
-* deck runs a second transient after reset.
+* Reset is released at 160 ns, asserted again at 486 ns while the injected offset changes sign, and
+* released at 520 ns, on a falling clock edge like the first release. The IF is within 0.1 mV of
+* its new offset about 17 ns after the sign change, so the second offset is read over the last 10 ns
+* before release. One transient holds both searches, because ngspice hangs in d_cosim when a deck
+* runs a second transient after reset.
 vclk clk 0 pulse(0 {vdd} 20n 50p 50p {20n-50p} 40n)
-vrst rst_n 0 pwl(0 0 160n 0 160.05n {vdd} 490n {vdd} 490.05n 0 560n 0 560.05n {vdd})
+vrst rst_n 0 pwl(0 0 160n 0 160.05n {vdd} 486n {vdd} 486.05n 0 520n 0 520.05n {vdd})
 
 xdut rf lo0 lo45 lo180 lo225 ibias
 + dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5
 + strobe if_ip if_in if_qp if_qn cmp_i cmp_q vdd 0 woomix
 
 * offset currents into one summing node of each path, opposite signs in I and Q
-iinj_i 0 xdut.sum_ip pwl(0 {iinj} 490n {iinj} 495n {-iinj})
-iinj_q 0 xdut.sum_qn pwl(0 {iinj} 490n {iinj} 495n {-iinj})
+iinj_i 0 xdut.sum_ip pwl(0 {iinj} 486n {iinj} 491n {-iinj})
+iinj_q 0 xdut.sum_qn pwl(0 {iinj} 486n {iinj} 491n {-iinj})
+
+* KLU gives the same waveforms as the default solver in less time
+.option klu
 
 .control
 set num_threads=1
 save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done)
-tran 10p 890n 0 10p
+tran 10p 850n 0 10p
 let if_i = v(if_ip) - v(if_in)
 let if_q = v(if_qp) - v(if_qn)
 
@@ -64,10 +69,10 @@ echo "injected_mv = $&injected_mv"
 echo "residual_mv = $&residual_mv"
 
 * second search, offset injected with the other sign
-meas tran before_i2 avg if_i from=540n to=560n
+meas tran before_i2 avg if_i from=510n to=520n
 meas tran tdone2 when v(done)=0.8 rise=2
-meas tran after_i2 avg if_i from=865n to=885n
-meas tran after_q2 avg if_q from=865n to=885n
+meas tran after_i2 avg if_i from=825n to=845n
+meas tran after_q2 avg if_q from=825n to=845n
 let injected_mv = 1000*before_i2
 let residual_mv = 500*(abs(after_i2) + abs(after_q2) + abs(abs(after_i2) - abs(after_q2))) + 0*tdone2
 echo "injected_mv = $&injected_mv"

@@ -41,6 +41,10 @@ xdut rf lo0 lo45 lo180 lo225 ibias
 + dac_i0 dac_i1 dac_i2 dac_i3 dac_i4 dac_i5 dac_q0 dac_q1 dac_q2 dac_q3 dac_q4 dac_q5
 + strobe if_ip if_in if_qp if_qn cmp_i cmp_q vdd 0 woomix
 
+* KLU gives the same waveforms as the default solver in less time. The noise deck keeps the
+* default, which .noise needs.
+.option klu
+
 .control
 set num_threads=1
 save v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done) v(strobe) v(vdd) i(vdd)

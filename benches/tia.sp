@@ -75,8 +75,42 @@ ivcm_n xtia.out_n xtia.xota.sense dc 0 ac 0
 iicm_p 0 xtia.out_p dc 0 ac 0
 iicm_n 0 xtia.out_n dc 0 ac 0
 
+* Starting point of every operating point in this bench. From zero, Newton, gmin stepping and
+* source stepping all fail on this circuit, and ngspice falls back to a transient operating point.
+* That point leaves the comparator's floating tail node short of DC, and with a ringing OTA it
+* runs for minutes. The values follow vdd and the corner's temperature (bench_temp, set in the
+* control section) and lie within 75 mV of the converged points at the four sign-off corners.
+.param bench_temp=27 dtemp={bench_temp-27}
+
+* outputs and summing nodes
+.nodeset v(if_p)={0.5*vdd} v(if_n)={0.5*vdd} v(xtia.out_p)={0.5*vdd} v(xtia.out_n)={0.5*vdd}
+.nodeset v(xtia.xota.sense)={0.5*vdd}
+.nodeset v(sum_p)={0.61*vdd} v(sum_n)={0.61*vdd} v(xtia.average)={0.61*vdd}
+
+* summing-node servo and bleeder replica
+.nodeset v(vbp)={vdd-1.26+0.0018*dtemp} v(xtia.first)={vdd-1.12+0.0018*dtemp}
+.nodeset v(xtia.von)={vdd-0.99+0.0018*dtemp} v(xtia.mirror)={vdd-1.23+0.0012*dtemp}
+.nodeset v(xtia.rep_s)={vdd-0.14} v(xtia.trim_s)={vdd-0.07} v(xtia.von_s)={vdd-0.02}
+.nodeset v(xtia.deg_ref)={0.21+0.0005*dtemp} v(xtia.deg_sense)={0.21+0.0005*dtemp}
+.nodeset v(xtia.stail)={0.05+0.0003*dtemp}
+
+* clamp gates
+.nodeset v(xtia.vcn)={0.5*vdd+0.74-0.0007*dtemp} v(xtia.vcp)={0.35*vdd}
+
+* OTA
+.nodeset v(xtia.xota.cmfb)={vdd-1.13+0.0017*dtemp} v(xtia.xota.cref)={vdd-1.14+0.0015*dtemp}
+.nodeset v(xtia.xota.pbias)={vdd-1.26+0.0013*dtemp}
+.nodeset v(xtia.xota.tail)={0.31+0.0008*dtemp} v(xtia.xota.ctail)={0.22+0.001*dtemp}
+.nodeset v(xtia.xota.stage_p)={0.75-0.0005*dtemp} v(xtia.xota.stage_n)={0.75-0.0005*dtemp}
+.nodeset v(xtia.xota.zero_p)={0.75-0.0005*dtemp} v(xtia.xota.zero_n)={0.75-0.0005*dtemp}
+
 .control
 set num_threads=1
+
+* corner temperature into the starting point, read again before the first analysis
+alterparam bench_temp = $temp
+reset
+
 save vdd vtia#branch v.xtia.vbreak_p#branch v.xtia.vbreak_n#branch vservo#branch if_p if_n vbp vbp_mix xtia.out_p xtia.out_n xtia.xota.sense
 op
 let tia_ua = -i(vtia)*1e6

@@ -355,3 +355,94 @@ settled. ss_cold, ss_hot and ff_hot settle in 222 to 266 ns (the `signoff run` o
 **Crossed corner ss_cold with low passives.** At ss, 1.7 V, -40 C with res and cap low (`make crossed`),
 the tia bench's operating point lands in the OTA's low-rail state and finds no loop crossing. The
 whole circuit was not run there.
+
+## Simulation time
+
+The clean CI run of eae1883 took 2775 s on 8 cores and about 245 core-minutes, against 30 minutes and
+about 180 core-minutes. Three things were cut: the tia bench's operating points, the solver of the
+transient benches, and the record of the inject bench. Nothing that a bench measures moved beyond the
+figures below.
+
+**tia operating points.** From a cold start, Newton, gmin stepping and source stepping all failed on
+every one of the bench's 11 operating points (4 `op` and 7 `ac`), and ngspice fell back to its transient
+operating point each time. Gmin stepping folds at about 0.3 uS. With the NMOS summing-node clamps held off
+Newton converges, but into the OTA's low-rail state (summing nodes at 0.69 V, IF at 20 mV), so the
+clamps keep the wrong state out and make the path to the right one hard. The fallback costs 19 s a
+corner on the plain circuit and minutes on the planted fault (275 s at tt here, about 8 minutes a corner
+in CI), because the OTA with the long nulling resistors rings through the pseudo-transient.
+
+The bench now gives `.nodeset` values for every node of the TIA and the OTA. They follow vdd and the
+corner's temperature, which the control block copies from `$temp` into `bench_temp` and then re-reads
+the deck with `reset`. They lie within 75 mV of the converged points at the four corners, and every
+operating point then converges directly, plain and faulted, at all four. Values taken from tt alone
+missed at ss_cold, where vbp sits 0.25 V lower, and the temperature term is what brings ss_cold in.
+
+The transient fallback left the comparator's floating input-pair tail (strobe low) at 0.59 V against
+0.72 V at DC, which changes the input pair's capacitance on the IF nodes. So the figures moved a little.
+With the comparator removed from both decks the old and new operating points give the same loop figures
+(bw 42.99 against 42.97 MHz, pm_dm 82.36 against 82.43 deg).
+
+| Corner | bw (MHz) | pm_dm (deg) | pm_cm (deg) | dac_span (mV) |
+|---|---|---|---|---|
+| tt | 43.72 to 43.65 | 78.80 to 79.22 | 56.84 to 56.80 | 72.75 to 72.76 |
+| ss_hot | 32.66 to 32.62 | 81.15 to 81.48 | 59.56 to 59.58 | 68.59 to 68.57 |
+| ss_cold | 33.92 to 33.86 | 86.26 to 86.92 | 60.37 to 60.40 | 68.06 to 67.98 |
+| ff_hot | 48.67 to 48.50 | 80.05 to 80.44 | 55.26 to 55.40 | 76.86 to 76.88 |
+
+These are `signoff sim signoff/woomix.toml tia --corner tt,ss_hot,ss_cold,ff_hot --samples 0` before and
+after. The same command on a copy with `tests/faults/tia_nulling_resistor.patch` applied gives pm_dm of
+14.9, 15.6, 10.6 and 25.0 deg (tt, ss_hot, ss_cold, ff_hot), so the fault is still caught, and took 6.8 s
+for all four corners. At the crossed corners (`make crossed` corners, tia only) seven of eight converge
+directly. ff_cold still falls back. At ss_cold_lowrc the operating point now lands in the normal state
+(pm_dm 74.8 deg, DAC span 67.7 mV), so the low-rail state reported there was where the fallback landed.
+Whether the circuit powers up into it is a question for the startup bench, which was not run there.
+
+**Transient time per ns.** The system and inject benches run at about 160 time points per simulated ns
+and 3.3 Newton iterations a point, 70% of it in device evaluation. The points are set by the 10 ps step
+cap and by the 8 breakpoints that the LO sources put in every 823 ps period, after each of which ngspice
+restarts with a short step. trtol of 1 or 14 and itl4 of 40 did not change a single time point (20 and
+100 ns runs). We ran the deck that `signoff sim signoff/woomix.toml system --corner tt --samples 0` writes
+with ngspice, once for each change, side by side on the same machine:
+
+| Change | Time points | Time | Figures |
+|---|---|---|---|
+| none | 97586 | 393 s | reference |
+| KLU solver | 97586 | 344 s | identical to every printed digit |
+| KLU and bypass | 97998 | 279 s | phase error 4.29 to 3.57 deg, power -1% (rejected) |
+| 20 ps step cap (an earlier pair) | 9% fewer | 342 s against 345 s | phase error 4.29 to 4.15 deg (rejected) |
+| Gear integration (100 ns) | 38% more | slower | not run in full |
+
+So the system, inject and compression decks now use KLU (`.option klu`) and keep the step and
+tolerances. With it `signoff sim` of the system bench at tt prints the same figures as before (gain
+20.8192 dB, phase error 4.29317 deg, residual 1.60493 mV, before 7.23535 mV, power 11.0551 mW), and the
+compression bench at tt gives a gain change of 0.0902249 against 0.0902263 dB. The noise deck keeps the
+default solver, because `.noise` needs it. On the inject bench a 20 or 40 ps cap gave the same number of
+points with twice the rejected ones, so a longer cap buys nothing there either.
+
+**Inject record.** The second search now starts 40 ns sooner. Reset is asserted again at 486 ns, right
+after the first residual window, the injected current changes sign from 486 to 491 ns, and reset is
+released at 520 ns, on a falling clock edge as at 160 ns. The IF is within 0.1 mV of its new offset
+17 ns after the sign change, so the second injected offset is read from 510 to 520 ns. The search ends
+at 820 ns and the record at 850 ns (was 890 ns). The residuals went from 2.15374 and 1.67752 mV to
+2.15374 and 1.67690 mV, and the second injected offset from 24.205 to 24.178 mV (`signoff sim
+signoff/woomix.toml inject --corner tt --samples 0`).
+
+**Run times.** The system, inject and compression pairs were run side by side at tt on the shared design
+machine, so their times are about half those of CI, where 8 runs share 8 cores. The tia runs were timed
+one after the other.
+
+| Run | Before | After |
+|---|---|---|
+| system, tt | 393 s | 344 s |
+| inject, tt | 592 s | 495 s |
+| compression, tt | 208 s | 190 s |
+| tia, four corners | about 75 s | 6.5 s |
+| tia with the planted fault | 275 s at tt | 6.8 s, four corners |
+
+Scaled to CI, a system run drops from about 12 to 10.5 minutes, inject from 18.5 to about 15.5 minutes,
+compression from 8 to about 7.3 minutes a corner, and the planted fault from about 32 minutes over its
+four corners to seconds. That brings the whole run to roughly 190 to 205 core-minutes, still above 180,
+and inject stays at about 15 minutes. The twelve system runs are most of what is left, and their step is
+set by the LO edges. The noise and startup benches were not changed, and the whole run was not repeated.
+The time-outs in `signoff/woomix.toml` are now 25 minutes for a system run, 30 for inject and 20 for
+compression, about twice the expected CI times, so that a run hung in d_cosim ends sooner.
