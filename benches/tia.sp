@@ -104,6 +104,11 @@ iicm_n 0 xtia.out_n dc 0 ac 0
 .nodeset v(xtia.xota.stage_p)={0.75-0.0005*dtemp} v(xtia.xota.stage_n)={0.75-0.0005*dtemp}
 .nodeset v(xtia.xota.zero_p)={0.75-0.0005*dtemp} v(xtia.xota.zero_n)={0.75-0.0005*dtemp}
 
+* comparator with the strobe low, the latch holding a decision
+.nodeset v(xcmp.clk)=0 v(xcmp.stbn)={vdd} v(xcmp.pa)={vdd} v(xcmp.pb)={vdd}
+.nodeset v(xcmp.outa)={vdd} v(xcmp.outb)={vdd} v(xcmp.ia)=0 v(xcmp.ib)=0
+.nodeset v(xcmp.sa)={vdd} v(xcmp.sb)={vdd} v(xcmp.q)={vdd} v(xcmp.qb)=0
+
 .control
 set num_threads=1
 

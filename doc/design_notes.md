@@ -371,11 +371,12 @@ clamps keep the wrong state out and make the path to the right one hard. The fal
 corner on the plain circuit and minutes on the planted fault (275 s at tt here, about 8 minutes a corner
 in CI), because the OTA with the long nulling resistors rings through the pseudo-transient.
 
-The bench now gives `.nodeset` values for every node of the TIA and the OTA. They follow vdd and the
-corner's temperature, which the control block copies from `$temp` into `bench_temp` and then re-reads
+The bench now gives `.nodeset` values for every node of the TIA and the OTA, and for the comparator in
+its strobe-low state with the latch holding a decision. They follow vdd and the corner's temperature, which the control block copies from `$temp` into `bench_temp` and then re-reads
 the deck with `reset`. They lie within 75 mV of the converged points at the four corners, and every
 operating point then converges directly, plain and faulted, at all four. Values taken from tt alone
 missed at ss_cold, where vbp sits 0.25 V lower, and the temperature term is what brings ss_cold in.
+Without the comparator's nodes tt and ff at -40 C still fell back.
 
 The transient fallback left the comparator's floating input-pair tail (strobe low) at 0.59 V against
 0.72 V at DC, which changes the input pair's capacitance on the IF nodes. So the figures moved a little.
@@ -391,9 +392,9 @@ With the comparator removed from both decks the old and new operating points giv
 
 These are `signoff sim signoff/woomix.toml tia --corner tt,ss_hot,ss_cold,ff_hot --samples 0` before and
 after. The same command on a copy with `tests/faults/tia_nulling_resistor.patch` applied gives pm_dm of
-14.9, 15.6, 10.6 and 25.0 deg (tt, ss_hot, ss_cold, ff_hot), so the fault is still caught, and took 6.8 s
-for all four corners. At the crossed corners (`make crossed` corners, tia only) seven of eight converge
-directly. ff_cold still falls back. At ss_cold_lowrc the operating point now lands in the normal state
+14.9, 15.6, 10.6 and 25.0 deg (tt, ss_hot, ss_cold, ff_hot), so the fault is still caught, and took 5.8 s
+for all four corners. The eight crossed corners (the tia bench alone) and a sweep of tt, ss_hot and
+ff_hot with `--at vdd=1.7,1.8,1.9 --at temp=-40,27,85` converge directly too. At ss_cold_lowrc the operating point now lands in the normal state
 (pm_dm 74.8 deg, DAC span 67.7 mV), so the low-rail state reported there was where the fallback landed.
 Whether the circuit powers up into it is a question for the startup bench, which was not run there.
 
@@ -437,7 +438,7 @@ one after the other.
 | inject, tt | 592 s | 495 s |
 | compression, tt | 208 s | 190 s |
 | tia, four corners | about 75 s | 6.5 s |
-| tia with the planted fault | 275 s at tt | 6.8 s, four corners |
+| tia with the planted fault | 275 s at tt | 5.8 s, four corners |
 
 Scaled to CI, a system run drops from about 12 to 10.5 minutes, inject from 18.5 to about 15.5 minutes,
 compression from 8 to about 7.3 minutes a corner, and the planted fault from about 32 minutes over its
