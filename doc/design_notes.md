@@ -428,21 +428,22 @@ at 820 ns and the record at 850 ns (was 890 ns). The residuals went from 2.15374
 2.15374 and 1.67690 mV, and the second injected offset from 24.205 to 24.178 mV (`signoff sim
 signoff/woomix.toml inject --corner tt --samples 0`).
 
-**Run times.** The system, inject and compression pairs were run side by side at tt on the shared design
+**Run times.** The system, inject and compression pairs were run side by side on the shared design
 machine, so their times are about half those of CI, where 8 runs share 8 cores. The tia runs were timed
 one after the other.
 
 | Run | Before | After |
 |---|---|---|
 | system, tt | 393 s | 344 s |
+| system, ss_hot | 266 s | 248 s |
 | inject, tt | 592 s | 495 s |
 | compression, tt | 208 s | 190 s |
 | tia, four corners | about 75 s | 6.5 s |
 | tia with the planted fault | 275 s at tt | 5.8 s, four corners |
 
-Scaled to CI, a system run drops from about 12 to 10.5 minutes, inject from 18.5 to about 15.5 minutes,
-compression from 8 to about 7.3 minutes a corner, and the planted fault from about 32 minutes over its
-four corners to seconds. That brings the whole run to roughly 190 to 205 core-minutes, still above 180,
+The system bench at ss_hot printed the same figures with and without KLU. Scaled to CI, a system run
+drops from about 12 to 10.5 or 11 minutes, inject from 18.5 to about 15.5 minutes, compression from 8 to
+about 7.3 minutes a corner, and the planted fault from about 32 minutes over its four corners to seconds. That brings the whole run to roughly 190 to 210 core-minutes, still above 180,
 and inject stays at about 15 minutes. The twelve system runs are most of what is left, and their step is
 set by the LO edges. The noise and startup benches were not changed, and the whole run was not repeated.
 The time-outs in `signoff/woomix.toml` are now 25 minutes for a system run, 30 for inject and 20 for
