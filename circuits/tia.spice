@@ -29,32 +29,36 @@ xra_n sum_n average vss sky130_fd_pr__res_high_po w=0.5 l=75
 * An earlier servo built vbp from zero at power-up, and the OTA sat at a rail until 300 ns.
 
 * first stage, 60 uA. Two inversions, so vbp rises with the summing-node common mode.
-xms1 mirror vsum deg_ref vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xms2 first average deg_sense vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrd_ref deg_ref stail vss sky130_fd_pr__res_high_po w=1 l=30
-xrd_sense deg_sense stail vss sky130_fd_pr__res_high_po w=1 l=30
+* The 16/1 pair and 5 kohm degeneration leave the tail 0.1 V or more of Vds at ss_cold.
+xms1 mirror vsum deg_ref vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xms2 first average deg_sense vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xrd_ref deg_ref stail vss sky130_fd_pr__res_high_po w=1 l=15
+xrd_sense deg_sense stail vss sky130_fd_pr__res_high_po w=1 l=15
 xms3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 xms4 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
 xms5 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* bleeder replica, 80 uA for up to about 0.8 mA a bleeder
+* bleeder replica, 90 uA for up to about 0.9 mA a bleeder
 xrep vbp vbp rep_s vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=63.48 ps=84.64
 xrrep vdd rep_s vss sky130_fd_pr__res_high_po w=3 l=16.5
-xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 m=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-* trim, up to 45 uA at ss_cold and 65 uA at ff_hot
+* trim, up to 40 uA at ss_cold and 57 uA at ss_hot
 * That is not enough to follow an idle LO all the way down. The summing nodes then rest on
-* the PMOS clamps (1.28 V at tt, 1.54 V at ss_cold) with the IF still at vocm.
+* the PMOS clamps with the IF still at vocm.
 xmo vbp first trim_s vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
 xrmo vdd trim_s vss sky130_fd_pr__res_high_po w=1 l=12
 
-* integrator, 5 pF
-xccs first von sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* integrator, 6 pF
+xccs first von sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 
-* trim start point, a copy of xmo at 5 uA
-xmon von von von_s vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48
-xrmon vdd von_s vss sky130_fd_pr__res_high_po w=1 l=12
-xmsn von vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.58 ps=6.58
+* trim start point, the gate voltage of xmo at 5 uA from ten copies at 50 uA
+* The integrator returns to von, which a diode-connected copy can only pull up. With one copy at
+* 5 uA a rising first lifted von with it, the integrator lost its capacitance and the servo rang
+* for hundreds of ns after a late LO start. The 50 uA sink keeps von within 0.17 V.
+xmon von von von_s vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 m=10 ad=3.48 as=5.22 pd=26.32 ps=39.48
+xrmon vdd von_s vss sky130_fd_pr__res_high_po w=10 l=12
+xmsn von vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcvon von vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * summing-node clamps

@@ -355,3 +355,68 @@ settled. ss_cold, ss_hot and ff_hot settle in 222 to 266 ns (the `signoff run` o
 **Crossed corner ss_cold with low passives.** At ss, 1.7 V, -40 C with res and cap low (`make crossed`),
 the tia bench's operating point lands in the OTA's low-rail state and finds no loop crossing. The
 whole circuit was not run there.
+
+## TIA servo start-up
+
+**Servo ringing after a late LO start.** At tt with the LO held low until 200 ns, the summing-node
+common mode rang at about 24 MHz after the LO started and was still moving by 16 to 26 mV at the end of
+the record, so the startup post gave no value. The cause was von, the reference side of the servo's
+integrator. It was one diode-connected copy of the trim device with a 5 uA sink, so it could source
+current but sink only 5 uA. When the first stage drove the integrator upward, the capacitor lifted von
+with it (to 1.7 V at tt), the integrator lost its capacitance and the loop rang until the sink had
+pulled von back down. The ringing also rectified, so at the end of the record the summing nodes were
+near 1.03 V instead of vsum (1.10 V). The windup of the trim with an idle LO is real too, and is what
+remains (see the end of this section). The first stage's tail (xms5) was in triode as well, at about 36
+uA instead of 60 uA, and it lost even more current when the pair was steered fully to one side, which
+halved the slew.
+
+The fix makes von from ten copies of the trim at 50 uA, so the sink can take most of what the first
+stage pushes into the integrator. The
+pair is now 16/1 with 5 kohm degeneration, so the tail keeps its 60 uA, and the integrator is 6 pF
+to keep the servo margin at 63 degrees or more. The preset sink is 90 uA instead of 80 uA, because with
+the LO running the whole circuit needs more bleeder current than the tia bench's stand-in, and at
+80 uA the I path at ff_hot had its trim at zero with the summing nodes 34 mV under vsum.
+
+The trials below were run on scratch copies of the startup deck that `signoff sim ... startup` wrote
+(the same deck with the TIA variant included and the servo's inner nodes saved, `ngspice -b`), one
+record at a time. Settling is the post's measure over the bias and common-mode nodes, in ns from the
+LO start (late) or from supply valid (running). "Low rail" means that both IF outputs fell to within
+0.1 V of ground after the LO start.
+
+| Variant | tt late | Other runs |
+|---|---|---|
+| Original | no value (still ringing) | |
+| von with 100 pF to vdd (diagnostic) | 126 | |
+| von from ten copies at 50 uA, 11 kohm in series with the 5 pF | 250 | slow tail, servo crossover 9.9 MHz with 101 degrees |
+| von from ten copies, 5 pF straight to von | 249 | slew-limited, tail about 19 uA while steered |
+| as above with 2.5 pF | 148 | |
+| stiff von, 16/1 pair, 5 kohm, 60 uA tail, 5 pF | 143 | running 175; ss_cold late 237 (low rail); ff_hot I trim at zero |
+| as above, preset 85 uA | 120 | ss_hot late 161, ss_cold late 180 (both low rail), ff_hot running 183 |
+| as above, C_s from the summing nodes to vbp | | no low rail, but the servo crossover fell to 3.2 MHz; ss_hot and ss_cold late 269, 270 |
+| preset 90 uA, NMOS clamp replica fed 2 uA from a PMOS mirror | 114 | ss_cold late 90, but vocm 14.5 mV high and the ss_cold Q trim at its end |
+| trim 48/0.5 over 2 kohm, preset 90 uA, 8 pF, clamp replica as above | | ss_cold late 199 (low rail) |
+| design: stiff von, 16/1 pair, preset 90 uA, 6 pF | 130 | see the table below |
+
+We also tried anti-windup, a copy of the trim device whose current above a knee is steered into first
+through an NMOS diode. With the copy's current taken by a sink on vbn, the servo lost 10 degrees of
+margin at tt in the tia bench, and with a resistor load instead it kept its margin. It was not kept,
+because the knee has to sit above the largest running trim (about 40 uA at ss_hot), and a clamp there
+removes little of the windup at the other corners.
+
+The design was then run with `signoff sim signoff/woomix.toml startup --corner CORNER --samples 0 -j 1`.
+
+| Corner | settle_ns | if_settle_ns | Slowest node, running | Slowest TIA node, running / late |
+|---|---|---|---|---|
+| tt | 180.7 | 85.5 | vbdac 181 | 160 / 130 |
+| ss_hot | 249.6 | 55.7 | vbdac 250 | 147 / 145 |
+| ss_cold | 217.5 | 66.2 | vbdac 217 | 178 / 147 |
+| ff_hot | 171.7 | 57.5 | sum_ip 172 | 172 / 166 |
+
+Every record settles inside its own length, and the late records within 166 ns of the LO start. Two
+things still keep settle_ns above 150 ns. In the running record vbdac, from the bias block, is the
+slowest node at tt, ss_hot and ss_cold. And when the LO starts late, the trim has wound up while the LO
+was idle, so the bleeders are short of the branch current. The summing nodes (averaged over the LO
+period) then dip to 0.51 V at ss_hot, 0.53 V at tt and 0.65 V at ss_cold, and the IF common mode falls
+to 0.12 to 0.28 V for 26 to 48 ns before the servo catches up. The NMOS clamps cannot hold the summing
+nodes at vocm at 1.7 V. At ss_cold their replica carries only about 0.1 uA through its resistor, and
+vcn sits within 50 mV of vdd.

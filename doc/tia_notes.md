@@ -26,14 +26,22 @@ currents, about 0.57 to 0.67 mA a bleeder with the LO running. It is built in tw
 the front end settles before the SAR search starts.
 
 The preset is a 1/10 replica of one bleeder and its degeneration (pfet 60/0.5 over res_high_po
-w=3 l=16.5) fed from an 80 uA NMOS sink on vbn. It sets vbp within nanoseconds of the supply ramp
-for about 0.8 mA a bleeder, a little above the largest branch current we expect.
+w=3 l=16.5) fed from a 90 uA NMOS sink on vbn. It sets vbp within nanoseconds of the supply ramp
+for about 0.9 mA a bleeder. The whole circuit needs more bleeder current than the tia bench's
+stand-in, and with an 80 uA sink the I path at ff_hot needed more than the full preset.
 
 The trim is a PMOS (xmo, 24/0.5 over about 4 kohm) that pushes current into vbp and so takes
-current away from the preset. It is driven by a degenerated NMOS pair with a 60 uA tail that compares
-the average of the summing nodes with vsum. A 5 pF capacitor from its output to von integrates, and
-von is a copy of xmo at 5 uA, so the integrator starts at the trim's turn-on point and has little
-to slew. There are two inversions, so vbp rises with the summing-node common mode.
+current away from the preset. It is driven by a degenerated NMOS pair (16/1, 5 kohm each side,
+60 uA tail) that compares the average of the summing nodes with vsum. A 6 pF capacitor from the
+pair's output (first) to von integrates. There are two inversions, so vbp rises with the
+summing-node common mode.
+
+von is the gate voltage of xmo at 5 uA, so the integrator starts at the trim's turn-on point. It
+comes from ten copies of xmo and its resistor at 50 uA. von has to hold still while the first stage
+drives the integrator, and a diode-connected copy can only be pulled down by its sink. A single copy
+at 5 uA let a rising first lift von with it, the integrator lost its capacitance, and the servo rang
+at about 24 MHz for hundreds of ns in the whole circuit (see the design notes). With the 50 uA sink
+von rises by at most 0.17 V while the first stage slews (ff_hot, late LO start).
 
 Clamps keep the summing nodes inside the OTA's input range while the servo catches up at power-up.
 The NMOS clamps copy a 1 uA replica diode whose source sits on vocm, so they conduct only when a
@@ -56,9 +64,10 @@ current.
 | R_f | res_high_po w=2 l=14.6, about 2.5 kohm at tt | gain and offset budget |
 | C_f | MIM 28 x 28 um, 1.6 pF | RC pole near 40 MHz at tt |
 | C_s | MIM 22.2 x 22.2 um, 1.0 pF | summing-node filter |
-| Servo first stage | averaging 50 kohm each, pair nfet W=4 L=2 with 10 kohm degeneration, 60 uA tail | |
-| Preset | replica pfet W=60 L=0.5 over res w=3 l=16.5, sink nfet W=8 L=1 m=5 (80 uA) | 1/10 of a bleeder |
-| Trim | pfet W=24 L=0.5 over res w=1 l=12, start copy at 5 uA, 5 pF integrator | |
+| Servo first stage | averaging 50 kohm each, pair nfet W=16 L=1 with 5 kohm degeneration (w=1 l=15), 60 uA tail | tail saturated at every corner |
+| Preset | replica pfet W=60 L=0.5 over res w=3 l=16.5, sink nfet W=9 L=1 m=5 (90 uA) | 1/10 of a bleeder |
+| Trim | pfet W=24 L=0.5 over res w=1 l=12, 6 pF integrator (MIM 54.8 x 54.8 um) | |
+| Start point (von) | ten copies of the trim at 50 uA (sink nfet W=5 L=1 m=5) | sink above most of the tail current |
 | Clamps | nfet 20/0.15 from a 1/0.15 replica on vocm, pfet 20/0.15 with gate at 0.35 vdd | off at vsum |
 
 ### Bleeders for the mixer core
