@@ -30,25 +30,33 @@ w=3 l=16.5) fed from a 90 uA NMOS sink on vbn. It sets vbp within nanoseconds of
 for about 0.9 mA a bleeder. The whole circuit needs more bleeder current than the tia bench's
 stand-in, and with an 80 uA sink the I path at ff_hot needed more than the full preset.
 
-The trim is a PMOS (xmo, 24/0.5 over about 4 kohm) that pushes current into vbp and so takes
+The trim is a PMOS (xmo, 48/0.5 over about 4 kohm) that pushes current into vbp and so takes
 current away from the preset. It is driven by a degenerated NMOS pair (16/1, 5 kohm each side,
 60 uA tail) that compares the average of the summing nodes with vsum. A 6 pF capacitor from the
 pair's output (first) to von integrates. There are two inversions, so vbp rises with the
 summing-node common mode.
 
-von is the gate voltage of xmo at 5 uA, so the integrator starts at the trim's turn-on point. It
-comes from ten copies of xmo and its resistor at 50 uA. von has to hold still while the first stage
+von is the gate voltage of xmo at 10 uA, so the integrator starts near the trim's turn-on point. It
+comes from five copies of xmo and its resistor at 50 uA. von has to hold still while the first stage
 drives the integrator, and a diode-connected copy can only be pulled down by its sink. A single copy
 at 5 uA let a rising first lift von with it, the integrator lost its capacitance, and the servo rang
 at about 24 MHz for hundreds of ns in the whole circuit (see the design notes). With the 50 uA sink
-von rises by at most 0.17 V while the first stage slews (ff_hot, late LO start).
+von rises by at most 0.16 V while the first stage slews after a late LO start.
 
 Clamps keep the summing nodes inside the OTA's input range while the servo catches up at power-up.
 The NMOS clamps copy a 1 uA replica diode whose source sits on vocm, so they conduct only when a
 summing node falls to about vocm. They are 20/0.15, twice the earlier size, because a lower R_f
 makes a railed-low OTA output pull more current out of the summing node (see the failures below).
 The PMOS clamps (gate at 0.35 vdd) catch the upward run when the bleeders come up before the mixer
-current.
+current. The replica's 400 kohm resistor leaves it only about 0.1 uA at ss_cold, where vcn sits within
+50 mV of vdd, so at 1.7 V the NMOS clamps let a falling summing node go down to about 0.6 V.
+
+With the LO idle the branch current is a few uA, and the trim would have to take the whole preset to
+hold the summing nodes at vsum. It runs to its end instead (47 uA at ss_cold, 65 uA at ss_hot) and
+the summing nodes rest on the PMOS clamps. When the LO then starts, the bleeders are short of the
+branch current until the integrator has come back, and the summing nodes dip to 0.46 to 0.60 V. At
+ss_hot and ss_cold the IF common mode falls below 0.5 V for 55 to 72 ns (the design notes have the
+figures).
 
 ## Sizes
 
@@ -66,8 +74,8 @@ current.
 | C_s | MIM 22.2 x 22.2 um, 1.0 pF | summing-node filter |
 | Servo first stage | averaging 50 kohm each, pair nfet W=16 L=1 with 5 kohm degeneration (w=1 l=15), 60 uA tail | tail saturated at every corner |
 | Preset | replica pfet W=60 L=0.5 over res w=3 l=16.5, sink nfet W=9 L=1 m=5 (90 uA) | 1/10 of a bleeder |
-| Trim | pfet W=24 L=0.5 over res w=1 l=12, 6 pF integrator (MIM 54.8 x 54.8 um) | |
-| Start point (von) | ten copies of the trim at 50 uA (sink nfet W=5 L=1 m=5) | sink above most of the tail current |
+| Trim | pfet W=48 L=0.5 over res w=1 l=12, 6 pF integrator (MIM 54.8 x 54.8 um) | range at ss_cold with the 90 uA preset |
+| Start point (von) | five copies of the trim at 50 uA (sink nfet W=5 L=1 m=5) | sink near the tail current |
 | Clamps | nfet 20/0.15 from a 1/0.15 replica on vocm, pfet 20/0.15 with gate at 0.35 vdd | off at vsum |
 
 ### Bleeders for the mixer core
