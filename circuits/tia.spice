@@ -28,14 +28,15 @@ xra_n sum_n average vss sky130_fd_pr__res_high_po w=0.5 l=75
 * and its integrator starts near the trim's turn-on point (von), so it has little to slew.
 * An earlier servo built vbp from zero at power-up, and the OTA sat at a rail until 300 ns.
 
-* first stage, 60 uA. Two inversions, so vbp rises with the summing-node common mode.
-* The 16/1 pair and 5 kohm degeneration leave the tail about 0.1 V of Vds at ss_cold.
-xms1 mirror vsum deg_ref vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-xms2 first average deg_sense vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+* first stage, about 55 uA. Two inversions, so vbp rises with the summing-node common mode.
+* The wide pair, 5 kohm degeneration and wide mirror keep the tail and the mirror side of the
+* pair saturated at ss_cold, where the PMOS mirror needs 1.26 V.
+xms1 mirror vsum deg_ref vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xms2 first average deg_sense vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xrd_ref deg_ref stail vss sky130_fd_pr__res_high_po w=1 l=15
 xrd_sense deg_sense stail vss sky130_fd_pr__res_high_po w=1 l=15
-xms3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
-xms4 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=17.16
+xms3 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
+xms4 first mirror vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 xms5 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * bleeder replica, 90 uA for up to about 0.9 mA a bleeder
@@ -43,10 +44,10 @@ xrep vbp vbp rep_s vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd
 xrrep vdd rep_s vss sky130_fd_pr__res_high_po w=3 l=16.5
 xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 m=5 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
-* trim, up to 47 uA at ss_cold and 65 uA at ss_hot
-* With the LO running the whole circuit needs up to 33 uA at ss_cold and 42 uA at ss_hot. The
-* 48/0.5 device keeps first 0.1 V clear of the first stage's floor there. An idle LO would need
-* the trim to take the whole preset, so the summing nodes then rest on the PMOS clamps.
+* trim, up to 42 uA at ss_cold and 61 uA at ss_hot
+* With the LO running the whole circuit needs up to 33 uA at ss_cold and 42 uA at ss_hot. At
+* 24/0.5 the trim ran out at ss_cold with the 90 uA preset. An idle LO would need the trim to
+* take the whole preset, so the summing nodes then rest on the PMOS clamps.
 xmo vbp first trim_s vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=52.64 ps=65.8
 xrmo vdd trim_s vss sky130_fd_pr__res_high_po w=1 l=12
 
@@ -56,7 +57,7 @@ xccs first von sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
 * trim start point, the gate voltage of xmo at 10 uA from five copies at 50 uA
 * The integrator returns to von, which a diode-connected copy can only pull up. With one copy at
 * 5 uA a rising first lifted von with it, the integrator lost its capacitance and the servo rang
-* for hundreds of ns after a late LO start. The 50 uA sink keeps von within 0.17 V.
+* for hundreds of ns after a late LO start. The 50 uA sink keeps von within 0.2 V.
 xmon von von von_s vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 m=5 ad=6.96 as=8.7 pd=52.64 ps=65.8
 xrmon vdd von_s vss sky130_fd_pr__res_high_po w=5 l=12
 xmsn von vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -370,12 +370,13 @@ near 1.03 V instead of vsum (1.10 V). The first stage's tail (xms5) was in triod
 halved the slew. The windup of the trim while the LO is idle is real too, and is what remains.
 
 The fix makes von from five copies of the trim at 50 uA, so the sink can take most of what the first
-stage pushes into the integrator. The pair is now 16/1 with 5 kohm degeneration, so the tail keeps its
-60 uA, and the integrator is 6 pF. The preset sink is 90 uA instead of 80 uA, because the whole
-circuit needs more bleeder current than the tia bench's stand-in, and at 80 uA the I path at ff_hot
-had its trim at zero with the summing nodes 34 mV under vsum. The trim is 48/0.5 instead of 24/0.5,
-because with the 90 uA preset the 24/0.5 trim ran out on the Q path at ss_cold, where it held the
-summing nodes 5 mV above vsum with first on the first stage's floor.
+stage pushes into the integrator. The pair is now 32/1 with 5 kohm degeneration and the PMOS mirror
+32/1, so the tail (about 55 uA) and the mirror side of the pair stay saturated at ss_cold, and the
+integrator is 6 pF. The preset sink is 90 uA instead of 80 uA, because at tt and ff_hot the whole
+circuit needs more bleeder current than the tia bench's stand-in, and at 80 uA the I path at ff_hot had
+its trim at zero with the summing nodes 34 mV under vsum. The trim is 48/0.5 instead of 24/0.5, because
+with the 90 uA preset the 24/0.5 trim ran out on the Q path at ss_cold, where it held the summing nodes
+5 mV above vsum with first on the first stage's floor.
 
 The trials below were run on scratch copies of the startup deck that `signoff sim ... startup` wrote
 (the same deck with the TIA variant included and the servo's inner nodes saved, `ngspice -b`), one
@@ -396,7 +397,8 @@ LO start (late) or from supply valid (running). "Low rail" means that both IF ou
 | preset 90 uA, NMOS clamp replica fed 2 uA from a PMOS mirror | 114 | ss_cold late 90, but vocm 14.5 mV high and the ss_cold Q trim at its end |
 | trim 48/0.5 over 2 kohm, preset 90 uA, 8 pF, clamp replica as above | | ss_cold late 199 (low rail) |
 | stiff von, 16/1 pair, preset 90 uA, 6 pF | 130 | ss_cold late 147, but the Q trim at its end (above) |
-| design: as above with the 48/0.5 trim | 143 | see the table below |
+| as above with the 48/0.5 trim | 143 | ss_cold late 194; at ss_cold the tail and the mirror-side pair device at the edge of triode and the servo offset -10 mV |
+| design: as above with a 32/1 pair and 32/1 mirror | 129 | see the table below |
 
 We also tried anti-windup, a copy of the trim device whose current above a knee is steered into first
 through an NMOS diode. With the copy's current taken by a sink on vbn, the servo lost 10 degrees of
@@ -405,22 +407,23 @@ because the knee has to sit above the largest running trim (42 uA at ss_hot), an
 removes little of the windup at the other corners.
 
 The design was then run with `signoff sim signoff/woomix.toml startup --corner CORNER --samples 0 -j 1`.
+The last three rows of the trial table come from the same command on those sizes.
 
 | Corner | settle_ns | if_settle_ns | Slowest node, running | Slowest TIA node, running / late |
 |---|---|---|---|---|
-| tt | 180.5 | 72.0 | vbdac 181 | 167 / 143 |
-| ss_hot | 249.4 | 136.9 | vbdac 249 | 173 / 139 |
-| ss_cold | 217.3 | 140.7 | vbdac 217 | 182 / 194 |
-| ff_hot | 176.2 | 51.9 | sum_ip 176 | 176 / 170 |
+| tt | 180.9 | 54.7 | vbdac 181 | 161 / 129 |
+| ss_hot | 249.6 | 137.2 | vbdac 250 | 173 / 140 |
+| ss_cold | 217.4 | 141.7 | vbdac 217 | 185 / 146 |
+| ff_hot | 170.9 | 50.5 | sum_ip 171 | 171 / 161 |
 
-Every record settles inside its own length, and the late records within 194 ns of the LO start. Two
+Every record settles inside its own length, and the late records within 161 ns of the LO start. Two
 things keep settle_ns above the 150 ns we aimed for. In the running record vbdac, from the bias block,
 is the slowest node at tt, ss_hot and ss_cold. And when the LO starts late, the trim has wound up while
 the LO was idle, so the bleeders are short of the branch current. The summing nodes (averaged over the
-LO period) then dip to 0.46 to 0.60 V, and at ss_hot and ss_cold the IF common mode falls to 46 to
-90 mV and stays below 0.5 V for 55 to 72 ns before the servo catches up (26 to 33 ns at tt, none at
-ff_hot). The NMOS clamps cannot hold the summing nodes at vocm at 1.7 V. At ss_cold their replica
-carries only about 0.1 uA through its resistor, and vcn sits within 50 mV of vdd. The if_settle_ns of
-137 and 141 ns at ss_hot and ss_cold come from a swing of the IF difference of 3 to 6 mV while the
-common mode settles in the running record. The system bench releases reset at 160 ns and the first
-strobe comes at least 60 ns later, after the IF has settled.
+LO period) then dip to 0.48 to 0.63 V, and the IF common mode stays below 0.5 V for 24 to 29 ns at tt,
+49 to 54 ns at ss_hot and 29 to 46 ns at ss_cold (down to 82 mV), before the servo catches up. It does
+not dip at ff_hot. The NMOS clamps cannot hold the summing nodes at vocm at 1.7 V. At ss_cold their
+replica carries only about 0.1 uA through its resistor, and vcn sits within 50 mV of vdd. The
+if_settle_ns of 137 and 142 ns at ss_hot and ss_cold come from a swing of the IF difference of up to
+8 mV while the common mode settles in the running record. The system bench releases reset at 160 ns
+and the first strobe comes at least 60 ns later, after the IF has settled.

@@ -27,13 +27,14 @@ the front end settles before the SAR search starts.
 
 The preset is a 1/10 replica of one bleeder and its degeneration (pfet 60/0.5 over res_high_po
 w=3 l=16.5) fed from a 90 uA NMOS sink on vbn. It sets vbp within nanoseconds of the supply ramp
-for about 0.9 mA a bleeder. The whole circuit needs more bleeder current than the tia bench's
-stand-in, and with an 80 uA sink the I path at ff_hot needed more than the full preset.
+for about 0.9 mA a bleeder. At tt and ff_hot the whole circuit needs more bleeder current than
+the tia bench's stand-in, and with an 80 uA sink the I path at ff_hot needed more than the full
+preset.
 
-The trim is a PMOS (xmo, 48/0.5 over about 4 kohm) that pushes current into vbp and so takes
-current away from the preset. It is driven by a degenerated NMOS pair (16/1, 5 kohm each side,
-60 uA tail) that compares the average of the summing nodes with vsum. A 6 pF capacitor from the
-pair's output (first) to von integrates. There are two inversions, so vbp rises with the
+The trim is a PMOS (xmo, 48/0.5 over about 4 kohm) that pushes current into vbp and so takes current
+away from the preset. It is driven by a degenerated NMOS pair (32/1, 5 kohm each side, about 55 uA
+tail, 32/1 PMOS mirror) that compares the average of the summing nodes with vsum. A 6 pF capacitor
+from the pair's output (first) to von integrates. There are two inversions, so vbp rises with the
 summing-node common mode.
 
 von is the gate voltage of xmo at 10 uA, so the integrator starts near the trim's turn-on point. It
@@ -41,7 +42,7 @@ comes from five copies of xmo and its resistor at 50 uA. von has to hold still w
 drives the integrator, and a diode-connected copy can only be pulled down by its sink. A single copy
 at 5 uA let a rising first lift von with it, the integrator lost its capacitance, and the servo rang
 at about 24 MHz for hundreds of ns in the whole circuit (see the design notes). With the 50 uA sink
-von rises by at most 0.16 V while the first stage slews after a late LO start.
+von rises by at most 0.19 V while the first stage slews after a late LO start.
 
 Clamps keep the summing nodes inside the OTA's input range while the servo catches up at power-up.
 The NMOS clamps copy a 1 uA replica diode whose source sits on vocm, so they conduct only when a
@@ -52,11 +53,11 @@ current. The replica's 400 kohm resistor leaves it only about 0.1 uA at ss_cold,
 50 mV of vdd, so at 1.7 V the NMOS clamps let a falling summing node go down to about 0.6 V.
 
 With the LO idle the branch current is a few uA, and the trim would have to take the whole preset to
-hold the summing nodes at vsum. It runs to its end instead (47 uA at ss_cold, 65 uA at ss_hot) and
+hold the summing nodes at vsum. It runs to its end instead (42 uA at ss_cold, 61 uA at ss_hot) and
 the summing nodes rest on the PMOS clamps. When the LO then starts, the bleeders are short of the
-branch current until the integrator has come back, and the summing nodes dip to 0.46 to 0.60 V. At
-ss_hot and ss_cold the IF common mode falls below 0.5 V for 55 to 72 ns (the design notes have the
-figures).
+branch current until the integrator has come back, and the summing nodes dip to 0.48 to 0.63 V. At
+tt, ss_hot and ss_cold the IF common mode falls below 0.5 V for 24 to 54 ns (the design notes have
+the figures).
 
 ## Sizes
 
@@ -72,7 +73,7 @@ figures).
 | R_f | res_high_po w=2 l=14.6, about 2.5 kohm at tt | gain and offset budget |
 | C_f | MIM 28 x 28 um, 1.6 pF | RC pole near 40 MHz at tt |
 | C_s | MIM 22.2 x 22.2 um, 1.0 pF | summing-node filter |
-| Servo first stage | averaging 50 kohm each, pair nfet W=16 L=1 with 5 kohm degeneration (w=1 l=15), 60 uA tail | tail saturated at every corner |
+| Servo first stage | averaging 50 kohm each, pair nfet W=32 L=1 with 5 kohm degeneration (w=1 l=15), mirror pfet W=32 L=1, tail nfet W=5 L=1 m=6 (about 55 uA) | tail and pair saturated at every corner |
 | Preset | replica pfet W=60 L=0.5 over res w=3 l=16.5, sink nfet W=9 L=1 m=5 (90 uA) | 1/10 of a bleeder |
 | Trim | pfet W=48 L=0.5 over res w=1 l=12, 6 pF integrator (MIM 54.8 x 54.8 um) | range at ss_cold with the 90 uA preset |
 | Start point (von) | five copies of the trim at 50 uA (sink nfet W=5 L=1 m=5) | sink near the tail current |
@@ -96,42 +97,51 @@ gives about 1.7 uA.
 
 ## Figures
 
-Every figure below comes from `signoff sim signoff/woomix.toml BENCH --corner CORNER --samples 0 -j 1`
-on the sizes above, except the operating points, which come from scratch copies of the tia deck that
-the tia runs wrote (`op` with the stand-in's reference at 52 uA for the running LO and at 5 uA for an
-idle LO).
+The tia, startup and system figures below come from `signoff sim signoff/woomix.toml BENCH --corner
+CORNER --samples 0 -j 1` on the sizes above. The compression rows and the system rows at ss_hot,
+ss_cold and ff_hot come from the same command on the earlier servo (80 uA preset, 24/0.5 trim, 4/2
+pair with 10 kohm, 5 pF integrator) and have not been repeated.
 
 | Bench | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tia | bw_mhz | 43.7 | 32.7 | 33.9 | 48.7 |
-| tia | pm_dm_deg | 78.8 | 81.1 | 86.3 | 80.0 |
-| tia | pm_cm_deg, CMFB | 56.8 | 59.6 | 60.4 | 55.3 |
-| tia | pm_cm_deg, servo | 68.4 | 67.5 | 72.9 | 108.3 |
-| tia | dac_span_mv | 72.7 | 68.6 | 68.1 | 76.9 |
-| tia | TIA supply current (uA) | 517 | 512 | 496 | 534 |
-| compression | gain_db | 20.5 | 17.1 | 21.8 | 17.9 |
-| compression | gain_change_db | 0.13 | 0.17 | 0.24 | 0.05 |
-| startup | settle_ns, if_settle_ns | | 281, 138 | 218, 63 | |
-| system | gain_db | 20.7 | 17.3 | 22.0 | 18.1 |
-| system | residual_mv | 1.40 | 0.70 | 1.63 | 1.27 |
-| system | first_cycle_drift_mv | 0.018 | 0.058 | 0.059 | 0.009 |
+| tia | bw_mhz | 43.8 | 32.7 | 33.9 | 47.9 |
+| tia | pm_dm_deg | 78.7 | 81.1 | 86.3 | 80.8 |
+| tia | pm_cm_deg, CMFB | 57.5 | 60.1 | 60.8 | 56.4 |
+| tia | pm_cm_deg, servo | 63.7 | 65.7 | 59.8 | 81.1 |
+| tia | dac_span_mv | 72.8 | 68.6 | 68.0 | 76.9 |
+| tia | TIA supply current (uA) | 596 | 597 | 578 | 607 |
+| startup | settle_ns | 180.9 | 249.6 | 217.4 | 170.9 |
+| startup | if_settle_ns | 54.7 | 137.2 | 141.7 | 50.5 |
+| compression | gain_db (earlier servo) | 20.5 | 17.1 | 21.8 | 17.9 |
+| compression | gain_change_db (earlier servo) | 0.13 | 0.17 | 0.24 | 0.05 |
+| system | gain_db | 20.8 | 17.3 (earlier) | 22.0 (earlier) | 18.1 (earlier) |
+| system | residual_mv | 1.60 | 0.70 (earlier) | 1.63 (earlier) | 1.27 (earlier) |
+| system | first_cycle_drift_mv | 0.017 | 0.058 (earlier) | 0.059 (earlier) | 0.009 (earlier) |
 
-In the operating points with the LO running, every OTA device is saturated. The second stage
-(xm6) carries 187 uA at ss_cold and 221 uA at ff_hot, and the smallest margin is still the CMFB tail
-(xm14, Vds 0.149 V against Vdsat 0.102 V at ss_cold). The preset sink keeps 0.21 V above its Vdsat
-at ss_cold (vbp 0.31 V). The bleeders carry 0.64 to 0.68 mA with the trim at 14 to 18 uA, so the
-trim has room both ways. The NMOS clamps carry at most 0.5 uA at vsum (ff_hot).
+At tt the system bench also gives before_mv 7.28, phase_error_deg 4.30 and power_mw 11.36. On the
+earlier servo the residual at tt was 1.40 mV.
 
-| Corner | vbp (V) | Bleeder (mA) | Trim (uA) | Sum node, idle LO (V) |
-|---|---|---|---|---|
-| tt | 0.557 | 0.665 | 16.2 | 1.28 |
-| ss_hot | 0.518 | 0.642 | 17.8 | 1.33 |
-| ss_cold | 0.312 | 0.675 | 14.4 | 1.54 |
-| ff_hot | 0.784 | 0.681 | 14.8 | 1.19 |
+The servo's operating points below come from scratch copies of the decks that these runs wrote. The
+tia columns are the `op` of the tia deck with the stand-in's reference at 52 uA, and the whole-circuit
+columns are the end of the startup deck's late-LO record, with the servo's inner nodes saved. Trim
+currents are read from the drop across xrmo at the corner's nominal sheet resistance.
 
-With an idle LO the trim runs out (45 uA at ss_cold, 65 uA at ff_hot) and the summing nodes rest
-on the PMOS clamps, while the IF stays within 31 mV of vocm. The startup bench starts the LO from
-that state, and the IF settles 63 ns (ss_cold) and 138 ns (ss_hot) after the LO starts.
+| Corner | vbp, tia (V) | Trim, tia (uA) | Trim, whole circuit I / Q (uA) | Trim, idle LO (uA) | Summing nodes, idle LO (V) |
+|---|---|---|---|---|---|
+| tt | 0.555 | 29 | 17 / 24 | 67 | 1.45 |
+| ss_hot | 0.514 | 31 | 40 / 42 | 61 | 1.45 |
+| ss_cold | 0.310 | 26 | 29 / 33 | 42 | 1.59 |
+| ff_hot | 0.783 | 28 | 9 / 17 | 90 | 1.21 |
+
+The whole circuit needs 5 to 19 uA less trim than the stand-in at tt and ff_hot, and 3 to 11 uA more
+at ss_hot and ss_cold. The servo regulates the summing-node common mode within 7 mV of vsum at every
+corner of the late-LO record. The least margin is on the Q path at ss_cold, where first sits 76 mV
+above the source of xms2, so the pair device is close to triode and the error is the 6.6 mV there.
+In the tia op the tail (xms5) carries 53 to 58 uA, and its smallest margin is at ss_cold, 0.125 V of
+Vds against a Vdsat of 0.096 V. The mirror-side pair device (xms1) has 0.166 V against 0.075 V
+there, and the preset sink carries 94 uA. The OTA operating points (every device saturated, the
+smallest margin on the CMFB tail xm14 at ss_cold) were read on the earlier servo and have not been
+repeated.
 
 ## How the loops are broken
 
@@ -188,10 +198,14 @@ at 40 uA in place of 52 uA left them at 1.1 V, both out of regulation. The trim 
 
 ## Open problems
 
-- The servo's first-stage tail (xms5) sits in triode at every corner (Vds 31 to 83 mV against
-  a Vdsat of 0.1 to 0.14 V), so it carries 26 to 42 uA instead of 60 uA. The pair's 10 kohm
-  degeneration drops too much of vsum. The loop margins above include it.
 - The PMOS clamps conduct 15 uA at vsum at ff_hot with the LO running (0.1 uA at tt).
 - The bleeders' mismatch and their share of the output noise have not been simulated at 600/0.5.
 - The preset is a fixed sink on vbn. Routing vbrf into the TIA, so that the preset copies the
-  transconductor's current over corners, would need a new tia port.
+  transconductor's current over corners, would need a new tia port. The whole circuit's trim spans
+  9 to 42 uA over the corners, so the trim range and its windup with an idle LO pull against each
+  other: the Q path at ss_cold has 76 mV of first above xms2's source, and a late LO start still
+  drops the IF common mode below 0.5 V for up to 54 ns.
+- The NMOS clamps' replica gets about 0.1 uA at ss_cold through its resistor, so at 1.7 V the clamps
+  cannot hold a summing node near vocm.
+- Compression, noise and the system bench at ss_hot, ss_cold and ff_hot have not been run on the
+  present servo sizes, nor has any mismatch run.
