@@ -181,7 +181,8 @@ long (11.6 kohm instead of 1.5 kohm). These figures come from a copy of the repo
 **Bleeders short of the branch current.** The 60 uA preset allowed at most 0.6 mA a bleeder, but
 the resized core needs 0.63 to 0.67 mA once the R_f and DAC currents are added. On the merged design
 the compression bench at ss_cold gave -28.6 dB of gain and 14.6 dB of gain change, with the servo out
-of range and the IF at a rail. The preset sink is now 80 uA, for about 0.8 mA a bleeder.
+of range and the IF at a rail. The preset sink became 80 uA, for about 0.8 mA a bleeder, and is
+90 uA since the start-up work in the design notes.
 
 **OTA latched low at ss_cold.** The first run with R_f at 2.5 kohm, the 80 uA preset, 600/0.5
 bleeders, the trim over res w=1 l=20 and 10/0.15 NMOS clamps met every tia figure at tt and ss_hot,
@@ -193,8 +194,8 @@ clamps are now 20/0.15, which gives the normal operating point at every corner.
 
 **Trim out of range.** In the same scratch operating points the trim over l=20 reached only 26 to
 29 uA at ss_cold. A 100 uA preset then left the summing nodes at 1.2 V, and the stand-in's reference
-at 40 uA in place of 52 uA left them at 1.1 V, both out of regulation. The trim resistor is now w=1 l=12, which gives
-45 uA at ss_cold.
+at 40 uA in place of 52 uA left them at 1.1 V, both out of regulation. The trim resistor is now w=1 l=12, which gave
+45 uA at ss_cold with the earlier first stage.
 
 ## Open problems
 
