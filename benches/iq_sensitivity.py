@@ -28,11 +28,24 @@ DEVICES = {
     "chain0.xp3": ("lo_chain", "lo_driver", "xc0", "xp3"),
     "chain180.xn1": ("lo_chain", "lo_driver", "xc180", "xn1"),
     "chain180.xp1": ("lo_chain", "lo_driver", "xc180", "xp1"),
+    "chain180.xn2": ("lo_chain", "lo_driver", "xc180", "xn2"),
+    "chain180.xp2": ("lo_chain", "lo_driver", "xc180", "xp2"),
+    "chain180.xn3": ("lo_chain", "lo_driver", "xc180", "xn3"),
+    "chain180.xp3": ("lo_chain", "lo_driver", "xc180", "xp3"),
     "path.xna": ("mixer_path", "mixer_core", "xi", "xna"),
     "path.xpa": ("mixer_path", "mixer_core", "xi", "xpa"),
     "path.xnb": ("mixer_path", "mixer_core", "xi", "xnb"),
     "path.xpb": ("mixer_path", "mixer_core", "xi", "xpb"),
+    "path.xpap": ("mixer_path", "mixer_core", "xi", "xpap"),
+    "path.xpbp": ("mixer_path", "mixer_core", "xi", "xpbp"),
+    "path.xpan": ("mixer_path", "mixer_core", "xi", "xpan"),
+    "path.xpbn": ("mixer_path", "mixer_core", "xi", "xpbn"),
+    "path.xgp": ("mixer_path", "mixer_core", "xi", "xgp"),
+    "path.xgn": ("mixer_path", "mixer_core", "xi", "xgn"),
 }
+
+# pairs and transconductors move the I offset too, so they need the three-phase angle
+EXACT = ("path.xpap", "path.xpbp", "path.xpan", "path.xpbn", "path.xgp", "path.xgn")
 
 # LO edge times at the last inverter outputs of the I path, read in the late window
 EDGE_MEASURES = """
@@ -117,6 +130,14 @@ def main(argv=None):
     jobs = [None] + options.devices
     with ThreadPoolExecutor(options.jobs) as pool:
         results = dict(zip(jobs, pool.map(lambda device: run(options.corner, device, options.offset, phase, options.out), jobs)))
+        exact = [None] + [device for device in options.devices if device in EXACT]
+        runs = [(device, rf) for device in exact for rf in characterize.PHASES] if len(exact) > 1 else []
+        done = pool.map(lambda job: run(options.corner, job[0], options.offset, job[1], options.out / "exact"), runs)
+        angles = {}
+        for (device, rf), result in zip(runs, done):
+            angles.setdefault(device, {})[rf] = result
+        angles = {device: characterize.conversion(by_phase, characterize.SMALL_SIGNAL_ARF)["I"]["angle_deg"]
+                  for device, by_phase in angles.items()}
 
     base = results[None]
     edges = ("la_rise", "la_fall", "lb_rise", "lb_fall", "ga_rise", "ga_fall")
@@ -124,8 +145,11 @@ def main(argv=None):
     print(f"{'device':14s} {'deg_per_mV':>10s} " + " ".join(f"{edge + '_ps':>10s}" for edge in edges))
     for device in options.devices:
         result = results[device]
-        change = (result["isp"] - result["isn"]) - (base["isp"] - base["isn"])
-        degrees = math.degrees(math.asin(max(-1.0, min(1.0, change / amplitude))))
+        if device in angles:
+            degrees = angles[device] - angles[None]
+        else:
+            change = (result["isp"] - result["isn"]) - (base["isp"] - base["isn"])
+            degrees = math.degrees(math.asin(max(-1.0, min(1.0, change / amplitude))))
         shifts = [(result.get(edge, math.nan) - base.get(edge, math.nan)) * 1e12 for edge in edges]
         print(f"{device:14s} {degrees / (options.offset * 1e3):10.4f} " + " ".join(f"{shift:10.3f}" for shift in shifts))
     return 0

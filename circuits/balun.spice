@@ -6,14 +6,14 @@
 * That shorts the termination's IF noise away from the gates and lets the bias settle within a microsecond.
 
 * input match
-xcport lattice rf sky130_fd_pr__cap_mim_m3_1 w=34.46 l=34.46 $ 2.4 pF series arm of the match and port DC block, plate on rf
+xcport lattice rf sky130_fd_pr__cap_mim_m3_1 w=35.03 l=35.03 $ 2.5 pF series arm of the match and port DC block, plate on rf
 lshunt lattice shunt_loss 16.25n $ shunt arm of the match
 rshunt shunt_loss bias 16.61 $ Q = 15 at 2.44 GHz
 
 * lattice, low-pass arm to rfp
 lp lattice p_loss 9.14n
 rlp p_loss rfp 9.34 $ Q = 15
-xcp rfp vss sky130_fd_pr__cap_mim_m3_1 w=21.56 l=21.56 $ the arm's shunt C plus 0.35 pF that takes up the centre-tapped coil's extra L on rfp
+xcp rfp vss sky130_fd_pr__cap_mim_m3_1 w=21.45 l=21.45 $ the arm's shunt C plus 0.35 pF that takes up the centre-tapped coil's extra L on rfp
 
 * lattice, high-pass arm to rfn
 xcn rfn lattice sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
@@ -22,19 +22,19 @@ xcn rfn lattice sky130_fd_pr__cap_mim_m3_1 w=15.15 l=15.15
 * Each path's node x couples the doubled LO onto the gates as common mode through Cgd, and the
 * transconductors' square law mixes that with the RF. The gates are shared, so each path also
 * mixed in the other's LO phase (5.5 degrees of I/Q error at tt). One symmetric coil from rfp to
-* rfn replaces the two coils to bias: the differential mode sees 4.56 nH a side, which resonates
+* rfn replaces the two coils to bias: the differential mode sees 4.61 nH a side, which resonates
 * the rfn gates and leaves the high-pass arm's shunt L, while the common mode sees only the
 * leakage of the two halves and about 16 ohm at 2.43 GHz. The coupling of 0.7 between the halves
 * is assumed for a symmetric spiral; the loss gives Q = 15 in the differential mode.
-lctp rfp ctp_loss 2.682n
-rctp ctp_loss bias 4.66
-lctn rfn ctn_loss 2.682n
-rctn ctn_loss bias 4.66
+lctp rfp ctp_loss 2.712n
+rctp ctp_loss bias 4.71
+lctn rfn ctn_loss 2.712n
+rctn ctn_loss bias 4.71
 kct lctp lctn -0.7
 
-* termination, about 490 ohm differential
-xrtp rfp bias vss sky130_fd_pr__res_high_po w=6 l=3.30 $ 254 ohm, with the coil's loss the same load on rfp as on rfn
-xrtn rfn bias vss sky130_fd_pr__res_high_po w=6 l=3.025 $ 233 ohm
+* termination, about 530 ohm differential, 500 ohm with the coil's loss
+xrtp rfp bias vss sky130_fd_pr__res_high_po w=6 l=3.609 $ 278 ohm, with the coil's loss the same load on rfp as on rfn
+xrtn rfn bias vss sky130_fd_pr__res_high_po w=6 l=3.298 $ 254 ohm
 
 * gate bias and RF ground
 * The 3 pF bypass is series-resonant with lbypass at 2.44 GHz. Alone it is 22 ohm there, which

@@ -13,11 +13,11 @@ xc225 lo225 lo225b vdd vss lo_chain
 * the same drive, because their threshold mismatch set most of the I/Q phase spread. The
 * kit multiplies NMOS mismatch up sharply at small W and L (35 mV at 0.6/0.15). L = 0.225
 * and 0.3 moved the chain's duty cycle and cost G_c at ss_hot, so keep 0.25.
-xp1 a in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.25 nf=2 ad=0.36 as=0.73 pd=3.08 ps=6.16
-xn1 a in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1 a in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=4 ad=1.45 as=2.18 pd=11.16 ps=16.74
+xn1 a in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * P/N of 2.5 keeps the crossings centred at 1.215 GHz
-xp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.25 nf=4 ad=1.09 as=1.63 pd=8.66 ps=12.99
-xn2 b a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=2 ad=0.44 as=0.87 pd=3.58 ps=7.16
+xp2 b a vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.25 nf=8 ad=2.18 as=2.72 pd=17.32 ps=21.65
+xn2 b a vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 nf=4 ad=0.87 as=1.31 pd=7.16 ps=10.74
 * drives the wire to the core and the last inverter there
 xp3 out b vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xn3 out b vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=4 ad=0.7 as=1.04 pd=5.96 ps=8.94
