@@ -6,13 +6,14 @@ xc180 lo180 lo180b vdd vss lo_chain
 xc225 lo225 lo225b vdd vss lo_chain
 .ends
 
-* three inverters, fanout about 3 a stage, output inverted
+* three inverters, output inverted
 .subckt lo_chain in out vdd vss
-* input stage, small so the synthesizer line sees little load
-* Stages 1 and 2 are drawn at L = 0.25 with W scaled alike, 2.8 times the gate area at
-* the same drive, because their threshold mismatch set most of the I/Q phase spread. The
-* kit multiplies NMOS mismatch up sharply at small W and L (35 mV at 0.6/0.15). L = 0.225
-* and 0.3 moved the chain's duty cycle and cost G_c at ss_hot, so keep 0.25.
+* input stage
+* The threshold mismatch of stages 1 and 2 sets most of the I/Q phase spread, and the
+* first stage's PMOS most of all. Both are at L = 0.25, since 0.225 and 0.3 moved the
+* chain's duty cycle and cost G_c at ss_hot. Stage 1 is four times and stage 2 twice the
+* earlier width, which halves stage 1's spread and sharpens the edge that stage 2 sees.
+* The input is still under 40 fF on the synthesizer line.
 xp1 a in vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.25 nf=4 ad=1.45 as=2.18 pd=11.16 ps=16.74
 xn1 a in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * P/N of 2.5 keeps the crossings centred at 1.215 GHz

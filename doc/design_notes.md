@@ -331,18 +331,30 @@ about 0.59 of that at tt in the noise bench (3.70 against 6.31), more than the 3
 the compression bench, and the summing node there still moves by about 12 mV over the tone record, so
 part of the gap may be the bench's state rather than the circuit.
 
-**Systematic I/Q phase error.** In the same run the system bench with no mismatch gives 4.3 degrees at
-tt, 5.2 at ss_hot, 5.6 at ff_hot and 0.8 at ss_cold, and the eight mismatch samples at tt give 2.2 to
-8.4 degrees. The one-path characterization, whose gates are driven from ideal sources, gives I and Q
-angles 90.0 to 91.4 degrees apart, and the same core on the first-cut balun gave 2.2 degrees in the
-system bench. Both paths share the gate nodes, which the balun resonates, so the doubled LO that each path's
-Cgd couples onto the gates reaches the other path's transconductors and mixes with the RF there. A
-diagnostic copy (not the design) with one balun for each path, both fed from the port, so that each
-path's transconductors have gate nodes of their own, gave 0.04 degrees and 20.18 / 20.08 dB on I and Q
-at tt (`signoff sim signoff/woomix.toml system --corner tt --samples 0` on that copy), against 4.3 degrees
-and 21.9 / 20.7 dB with the shared gates. So the coupling between the paths through the shared gate
-nodes sets the systematic error. The fix has to separate the paths' gates at 2.43 GHz while keeping one
-match at the port, and the row is not met until it does.
+**Systematic I/Q phase error.** The system bench with no mismatch gave 4.3 degrees at tt, 5.2 at
+ss_hot, 5.6 at ff_hot and 0.8 at ss_cold in the `signoff run` of eae1883, and the eight mismatch samples
+at tt gave 2.2 to 8.4 degrees. A diagnostic copy with one balun for each path gave 0.04 degrees, which
+pointed at the shared gate nodes. The mechanism is the gate common mode. Node x of each path carries the
+doubled LO, which reaches the gates through Cgd as common-mode current, and the balun's separate gate
+coils resonated the common mode too (156 ohm at 2.43 GHz). The transconductors' square law mixes a
+common-mode gate voltage with the differential RF, so each path took in the other path's doubled LO. An
+ideal common-mode short at the gates took the error in the balun mode of the characterization
+(`python3 -m woomix.characterize tt --balun`) from 5.5 to 0.03 degrees. The fix is one centre-tapped coil
+across the gates in place of the two coils to the return, which gives the common mode about 16 ohm and
+leaves the differential tuning as it was (`doc/balun_notes.md`). The system bench at tt then gave 0.30
+degrees (`signoff sim signoff/woomix.toml system --corner tt --samples 8`, nominal run).
+
+**I/Q phase spread under mismatch.** With the systematic error gone the eight samples still gave 0.03 to
+4.47 degrees, 2 over 3 (same command, before the change below). A three-phase sensitivity run
+(`python3 benches/iq_sensitivity.py tt ...`, which now covers every chain stage, the pairs and the
+transconductors) times the kit's gate-referred spread of each device size (13 mV for the 1/0.25 NMOS,
+6.7 mV for the 2.5/0.25 PMOS, 2 to 3 mV for the last inverters and pairs, from 120 seeds of an op deck)
+gave 0.57 degrees a chain, mostly the first stage's PMOS (0.075 degrees per mV), and 0.19 degrees from
+the last inverters of a path. Stage 1 is now four times and stage 2 twice as wide at the same lengths.
+That halves the first stage's spread and sharpens its edge, so its PMOS is 0.041 degrees per mV, and a
+chain comes to 0.18 degrees by the same estimate. The LO supply rose from 1.68 to 1.99 mA at tt. The
+eight samples then gave 0.03 to 1.85 degrees (same command). The measured spread is about 1.5 times the
+estimate, which leaves out the mismatch of the passives.
 
 **Start-up at tt with the LO started late.** In the startup bench at tt, with the LO held low until
 200 ns, the summing-node common mode still moves by 16 to 26 mV over the last 30 ns of the 300 ns that
