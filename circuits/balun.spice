@@ -32,9 +32,9 @@ lctn rfn ctn_loss 2.712n
 rctn ctn_loss bias 4.71
 kct lctp lctn -0.7
 
-* termination, about 530 ohm differential, 500 ohm with the coil's loss
-xrtp rfp bias vss sky130_fd_pr__res_high_po w=6 l=3.609 $ 278 ohm, with the coil's loss the same load on rfp as on rfn
-xrtn rfn bias vss sky130_fd_pr__res_high_po w=6 l=3.298 $ 254 ohm
+* termination, 532 ohm differential
+xrtp rfp bias vss sky130_fd_pr__res_high_po w=6 l=3.454 $ 266 ohm, centre tap at RF ground
+xrtn rfn bias vss sky130_fd_pr__res_high_po w=6 l=3.454 $ 266 ohm
 
 * gate bias and RF ground
 * The 3 pF bypass is series-resonant with lbypass at 2.44 GHz. Alone it is 22 ohm there, which

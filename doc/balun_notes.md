@@ -37,9 +37,11 @@ which resonated the common mode as well (156 ohm at tt). Why the gate common mod
 impedance is described below. The coupling of 0.7 is an assumption for a symmetric spiral, since the
 block uses ideal inductors, and the loss of each half is set for Q = 15 in the differential mode.
 
-The termination is two resistors from each gate to the centre tap at RF ground, 278 ohm on rfp and 254
-ohm on rfn. With the coil's loss both gates see the same load, 500 ohm differential in all, which is 1
-dB more step-up than a 400 ohm termination.
+The termination is two 266 ohm resistors from the gates to a centre tap at RF ground, 532 ohm
+differential. The coil's loss is the same on both gates (about 1.06 kohm a side in the differential
+mode), so each gate sees about 212 ohm. That is 1.2 dB more step-up than the 400 ohm of the first cut,
+a little over the 1 dB aimed for, which the noise figure at tt needs (below). Compression at -20 dBm
+holds at every corner (the README's results).
 
 The return is the unusual part. The ground ends of `lshunt`, the coil and the termination go to node
 `bias`, not to vss, and `bias` is fed from vbrf through about 600 ohm (`xrfeed`). Every gate therefore
@@ -115,7 +117,7 @@ the first-cut balun (34 ohm with the 80/0.5 gates), 5.7 ohm for the balun with s
 | xcp | w = l = 21.45 um, 0.93 pF | shunt C of the low-pass arm and 0.35 pF against the coil on rfp |
 | xcn | w = l = 15.15 um, 0.47 pF | high-pass arm |
 | lctp, lctn, rctp, rctn | 2 x 2.712 nH, k = 0.7, 4.71 ohm each | centre-tapped gate coil, 4.61 nH a side differential, Q = 15 |
-| xrtp, xrtn | w = 6 um, l = 3.609 and 3.298 um, 278 and 254 ohm | termination, 500 ohm with the coil's loss |
+| xrtp, xrtn | w = 6 um, l = 3.454 um, 266 ohm each | termination, 532 ohm differential |
 | xrfeed | w = 2 um, l = 2.5 um, 606 ohm | keeps the RF return off vbrf |
 | lbypass, rbypass | 1.42 nH, 1.45 ohm | series resonance with xcbypass at 2.44 GHz |
 | xcbypass | w = l = 38 um, 2.91 pF | RF ground of the returns |
@@ -125,8 +127,9 @@ the first-cut balun (34 ohm with the 80/0.5 gates), 5.7 ohm for the balun with s
 The coil and termination came from hand values (the old `ln` as the coil's differential inductance, the
 old `lgate` taken up by `xcp`, the termination scaled for equal loads), and then a Nelder-Mead search (a
 scratch script around `balun_ac.sp`, not kept) moved xcport, lshunt, lp, xcp, xcn and the coil with the
-termination fixed, weighing A_b at tt first and S11 at tt, hh 85 C and ll -40 C after it. It changed
-the values by under 4%.
+termination fixed (then 278 and 254 ohm, which the equal 266 ohm resistors replaced with the same A_b and
+S11 at tt), weighing A_b at tt first and S11 at tt, hh 85 C and ll -40 C after it. It changed the
+values by under 4%.
 
 ## Results
 
@@ -143,16 +146,16 @@ transistors, whose gate capacitance is within 1% of ss and ff.
 
 | Corner | S11 max | A_b | rfp/rfn amplitude | Phase error | Gate common mode | Common to differential | Gate noise at 10 MHz |
 |---|---|---|---|---|---|---|---|
-| tt, 27 C | -19.9 dB | 2.90 to 2.94 (9.2 to 9.4 dB) | +0.02 to +0.03 dB | -0.16 to -0.05 deg | 15.8 ohm | 0.9 ohm | 0.38 nV/sqrt(Hz) |
-| hh, 85 C | -13.0 dB | 3.13 to 3.36 (9.9 to 10.5 dB) | +0.02 to +0.08 dB | -1.6 to -0.6 deg | 23.4 ohm | 2.4 ohm | 0.41 |
-| hh, -40 C | -13.9 dB | 3.08 to 3.26 (9.8 to 10.3 dB) | +0.02 to +0.08 dB | -1.6 to -0.6 deg | 23.3 ohm | 2.3 ohm | 0.33 |
-| ll, 85 C | -18.1 dB | 2.45 to 2.57 (7.8 to 8.2 dB) | +0.09 to +0.12 dB | -0.7 to -0.2 deg | 10.1 ohm | 3.2 ohm | 0.41 |
-| ll, -40 C | -17.5 dB | 2.35 to 2.47 (7.4 to 7.8 dB) | +0.09 to +0.12 dB | -0.8 to -0.2 deg | 10.1 ohm | 3.2 ohm | 0.33 |
+| tt, 27 C | -19.9 dB | 2.90 to 2.94 (9.2 to 9.4 dB) | -0.00 to +0.01 dB | -0.37 to -0.23 deg | 15.8 ohm | 1.1 ohm | 0.38 nV/sqrt(Hz) |
+| hh, 85 C | -13.0 dB | 3.14 to 3.36 (9.9 to 10.5 dB) | +0.00 to +0.06 dB | -1.8 to -0.8 deg | 23.4 ohm | 2.6 ohm | 0.41 |
+| hh, -40 C | -13.9 dB | 3.08 to 3.26 (9.8 to 10.3 dB) | +0.00 to +0.06 dB | -1.8 to -0.8 deg | 23.3 ohm | 2.5 ohm | 0.33 |
+| ll, 85 C | -18.1 dB | 2.45 to 2.57 (7.8 to 8.2 dB) | +0.07 to +0.11 dB | -0.9 to -0.4 deg | 10.1 ohm | 3.0 ohm | 0.41 |
+| ll, -40 C | -17.5 dB | 2.35 to 2.47 (7.4 to 7.8 dB) | +0.07 to +0.11 dB | -1.0 to -0.4 deg | 10.1 ohm | 3.0 ohm | 0.33 |
 
 The balun with separate gate coils and a 466 ohm termination gave -20.8 dB, 2.77 to 2.81, -0.27 to +0.25
 dB, +0.1 to +1.5 degrees and 156 ohm of gate common mode at tt, and 1.2 dB of amplitude imbalance at the
 cap corners. The short common mode holds the gates in antiphase, so the imbalance at the cap corners is
-now 0.12 dB. The match at hh, 85 C is 1.7 dB worse than before, and the 500 ohm termination gives 0.4 dB
+now 0.11 dB. The match at hh, 85 C is 1.7 dB worse than before, and the 532 ohm termination gives 0.4 dB
 more A_b at tt, which the noise figure at tt needs now that the I path no longer gains from the other
 path's doubled LO.
 
