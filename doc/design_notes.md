@@ -292,6 +292,35 @@ resized run fell from 4.17 to 2.73 degrees on the earlier TIA and balun. L = 0.3
 ss_hot and L = 0.225 cut it to 0.69 mS, because the P/N balance moves with the length and the weak last
 inverter's swing follows its input's duty cycle.
 
+**Systematic I/Q phase error.** The system bench with no mismatch gave 4.3 degrees at tt, 5.2 at
+ss_hot, 5.6 at ff_hot and 0.8 at ss_cold in the `signoff run` of eae1883, and the eight mismatch samples
+at tt gave 2.2 to 8.4 degrees. A diagnostic copy with one balun for each path gave 0.04 degrees, which
+pointed at the shared gate nodes. The mechanism is the gate common mode. Node x of each path carries the
+doubled LO, which reaches the gates through Cgd as common-mode current, and the balun's separate gate
+coils resonated the common mode too (156 ohm at 2.43 GHz). The transconductors' square law mixes a
+common-mode gate voltage with the differential RF, so each path took in the other path's doubled LO. An
+ideal common-mode short at the gates took the error in the balun mode of the characterization
+(`python3 -m woomix.characterize tt --balun`) from 5.5 to 0.03 degrees. The fix is one centre-tapped coil
+across the gates in place of the two coils to the return, which gives the common mode about 16 ohm and
+leaves the differential tuning as it was (`doc/balun_notes.md`). The system bench at tt then gave 0.30
+degrees (`signoff sim signoff/woomix.toml system --corner tt --samples 8`, nominal run).
+
+**I/Q phase spread under mismatch.** With the systematic error gone the eight samples still gave 0.03 to
+4.47 degrees, 2 over 3 (same command, before the change below). A three-phase sensitivity run
+(`python3 benches/iq_sensitivity.py tt ...`, which now covers every chain stage, the pairs and the
+transconductors) times the kit's gate-referred spread of each device size (13 mV for the 1/0.25 NMOS,
+6.7 mV for the 2.5/0.25 PMOS, 2 to 3 mV for the last inverters and pairs, from 120 seeds of an op deck)
+gave 0.57 degrees a chain, mostly the first stage's PMOS (0.075 degrees per mV), and 0.19 degrees from
+the last inverters of a path. Stage 1 is now four times and stage 2 twice as wide at the same lengths.
+That halves the first stage's spread and sharpens its edge, so its PMOS is 0.041 degrees per mV, and a
+chain comes to 0.18 degrees by the same estimate. The LO supply rose from 1.68 to 1.99 mA at tt. The
+eight samples then gave 0.03 to 1.85 degrees (same command). The measured spread is about 1.5 times the
+estimate, which leaves out the mismatch of the passives.
+
+**Start-up at tt with the LO started late.** In the startup bench at tt, with the LO held low until
+200 ns, the summing-node common mode still moved by 16 to 26 mV over the last 30 ns of the record, so
+the bench gave no settling time there. The cause and the fix are in "TIA servo start-up" below.
+
 ## Crossed corners
 
 The locked corners pair slow devices with high passives and fast devices with low passives at one supply
@@ -323,46 +352,12 @@ the crossings.
 
 ## Open failures
 
-**Noise figure at ss_hot.** 23.6 dB against 20 dB, with 19.7 dB at tt (the `signoff run` of `.ci/run` on
-a clean clone of eae1883). The three attempts (80/0.5 transconductors at the replica's density with the
-first-cut balun, then with the balun retuned to 466 ohm, then at 500 ohm) and their breakdowns are in
-`doc/noise_notes.md`, with the LO drive and pair trials in "Choosing the sizes" above. G_emf at ss_hot is
-about 0.59 of that at tt in the noise bench (3.70 against 6.31), more than the 3.5 dB gain difference of
-the compression bench, and the summing node there still moves by about 12 mV over the tone record, so
-part of the gap may be the bench's state rather than the circuit.
-
-**Systematic I/Q phase error.** The system bench with no mismatch gave 4.3 degrees at tt, 5.2 at
-ss_hot, 5.6 at ff_hot and 0.8 at ss_cold in the `signoff run` of eae1883, and the eight mismatch samples
-at tt gave 2.2 to 8.4 degrees. A diagnostic copy with one balun for each path gave 0.04 degrees, which
-pointed at the shared gate nodes. The mechanism is the gate common mode. Node x of each path carries the
-doubled LO, which reaches the gates through Cgd as common-mode current, and the balun's separate gate
-coils resonated the common mode too (156 ohm at 2.43 GHz). The transconductors' square law mixes a
-common-mode gate voltage with the differential RF, so each path took in the other path's doubled LO. An
-ideal common-mode short at the gates took the error in the balun mode of the characterization
-(`python3 -m woomix.characterize tt --balun`) from 5.5 to 0.03 degrees. The fix is one centre-tapped coil
-across the gates in place of the two coils to the return, which gives the common mode about 16 ohm and
-leaves the differential tuning as it was (`doc/balun_notes.md`). The system bench at tt then gave 0.30
-degrees (`signoff sim signoff/woomix.toml system --corner tt --samples 8`, nominal run).
-
-**I/Q phase spread under mismatch.** With the systematic error gone the eight samples still gave 0.03 to
-4.47 degrees, 2 over 3 (same command, before the change below). A three-phase sensitivity run
-(`python3 benches/iq_sensitivity.py tt ...`, which now covers every chain stage, the pairs and the
-transconductors) times the kit's gate-referred spread of each device size (13 mV for the 1/0.25 NMOS,
-6.7 mV for the 2.5/0.25 PMOS, 2 to 3 mV for the last inverters and pairs, from 120 seeds of an op deck)
-gave 0.57 degrees a chain, mostly the first stage's PMOS (0.075 degrees per mV), and 0.19 degrees from
-the last inverters of a path. Stage 1 is now four times and stage 2 twice as wide at the same lengths.
-That halves the first stage's spread and sharpens its edge, so its PMOS is 0.041 degrees per mV, and a
-chain comes to 0.18 degrees by the same estimate. The LO supply rose from 1.68 to 1.99 mA at tt. The
-eight samples then gave 0.03 to 1.85 degrees (same command). The measured spread is about 1.5 times the
-estimate, which leaves out the mismatch of the passives.
-
-**Start-up at tt with the LO started late.** In the startup bench at tt, with the LO held low until
-200 ns, the summing-node common mode still moves by 16 to 26 mV over the last 30 ns of the 300 ns that
-follow the LO start, so the bench gives no settling time there. With the LO idle the branch current is a
-few uA, the bleeders hold the summing nodes near the PMOS clamps, and when the LO starts the trim, which
-can only take current away from the preset, unwinds slowly. The differential IF is within one DAC step
-7 to 20 ns after the LO starts, so the search itself sees a settled offset, but the common mode is not
-settled. ss_cold, ss_hot and ff_hot settle in 222 to 266 ns (the `signoff run` of eae1883).
+**Noise figure at ss_hot.** 23.2 dB against 20 dB, with 19.95 dB at tt (`signoff sim
+signoff/woomix.toml noise --corner tt` and `--corner ss_hot` on the design with the centre-tapped gate
+coil). Four attempts and their breakdowns are in `doc/noise_notes.md`, with the LO drive and pair
+trials in "Choosing the sizes" above. G_emf at ss_hot is about 0.65 of that at tt in the noise bench
+(3.93 against 6.08), and wider transconductors (attempt 4) raised it at tt but not at ss_hot, where the
+unchanged pairs then set a lower x.
 
 **Crossed corner ss_cold with low passives.** At ss, 1.7 V, -40 C with res and cap low (`make crossed`),
 the tia bench's operating point lands in the OTA's low-rail state and finds no loop crossing. The

@@ -166,6 +166,24 @@ node is still 13 mV below vsum (1.039 V) at the end of the longer run.
 | DAC | 0.5% | 0.8% |
 | other | 0.1% | 0.3% |
 
+### Centre-tapped gate coil
+
+The balun's two gate coils were replaced by one centre-tapped coil across the gates (see the balun
+notes), which shorts the gate common mode at 2.43 GHz. Before that, the I path gained from the Q path's
+doubled LO on the shared gates, so the figures above hold a share of that. With the coil and the
+termination still at 466 ohm the runs gave 20.16 dB at tt (G_emf 5.97) and 23.08 dB at ss_hot. The
+termination went to 532 ohm to win back the step-up, and the LO chains' first stages were widened for
+the I/Q spread. The runs on that design are `signoff sim signoff/woomix.toml noise --corner tt -j 1 --out
+/tmp/v_noise_tt` and `--corner ss_hot` (schematic).
+
+| Corner | nf_dsb_db | G_emf | N_dev | gm channel | gm flicker | pair channel | pair flicker | bleeders | OTA | R_f |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 19.95 dB | 6.08 | 5.73e-15 V^2/Hz | 24.6% | 41.7% | 2.5% | 12.5% | 11.9% | 4.6% | 1.4% |
+| ss_hot | 23.16 dB | 3.93 | 5.05e-15 V^2/Hz | 23.7% | 21.4% | 6.1% | 21.1% | 16.5% | 7.8% | 2.1% |
+
+tt meets the 20 dB row by 0.05 dB, and ss_hot misses it by 3.2 dB. The ss_hot row is from the same
+design with 278 and 254 ohm in the termination (`--out /tmp/noise2_ss_hot`), which gives the same A_b.
+
 ### First cut
 
 Made with `signoff sim signoff/woomix.toml noise --corner tt` and `--corner ss_hot` (schematic, one
@@ -277,6 +295,17 @@ What is left at tt is mostly the transconductors (72%). Their flicker term falls
 same current, and the channel term with gm per unit of G_c. The pairs' flicker (16 to 27%) falls with
 their gate area at the same drive, and the bleeders (7 to 10%) with more degeneration. At ss_hot the
 row needs another 3.1 dB, which G_c (the swing of x) has to give.
+
+**Attempt 4.** Transconductors of 100/0.5 instead of 80/0.5 at the same density, with the bleeders at
+750/0.5 and their degeneration and the servo's replica scaled alike, and the gate coil retuned for the
+extra gate capacitance (a scratch copy of the design with the centre-tapped coil, `signoff sim
+signoff/woomix.toml noise --corner tt` and `--corner ss_hot`, out folders `/tmp/noise3_tt` and
+`/tmp/noise3_ss_hot`). At tt it gave 19.42 dB (G_emf 7.03, N_dev 6.76e-15 V^2/Hz). At ss_hot it gave
+23.86 dB, worse than the 23.16 dB of the committed design, because G_emf stayed at 3.87 while N_dev
+rose 14%. The unchanged pairs carry 25% more current there, so x sits lower, the transconductor spends
+longer in triode and the pairs' flicker rose to 28% of N_dev. Compression held (0.30 dB at ss_cold,
+0.16 dB at ss_hot). It is not kept, because the worst corner got worse; pairs scaled with the
+transconductors would load the LO drive by as much again.
 
 ## Frozen points on the integrated design
 
