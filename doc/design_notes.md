@@ -352,11 +352,11 @@ the crossings.
 
 ## Open failures
 
-**Noise figure at ss_hot.** 23.2 dB against 20 dB, with 19.95 dB at tt (`signoff sim
+**Noise figure at ss_hot.** 23.1 dB against 20 dB, with 19.95 dB at tt (`signoff sim
 signoff/woomix.toml noise --corner tt` and `--corner ss_hot` on the design with the centre-tapped gate
 coil). Four attempts and their breakdowns are in `doc/noise_notes.md`, with the LO drive and pair
 trials in "Choosing the sizes" above. G_emf at ss_hot is about 0.65 of that at tt in the noise bench
-(3.93 against 6.08), and wider transconductors (attempt 4) raised it at tt but not at ss_hot, where the
+(3.95 against 6.08), and wider transconductors (attempt 4) raised it at tt but not at ss_hot, where the
 unchanged pairs then set a lower x.
 
 **Crossed corner ss_cold with low passives.** At ss, 1.7 V, -40 C with res and cap low (`make crossed`),

@@ -179,10 +179,10 @@ the I/Q spread. The runs on that design are `signoff sim signoff/woomix.toml noi
 | Corner | nf_dsb_db | G_emf | N_dev | gm channel | gm flicker | pair channel | pair flicker | bleeders | OTA | R_f |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 19.95 dB | 6.08 | 5.73e-15 V^2/Hz | 24.6% | 41.7% | 2.5% | 12.5% | 11.9% | 4.6% | 1.4% |
-| ss_hot | 23.16 dB | 3.93 | 5.05e-15 V^2/Hz | 23.7% | 21.4% | 6.1% | 21.1% | 16.5% | 7.8% | 2.1% |
+| ss_hot | 23.14 dB | 3.95 | 5.09e-15 V^2/Hz | 23.8% | 21.6% | 6.1% | 21.1% | 16.6% | 7.5% | 2.1% |
 
-tt meets the 20 dB row by 0.05 dB, and ss_hot misses it by 3.2 dB. The ss_hot row is from the same
-design with 278 and 254 ohm in the termination (`--out /tmp/noise2_ss_hot`), which gives the same A_b.
+tt meets the 20 dB row by 0.05 dB, and ss_hot misses it by 3.1 dB. With 278 and 254 ohm in the
+termination, which give the same A_b, ss_hot read 23.16 dB.
 
 ### First cut
 
@@ -301,7 +301,7 @@ row needs another 3.1 dB, which G_c (the swing of x) has to give.
 extra gate capacitance (a scratch copy of the design with the centre-tapped coil, `signoff sim
 signoff/woomix.toml noise --corner tt` and `--corner ss_hot`, out folders `/tmp/noise3_tt` and
 `/tmp/noise3_ss_hot`). At tt it gave 19.42 dB (G_emf 7.03, N_dev 6.76e-15 V^2/Hz). At ss_hot it gave
-23.86 dB, worse than the 23.16 dB of the committed design, because G_emf stayed at 3.87 while N_dev
+23.86 dB, worse than the 23.14 dB of the committed design, because G_emf stayed at 3.87 while N_dev
 rose 14%. The unchanged pairs carry 25% more current there, so x sits lower, the transconductor spends
 longer in triode and the pairs' flicker rose to 28% of N_dev. Compression held (0.30 dB at ss_cold,
 0.16 dB at ss_hot). It is not kept, because the worst corner got worse; pairs scaled with the
