@@ -210,7 +210,8 @@ instances took more than half of it, and the 5 ps step cap most of the rest. One
 transients with `alterparam` and `reset` between them. The first transient finished (2.4 mV of residual),
 and the second one never advanced: ngspice sat in a futex wait with the Icarus process, and sign-off
 would have timed the bench out. The deck now runs one transient in which reset is asserted again at
-490 ns while the injected current changes sign, and released at 560 ns for the second search.
+486 ns while the injected current changes sign, and released at 520 ns for the second search (490 and
+560 ns before the time cut described in "Simulation time" below).
 
 **Differential measures in the control block.** `meas ... v(a,b)` finds no vector when only v(a) and v(b)
 are saved, so the first system run measured no offset. The decks now build the difference with `let`.
