@@ -326,30 +326,36 @@ the bench gave no settling time there. The cause and the fix are in "TIA servo s
 
 The locked corners pair slow devices with high passives and fast devices with low passives at one supply
 each. We ran the shortest bench of each block once at the crossings the specification's ranges allow
-(`benches/crossed_corners.toml`, `woomix.corners.CROSSED`), outside CI. The mixer path was characterized
-with `python3 -m woomix.characterize CORNER --dbm -20` (ss_cold_highv, sf_hot and fs_hot on the final LO
-chains, the others before the chains' stages 1 and 2 were lengthened), and the TIA, DAC and bias with `signoff sim benches/crossed_corners.toml tia --corner
-...` on the final circuits.
+(`benches/crossed_corners.toml`, `woomix.corners.CROSSED`), outside CI, on the circuits with the
+centre-tapped gate coil, the widened LO chains and the revised servo. The mixer path was characterized
+with `python3 -m woomix.characterize CORNER`, and the tia, startup and compression benches ran with
+`make crossed JOBS=3` (`signoff sim benches/crossed_corners.toml tia startup compression --corner ...`).
 
-| Corner | Process, vdd, temp, passives | G_c I / Q (mS) | x peak / Vdsat | G_c change at -20 dBm | TIA bw, pm_dm, pm_cm (MHz, deg) | DAC span (mV) |
-|---|---|---|---|---|---|---|
-| ff_hot_lowv | ff, 1.7 V, 85 C, low | 1.06 / 1.03 | 1.31 | -0.11 dB | 54.8, 74.7, 54.5 | 68.5 |
-| ff_hot_highrc | ff, 1.9 V, 85 C, high | 1.86 / 1.84 | 2.71 | -0.08 dB | 26.6, 91.4, 62.2 | 77.5 |
-| ff_cold | ff, 1.9 V, -40 C, low | 2.66 / 2.74 | 4.58 | -0.12 dB | 60.3, 76.8, 53.9 | 76.7 |
-| ss_cold_lowrc | ss, 1.7 V, -40 C, low | 2.11 / 2.05 | 2.48 | -0.19 dB | no loop crossing found | 0.9 |
-| ss_hot_lowrc | ss, 1.7 V, 85 C, low | 1.15 / 1.11 | 1.35 | -0.12 dB | 61.5, 69.9, 52.6 | 68.1 |
-| ss_cold_highv | ss, 1.9 V, -40 C, high | 2.31 / 2.34 | 4.25 | -0.19 dB | 33.8, 87.5, 60.6 | 76.4 |
-| sf_hot | sf, 1.7 V, 85 C, nominal | 1.05 / 1.02 | 1.29 | -0.10 dB | 42.9, 76.6, 56.6 | 69.0 |
-| fs_hot | fs, 1.7 V, 85 C, nominal | 1.28 / 1.25 | 1.61 | -0.12 dB | 41.6, 77.6, 57.1 | 68.1 |
+| Corner | Process, vdd, temp, passives | G_c I / Q (mS) | x peak / Vdsat | Gain, change at -20 dBm (dB) | TIA bw, pm_dm, pm_cm (MHz, deg) | DAC span (mV) | settle_ns |
+|---|---|---|---|---|---|---|---|
+| ff_hot_lowv | ff, 1.7 V, 85 C, low | 1.19 / 1.16 | 1.49 | 16.4, 0.07 | 54.4, 75.3, 55.4 | 68.5 | 186 |
+| ff_hot_highrc | ff, 1.9 V, 85 C, high | 1.89 / 1.87 | 2.72 | 22.9, 0.07 | 26.3, 92.0, 62.6 | 77.3 | 206 |
+| ff_cold | ff, 1.9 V, -40 C, low | 2.61 / 2.69 | 4.55 | 21.7, 0.10 | 60.1, 77.5, 54.7 | 76.7 | 130 |
+| ss_cold_lowrc | ss, 1.7 V, -40 C, low | 2.14 / 2.08 | 2.57 | 18.8, 0.13 | 62.1, 74.9, 54.0 | 67.7 | 192 |
+| ss_hot_lowrc | ss, 1.7 V, 85 C, low | 1.14 / 1.10 | 1.37 | 14.0, 0.08 | 61.1, 70.5, 53.6 | 68.1 | 230 |
+| ss_cold_highv | ss, 1.9 V, -40 C, high | 2.40 / 2.44 | 4.38 | 24.8, 0.11 | 33.7, 88.3, 61.2 | 76.4 | 181 |
+| sf_hot | sf, 1.7 V, 85 C, nominal | 0.96 / 0.93 | 1.20 | 16.9, 0.10 | 42.7, 77.1, 57.4 | 69.0 | 201 |
+| fs_hot | fs, 1.7 V, 85 C, nominal | 1.29 / 1.25 | 1.62 | 18.7, 0.10 | 41.4, 78.2, 57.8 | 68.2 | 231 |
 
-Fast NMOS at 1.7 V and 85 C is the weak case of the mixer: G_c falls to 1.03 mS and x peaks at only 1.31
-times Vdsat (ff) and 1.29 times (sf, just under the 1.3 the design asks for), because the last inverter's swing follows the supply while
-the fast transconductor's saturation edge stays high at 85 C. With res and cap low the balun's step-up
-and R_f are low too, so that crossing sets the lowest gain. The whole circuit was not run there. At
-ss_cold with low passives the tia bench's operating point lands in the OTA's low-rail state (summing
-nodes low, DAC span 0.9 mV), so no loop crossing is found. That case is listed as not mended in
-`signoff/pending`. The startup bench, the comparator's speed deck and the whole circuit were not run at
-the crossings.
+Every block works at every crossing and every row these benches judge holds. The weakest conversion is
+slow NMOS with fast PMOS at 1.7 V and 85 C. There G_c is 0.93 mS and x peaks at 1.20 times Vdsat, under
+the 1.3 that the design asks of the locked corners, because the last inverter's swing follows the
+supply while the transconductor's saturation edge stays high at 85 C. The widened first LO stages took
+G_c at sf_hot from 1.02 to 0.93 mS, since the chain's duty cycle at a skewed corner moves with the edge
+rates. The lowest gain is 14.0 dB at ss with low passives and 85 C, where the balun's step-up and R_f
+are low as well.
+
+In the earlier run of the tia bench, ss_cold with low passives found no loop crossing and a DAC span of
+0.9 mV. That was the bench's operating point, not the circuit. Every `op` of the tia bench then failed
+Newton and gmin and source stepping, and ngspice's transient-op fallback landed in the OTA's low-rail
+state. With the bench's nodesets ("Simulation time" below) it converges directly to the working point.
+The startup bench at that crossing, which powers the circuit up from zero, settles in 192 ns. The
+comparator's speed deck and the whole circuit were not run at the crossings.
 
 ## Open failures
 
@@ -359,10 +365,6 @@ coil). Four attempts and their breakdowns are in `doc/noise_notes.md`, with the 
 trials in "Choosing the sizes" above. G_emf at ss_hot is about 0.65 of that at tt in the noise bench
 (3.95 against 6.08), and wider transconductors (attempt 4) raised it at tt but not at ss_hot, where the
 unchanged pairs then set a lower x.
-
-**Crossed corner ss_cold with low passives.** At ss, 1.7 V, -40 C with res and cap low (`make crossed`),
-the tia bench's operating point lands in the OTA's low-rail state and finds no loop crossing. The
-whole circuit was not run there.
 
 ## Simulation time
 
