@@ -29,15 +29,15 @@ the four LO chains and the eight last inverters together.
 
 | Corner | G_c I / Q (mS) | x range (V) | Transconductor Vdsat (V) | Branch DC current I / Q (mA) | G_c change at -20 dBm I / Q (dB) | LO supply (mA) |
 |---|---|---|---|---|---|---|
-| tt | 1.999 / 1.967 | 0.007 to 0.485 | 0.178 | 0.567 / 0.582 | -0.11 / -0.10 | 1.53 |
-| ss_hot | 1.247 / 1.211 | 0.011 to 0.321 | 0.215 | 0.493 / 0.500 | -0.13 / -0.12 | 1.42 |
-| ss_cold | 2.166 / 2.119 | 0.007 to 0.376 | 0.139 | 0.534 / 0.545 | -0.17 / -0.16 | 1.33 |
-| ff_hot | 1.832 / 1.799 | 0.006 to 0.535 | 0.212 | 0.560 / 0.577 | -0.09 / -0.09 | 1.68 |
+| tt | 2.016 / 1.983 | 0.008 to 0.492 | 0.178 | 0.585 / 0.600 | -0.11 / -0.11 | 1.99 |
+| ss_hot | 1.240 / 1.203 | 0.011 to 0.326 | 0.215 | 0.499 / 0.506 | -0.12 / -0.11 | 1.85 |
+| ss_cold | 2.190 / 2.143 | 0.008 to 0.391 | 0.139 | 0.548 / 0.560 | -0.17 / -0.16 | 1.75 |
+| ff_hot | 1.859 / 1.824 | 0.007 to 0.535 | 0.212 | 0.587 / 0.603 | -0.10 / -0.09 | 2.19 |
 
-At every corner x peaks at 1.49 times the saturation edge or more, against the 1.3 that the design
+At every corner x peaks at 1.52 times the saturation edge or more, against the 1.3 that the design
 needs (Vdsat from an operating point of the transconductor at vbrf), and falls to within 11 mV of the
-source. The I and Q conversion angles differ
-by 90.0 to 91.4 degrees without mismatch. ss_hot stays the weak corner because beta at 85 C is about half of its
+source. The I and Q conversion angles differ by 90.0 to 91.5 degrees without mismatch. The table is
+from the design with the widened LO chains (runs written to `/tmp/chm`, also the source of the figure). ss_hot stays the weak corner because beta at 85 C is about half of its
 value at -40 C. The waveforms are in `doc/figures/x_waveform.png` (made by `python3 -m woomix.plots` from
 the same runs).
 
