@@ -155,9 +155,9 @@ there, on the schematic.
      - fatal
      - Characterization reads two windows after 60 ns and fails when they differ by more than 1%.
        Transconductors 80/0.5 at the replica's density, pairs 27/0.2, long-channel last inverters
-       (3.5/0.5, 8.3/0.5) and 740 fF coupling caps give x a peak of 1.49 Vdsat or more at every corner.
-     - ``woomix.characterize`` at the four corners: G_c 1.23 mS at ss_hot, 2.0 mS at tt; system
-       gain 17.8 to 22.6 dB over the four corners; compression gain 17.3 to 22.4 dB.
+       (3.5/0.5, 8.3/0.5) and 740 fF coupling caps give x a peak of 1.52 Vdsat or more at every corner.
+     - ``woomix.characterize`` at the four corners: G_c 1.20 mS at ss_hot, 2.0 mS at tt; in the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f:
+       system gain 18.6 to 22.7 dB over the four corners, compression gain 18.6 to 22.8 dB.
    * - 16
      - ss_cold: the summing-node common mode moves 0.4 V during the first decisions, the IF moves by
        48 mV inside the MSB cycle and the search ends 30 mV off.
@@ -165,43 +165,53 @@ there, on the schematic.
      - The servo output is preset from a 1/10 replica of the bleeder and only trims from there, the
        OTA loads take 30 to 70 uA, and the bias reference has a kick that lets go at half its
        current. No SAR wait was added.
-     - system bench ``first_cycle_drift_mv`` 0.009 to 0.059 mV; residual 0.32 to 2.06 mV over the four corners.
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: system bench ``first_cycle_drift_mv`` 0.010 to 0.058 mV, residual 0.52 to 1.79 mV over the
+       four corners.
    * - 17
      - I/Q phase under mismatch: 4.6 degrees worst of 8 seeds, from the small last LO inverters.
      - serious
-     - Last inverters with 23 times the gate area at the same drive, and the first two stages of every LO chain at L = 0.25 with W scaled alike (sample spread). A systematic error that appeared with the retuned balun is not yet fixed.
-     - system bench, 8 seeds at tt: 2.2 to 8.4 degrees, and 4.3 degrees with no mismatch, so the row is not met.
+     - Last inverters with 23 times the gate area at the same drive, the first two stages of every LO
+       chain at L = 0.25, then four and two times wider (sample spread). A systematic error of 4.3
+       degrees came from the shared gates' common mode at 2.43 GHz and went with a centre-tapped gate
+       coil in the balun.
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: system bench, 8 seeds at tt, 0.03 to 1.87 degrees; 0.24 to 0.39 degrees with no
+       mismatch at the four corners.
    * - 18
      - NF at tt: the transconductors give most of N_dev, more than half of it flicker at 10 MHz.
      - serious
      - Breakdown by device group in the noise bench; transconductor area by width at the same
        density, pair length, LO drive and balun step-up chosen on the noise figure.
-     - noise bench: 19.7 dB at tt, 23.6 dB at ss_hot (met at tt, not met at ss_hot and pending after three recorded attempts).
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: noise bench 19.95 dB at tt and 23.1 dB at ss_hot (met at tt, not met at ss_hot and
+       pending after four recorded attempts).
    * - 19
      - 18.5 mV systematic offset on I at tt with no mismatch.
      - minor
      - Traced to the unbalanced lattice, which turns the common-mode 2.43 GHz that Cgd couples to the
-       gates into a differential gate voltage. The retuned balun leaves -0.4 and 9.7 mV on I and Q.
-     - noise-deck netlists with the tone off (``doc/balun_notes.md``); system ``before_mv``
-       3.5 to 11.7 mV over the corners with no mismatch.
+       gates into a differential gate voltage. The retuned balun left -0.4 and 9.7 mV on I and Q, and
+       the centre-tapped gate coil shorts the gate common mode.
+     - noise-deck netlists with the tone off (``doc/balun_notes.md``); the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: system
+       ``before_mv`` 1.4 to 3.5 mV over the corners with no mismatch.
    * - 20
      - The README quoted 250 core-minutes and a 2-core pending row, where a clean run took 18 minutes
        and about 105 core-minutes.
      - minor
      - ``.ci/run`` prints its time and the core count, and the README quotes that clean run.
-     - ``.ci/run`` on a clean clone: 2775 s on 8 cores and about 245 core-minutes (clean clone of eae1883), over the 30 minutes and 180 core-minutes and listed in ``signoff/pending``.
+     - ``.ci/run`` on a clean clone of 672972f: 1137 s on 8 cores and about 114 core-minutes of
+       simulation, the longest run (inject) 9.2 minutes. The tia bench's operating points converge
+       without the transient fallback, and the transient benches use KLU.
    * - 21
      - A balun step-up to 800 ohm would lose 3 dB of IIP3 and more than 1 dB of compression at
        ss_cold.
      - serious
-     - Termination 466 ohm differential, and the transconductor's overdrive at ss_cold unchanged
+     - Termination 466 ohm differential, later 532 ohm (1.2 dB over 400 ohm) for the noise figure, and the transconductor's overdrive at ss_cold unchanged
        (same density as the first cut, Vdsat 0.139 V).
-     - compression bench at ss_cold: 0.18 dB at 22.4 dB of gain; the IIP3 row waits for the model.
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: compression bench at ss_cold 0.16 dB at 22.8 dB of gain (termination now 532 ohm);
+       the IIP3 row waits for the model.
    * - 22
      - NF at ss_hot needs G_c of about 0.85 mS or more, and flicker needs area at L of 0.5 um or less.
      - serious
-     - G_c 1.23 mS at ss_hot with 80/0.5 transconductors.
-     - noise bench at ss_hot: 23.6 dB, not met.
+     - G_c 1.20 mS at ss_hot with 80/0.5 transconductors.
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: noise bench at ss_hot 23.1 dB, not met.
    * - 23
      - A fixed SAR wait long enough for the ss_cold servo would add 200 ns or more to every search run.
      - serious
@@ -212,7 +222,8 @@ there, on the schematic.
      - serious
      - Reset release is timed from the later of supply valid and LO running (README port table), and
        the startup bench also starts the LO after the supply has settled.
-     - startup bench: settled 222 to 266 ns after the later of supply valid and LO running at ss_cold, ss_hot and ff_hot, IF within one DAC step after 63 to 137 ns; at tt the late-LO case had not settled when the record ended (listed).
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: startup bench settled 155 to 250 ns after the later of supply valid and LO running
+       at the four corners, IF within one DAC step after 53 to 136 ns.
    * - 25
      - 3 sigma of IF noise at the comparator (about 2.1 mV) pushes the residual budget over 8 mV.
      - minor
@@ -225,4 +236,5 @@ there, on the schematic.
      - serious
      - The trials were repeated in steady state and judged on the noise figure (design notes,
        "Choosing the sizes"); R_f and the TIA were resized for the new branch current and gain.
-     - characterization and noise bench trials in the design notes; compression 0.01 to 0.18 dB over the four corners.
+     - characterization and noise bench trials in the design notes; the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: compression 0.08 to
+       0.16 dB over the four corners.

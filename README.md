@@ -16,32 +16,36 @@ transimpedance amplifier, and a SAR loop trims the IF offset of both paths after
 ## Results
 
 All figures below are from the schematic (transistors with estimated wire loads, no layout yet) and come
-from the `signoff run` inside `bash .ci/run` on a clean clone of commit eae1883 (2775 s on 8 cores, about 245 core-minutes of simulation; its verdict was SIGNOFF FAIL only because the startup item at tt was not yet on the pending list), unless the
-row says otherwise. `signoff sim` runs one bench.
+from the `signoff run` inside `bash .ci/run` on a clean clone of commit 672972f (1137 s on 8 cores,
+about 114 core-minutes of simulation, the longest run inject at 9.2 minutes; verdict SIGNOFF OPEN),
+unless the row says otherwise. `signoff sim` runs one bench.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Conversion gain, whole circuit after calibration (function_tt) | at least 12 dB | 20.8 dB | tt | system bench |
-| Conversion gain, whole circuit (function) | at least 12 dB | 17.8 dB (ff_hot) to 22.6 dB (ss_cold) | all four | system bench |
-| Small-signal conversion gain (conversion_gain) | at least 12 dB | 17.3 dB (ss_hot) to 22.4 dB (ss_cold); no layout yet, so the extracted-core item stays open | all four | compression bench |
-| Gain change at -20 dBm (compression) | at most 1 dB | 0.01 to 0.18 dB | all four | compression bench |
-| Residual IF offset after calibration (residual_offset) | at most 8 mV | 0.32 to 2.06 mV | all four | system bench |
-| Residual offset under mismatch | at most 8 mV | 0.39 to 3.13 mV | tt, 8 seeds | system bench |
-| IF offset before calibration (reported) | none | 3.5 to 11.7 mV over the corners; 9.0 to 23.8 mV under mismatch | all four; tt, 8 seeds | system bench |
-| IF drift during the first decision (first_cycle_drift_mv, reported) | none | 0.009 to 0.059 mV | all four | system bench |
-| I/Q phase error under mismatch (iq_phase) | at most 3 deg | 2.2 to 8.4 deg over the 8 samples, 4.3 deg with no mismatch (not met) | tt, 8 seeds | system bench |
-| Residual offset after searches of either sign (calibration_either_sign) | at most 8 mV | 2.15 and 1.68 mV | tt | inject bench |
-| Power (power) | at most 18 mW | 11.1 mW | tt | system bench |
-| DSB noise figure, estimate (nf) | at most 20 dB | 19.7 dB at tt, 23.6 dB at ss_hot (not met) | tt, ss_hot | noise bench |
-| TIA closed-loop bandwidth | at least 20 MHz | 32.7 to 48.7 MHz | all four | tia bench |
-| TIA phase margin, differential loop | at least 45 deg | 78.8 to 86.3 deg | all four | tia bench |
-| TIA phase margin, CMFB and servo loops | at least 45 deg | 55.3 to 108.3 deg | all four | tia bench |
-| DAC span, smaller side | at least 64 mV | 68.1 to 76.9 mV | all four | tia bench |
-| Settling after a 20 ns supply ramp, LO running or started late (startup) | at most 2000 ns | 222 to 266 ns at ss_cold, ss_hot and ff_hot; at tt the late-LO case has not settled when the record ends (not met) | all four | startup bench |
+| Conversion gain, whole circuit after calibration (function_tt) | at least 12 dB | 21.7 dB | tt | system bench |
+| Conversion gain, whole circuit (function) | at least 12 dB | 18.6 dB (ss_hot) to 22.7 dB (ss_cold) | all four | system bench |
+| Small-signal conversion gain (conversion_gain) | at least 12 dB | 18.6 dB (ss_hot) to 22.8 dB (ss_cold); no layout yet, so the extracted-core item stays open | all four | compression bench |
+| Gain change at -20 dBm (compression) | at most 1 dB | 0.08 to 0.16 dB | all four | compression bench |
+| Residual IF offset after calibration (residual_offset) | at most 8 mV | 0.52 to 1.79 mV | all four | system bench |
+| Residual offset under mismatch | at most 8 mV | 0.31 to 2.39 mV | tt, 8 seeds | system bench |
+| IF offset before calibration (reported) | none | 1.4 to 3.5 mV over the corners; 7.8 to 21.3 mV under mismatch | all four; tt, 8 seeds | system bench |
+| IF drift during the first decision (first_cycle_drift_mv, reported) | none | 0.010 to 0.058 mV | all four | system bench |
+| I/Q phase error under mismatch (iq_phase) | at most 3 deg | 0.03 to 1.87 deg over the 8 samples; 0.24 to 0.39 deg with no mismatch | tt, 8 seeds; all four | system bench |
+| Residual offset after searches of either sign (calibration_either_sign) | at most 8 mV | 1.13 and 1.36 mV | tt | inject bench |
+| Power (power) | at most 18 mW | 11.5 mW | tt | system bench |
+| DSB noise figure, estimate (nf) | at most 20 dB | 19.95 dB at tt, 23.1 dB at ss_hot (not met) | tt, ss_hot | noise bench |
+| TIA closed-loop bandwidth | at least 20 MHz | 32.6 to 47.8 MHz | all four | tia bench |
+| TIA phase margin, differential loop | at least 45 deg | 79.3 to 87.0 deg | all four | tia bench |
+| TIA phase margin, CMFB and servo loops | at least 45 deg | 56.3 to 81.1 deg | all four | tia bench |
+| DAC span, smaller side | at least 64 mV | 68.0 to 76.9 mV | all four | tia bench |
+| Settling after a 20 ns supply ramp, LO running or started 200 ns late (startup) | at most 2000 ns | 155 to 250 ns; IF within one DAC step after 53 to 136 ns | all four | startup bench |
 
-The IIP3, model agreement, logic bench, reset test and flow rows have no bench yet. The mixer core's
-steady-state conversion (G_c 1.23 mS at ss_hot to 2.17 mS at ss_cold) is in `doc/design_notes.md`, from
-`python3 -m woomix.characterize`.
+The planted TIA fault (Miller nulling resistors ten times too long) gives a differential phase margin
+of 10.6 to 25.2 deg in the same run and is caught. The IIP3, model agreement, logic bench, reset test
+and flow rows have no bench yet. The mixer core's steady-state conversion (G_c 1.20 mS at ss_hot to
+2.19 mS at ss_cold) is in `doc/design_notes.md`, from `python3 -m woomix.characterize`. At the crossed
+corners of supply, temperature and passives (outside CI, `make crossed`) every block works, with the
+lowest gain 14.0 dB at ss, 1.7 V, 85 C with low passives (design notes, "Crossed corners").
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise bench averages
 `.noise` at 32 frozen LO phases and refers it to the source with the gain of a tone in the same deck
@@ -64,7 +68,7 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make system` | the main job: the whole circuit at typical (supply ramp, offset search, 2.44 GHz tone), about 12 min |
+| `make system` | the main job: the whole circuit at typical (supply ramp, offset search, 2.44 GHz tone), about 6 min |
 | `make test` | the Python tests of the measurement code and of the SAR in co-simulation |
 | `make check` | the README's test command and CI's: build, tests, `signoff run` on `signoff/woomix.toml`, then the pending list |
 

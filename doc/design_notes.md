@@ -459,6 +459,14 @@ set by the LO edges. The noise and startup benches were not changed, and the who
 The time-outs in `signoff/woomix.toml` are now 25 minutes for a system run, 30 for inject and 20 for
 compression, about twice the expected CI times, so that a run hung in d_cosim ends sooner.
 
+**Clean run.** `bash .ci/run` on a clean clone of 672972f, which has these cuts together with the
+centre-tapped gate coil, the widened LO chains and the revised servo, took 1137 s on 8 cores. By the
+times of its run folders the simulations came to about 114 core-minutes: a system run 4.7 to 6.8
+minutes, inject 9.2 minutes, the startup runs up to 4.4 minutes, and the planted fault's tia runs 3 s.
+That is within the 30 minutes, the 180 core-minutes and the 15 minutes of the longest run. The system
+runs are faster than the estimates above, and part of that is the design itself, which was
+changed in the same commits, so the two effects are not separated here.
+
 ## TIA servo start-up
 
 **Servo ringing after a late LO start.** At tt with the LO held low until 200 ns, the summing-node
