@@ -158,11 +158,10 @@ def main(argv=None):
           f"gate_min = {first['gmin']:.3f} gate_max = {first['gmax']:.3f}")
     print(f"{corner}: vbrf = {first['vbrf_v']:.3f} vbpair = {first['vbpair_v']:.3f} "
           f"lo_supply_ma = {-(first['ilo'] + first['icore']) * 1e3:.3f} (last inverters {-first['icore'] * 1e3:.3f})")
-    if "I" in rows and "Q" in rows:
-        # Q doubles the 45 degree LO, so its conversion angle sits 90 degrees from I's
-        apart = (rows["Q"]["angle_deg"] - rows["I"]["angle_deg"] + 180) % 360 - 180
-        error = abs(apart) - 90
-        print(f"{corner}: iq_phase_error_deg = {error:+.2f} iq_gain_db = {20 * math.log10(rows['Q']['gc_ms'] / rows['I']['gc_ms']):+.2f}")
+    # Q doubles the 45 degree LO, so its conversion angle sits 90 degrees from I's
+    apart = (rows["Q"]["angle_deg"] - rows["I"]["angle_deg"] + 180) % 360 - 180
+    gain_ratio = 20 * math.log10(rows["Q"]["gc_ms"] / rows["I"]["gc_ms"])
+    print(f"{corner}: iq_phase_error_deg = {abs(apart) - 90:+.2f} iq_gain_db = {gain_ratio:+.2f}")
     edges = {name: f"{first[name] * 1e12:.0f}" if name in first else "none" for name in EDGES}
     print(f"{corner}: lo0b {first['lob_min']:.3f} to {first['lob_max']:.3f} V, rise/fall_ps = {edges['lob_rise']}/{edges['lob_fall']}, "
           f"last inverter output {first['la_min']:.3f} to {first['la_max']:.3f} V")
