@@ -1,11 +1,13 @@
 # woomix builds, tests and sign-off
 
 PYTHON ?= python3
+# the machine's Python with the klayout module, for the layout script
+PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: setup all rtl synth test signoff check system characterize plots crossed pending clean
+.PHONY: setup all rtl synth layout test signoff check system characterize plots crossed pending clean
 
-all: rtl synth
+all: rtl synth layout
 
 # Python packages of the measurement code and tests, pinned
 setup:
@@ -17,11 +19,21 @@ rtl:
 synth:
 	$(MAKE) -C rtl synth
 
+# the drawn mixer core: the kit's Magic device generators, placed and wired by klayout.db
+layout: build/gds/mixer_core.gds
+
+build/gds/mixer_core.gds: layout/mixer_core.py
+	$(PYTHON_EXE) layout/mixer_core.py $@
+
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
-	signoff run signoff/woomix.toml
+# every configuration in signoff/, each run whole
+signoff: rtl layout
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending (not met or not built yet):"
@@ -31,21 +43,21 @@ pending:
 check: setup all test signoff pending
 
 # the main job: the whole circuit at one corner
-system: setup rtl
+system: setup rtl layout
 	signoff sim signoff/woomix.toml system --corner $(CORNER) --samples 0
 
-characterize:
+characterize: layout
 	$(PYTHON) -m woomix.characterize $(CORNER)
 
 # doc/figures/x_waveform.png from the characterization runs at the four corners
-plots:
+plots: layout
 	for corner in tt ss_hot ss_cold ff_hot; do $(PYTHON) -m woomix.characterize $$corner || exit 1; done
 	$(PYTHON) -m woomix.plots
 
 # shortest benches at the crossed corners of benches/crossed_corners.toml, outside CI
 CROSSED ?= ff_hot_lowv,ff_hot_highrc,ff_cold,ss_cold_lowrc,ss_hot_lowrc,ss_cold_highv,sf_hot,fs_hot
 JOBS ?= 2
-crossed: setup rtl
+crossed: setup rtl layout
 	signoff sim benches/crossed_corners.toml tia startup compression --corner $(CROSSED) --samples 0 -j $(JOBS) --out build/crossed
 
 clean:
