@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: setup all rtl synth layout test signoff check system characterize plots crossed pending clean
+.PHONY: setup all rtl synth layout floorplan test signoff check system characterize plots crossed pending clean
 
 all: rtl synth layout
 
@@ -20,10 +20,19 @@ synth:
 	$(MAKE) -C rtl synth
 
 # the drawn mixer core: the kit's Magic device generators, placed and wired by klayout.db
-layout: build/gds/mixer_core.gds
+layout: build/gds/mixer_core.gds build/extracted/mixer_core_merged.spice
 
 build/gds/mixer_core.gds: layout/mixer_core.py
 	$(PYTHON_EXE) layout/mixer_core.py $@
+
+# Magic's extraction, then one device per set of parallel fingers
+build/extracted/mixer_core_merged.spice: build/gds/mixer_core.gds layout/merge_fingers.py circuits/mixer_core.spice
+	signoff extract -D core_netlist= signoff/woomix.toml mixer_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice $@
+
+# floor plan figure for the README, from the script's own GDS
+floorplan: build/gds/mixer_core.gds
+	$(PYTHON_EXE) layout/floorplan.py $< doc/figures/mixer_core_floorplan.png
 
 test: setup rtl
 	$(PYTHON) -m pytest -q tests

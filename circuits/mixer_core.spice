@@ -18,13 +18,13 @@ xna_q la_q lo45b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=2 ad=0.51 as=1.0
 xpb_q lb_q lo225b vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.5 nf=2 ad=1.2 as=2.41 pd=8.88 ps=17.76
 xnb_q lb_q lo225b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
 
-* coupling caps, about 740 fF against about 130 fF of pair gates
+* coupling caps, about 740 fF against about 130 fF of pair gates, upright for the cap row
 * Top plate (first terminal) on the pair gate, so the bottom plate's substrate
 * capacitance loads the inverter and not the gate.
-xcca_i ga_i la_i sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xccb_i gb_i lb_i sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xcca_q ga_q la_q sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-xccb_q gb_q lb_q sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+xcca_i ga_i la_i sky130_fd_pr__cap_mim_m3_1 w=12 l=30
+xccb_i gb_i lb_i sky130_fd_pr__cap_mim_m3_1 w=12 l=30
+xcca_q ga_q la_q sky130_fd_pr__cap_mim_m3_1 w=12 l=30
+xccb_q gb_q lb_q sky130_fd_pr__cap_mim_m3_1 w=12 l=30
 
 * gate bias from the replica, R_b(C_c + C_g) about 6 ns
 xrba_i vbpair ga_i vss sky130_fd_pr__res_high_po w=0.35 l=7.5
@@ -59,12 +59,12 @@ xpbn_q sum_qn gb_q xn_q vss sky130_fd_pr__nfet_01v8 w=27 l=0.2 nf=6 ad=3.92 as=5
 * stays saturated. Scaled from the 400/0.5 device, sigma(dI) is about 1.7 uA at 0.65 mA.
 * Each degeneration resistor is five 5.73 um strips in parallel (0.55 square in all),
 * the widest strip the kit's high-ohm poly offers.
-xbp_i sum_ip vbp_i bsp_i vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
-xbn_i sum_in vbp_i bsn_i vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
+xbp_i sum_ip vbp_i bsp_i vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=92.8 as=92.8 pd=649 ps=649
+xbn_i sum_in vbp_i bsn_i vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=92.8 as=92.8 pd=649 ps=649
 xrdp_i vdd bsp_i vss sky130_fd_pr__res_high_po w=5.73 l=15.75 m=5
 xrdn_i vdd bsn_i vss sky130_fd_pr__res_high_po w=5.73 l=15.75 m=5
-xbp_q sum_qp vbp_q bsp_q vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
-xbn_q sum_qn vbp_q bsn_q vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
+xbp_q sum_qp vbp_q bsp_q vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=92.8 as=92.8 pd=649 ps=649
+xbn_q sum_qn vbp_q bsn_q vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=92.8 as=92.8 pd=649 ps=649
 xrdp_q vdd bsp_q vss sky130_fd_pr__res_high_po w=5.73 l=15.75 m=5
 xrdn_q vdd bsn_q vss sky130_fd_pr__res_high_po w=5.73 l=15.75 m=5
 .ends

@@ -32,8 +32,8 @@ DEVICES = {
     "pair": ("nfet_01v8", "w 4.5 l 0.2 nf 3"),    # pair half, 13.5/0.2 (also the dummies)
     "invn": ("nfet_01v8", "w 1.75 l 0.5 nf 2"),   # inverter nfet, 3.5/0.5
     "invp": ("pfet_01v8", "w 4.15 l 0.5 nf 2"),   # inverter pfet, 8.3/0.5
-    "bleed": ("pfet_01v8", "w 10 l 0.5 nf 30"),   # bleeder half, 300/0.5
-    "cc": ("cap_mim_m3_1", "w 19 l 19"),          # coupling MIM
+    "bleed": ("pfet_01v8", "w 20 l 0.5 nf 15"),   # bleeder half, 300/0.5
+    "cc": ("cap_mim_m3_1", "w 12 l 30"),          # coupling MIM, upright
     "rb": ("res_high_po_0p35", "w 0.35 l 7.5"),   # gate bias resistor
     "rd": ("res_high_po_5p73", "w 5.73 l 15.75 nx 5"),  # bleeder degeneration, 5 strips
 }
@@ -168,6 +168,7 @@ class Unit:
         self.guard = max(li, key=lambda b: b.area()) if li else self.bb
         if name in ("cc", "rb", "rd"):
             self.m1 = m1
+            self.m4 = boxes(cell, "m4", t)
             return
         tall = [b for b in m1 if b.height() > 1.0]
         pads = [b for b in m1 if b.height() <= 1.0]
@@ -267,10 +268,11 @@ W_RD, H_RD = dims("rd")
 W_IN, H_IN = dims("invn")
 W_IP, H_IP = dims("invp")
 
-HALF = 56.0                 # half width of the core, to the supply rails' outer edges
+HALF = 38.4                 # half width of the core, to the supply rails' outer edges
 RAIL_W = 2.0                # vertical vss and vdd rails on met3 at both edges
 X_VSS = HALF - 1.0          # rail centres: vss outside, vdd inside
 X_VDD = HALF - 3.6
+X_BUS = HALF - 4.6          # inner buses end at the vdd rail's inner edge
 Y0 = 0.0
 
 # ---------------------------------------------------------------- LO inverters
@@ -279,7 +281,7 @@ Y0 = 0.0
 # sits under MIM k, and the right two are the mirror images of the left two.
 PATHS = ["a_i", "a_q", "b_q", "b_i"]
 LO_IN = {"a_i": "lo0b", "a_q": "lo45b", "b_q": "lo225b", "b_i": "lo180b"}
-CAP_GAP = 3.0
+CAP_GAP = 3.2
 cap_x = [(-2 * W_CC - 1.5 * CAP_GAP) + k * (W_CC + CAP_GAP) for k in range(4)]
 
 y_lo_pin = Y0 + 0.4
@@ -354,7 +356,7 @@ y_rb = y_cap_top + 2.0
 y_vbpair = y_rb - 0.75
 y_gbus0 = y_rb + 3.0
 GBUS = ["vss", "ga_i", "vss", "ga_q", "vss", "gb_q", "vss", "gb_i", "vss"]
-GP = 0.7
+GP = 1.2
 y_g = {n: y_gbus0 + i * GP for i, n in enumerate(GBUS) if n != "vss"}
 y_gshield = [y_gbus0 + i * GP for i, n in enumerate(GBUS) if n == "vss"]
 y_gtop = y_gbus0 + (len(GBUS) - 1) * GP
@@ -369,7 +371,7 @@ PR_PITCH = W_PR + 0.6
 x_row0 = -len(ROW) * PR_PITCH / 2 + 0.3
 y_pr = y_gtop + 1.0
 UP = ["sum_ip", "sum_in", "sum_qp", "sum_qn", "xp_i", "xn_i", "xp_q", "xn_q"]
-UP_P = 0.7
+UP_P = 1.0
 y_up0 = y_pr + H_PR + 1.2
 y_up = {n: y_up0 + i * UP_P for i, n in enumerate(UP)}
 y_uptop = y_up0 + (len(UP) - 1) * UP_P
@@ -419,7 +421,7 @@ for k, h in enumerate(ROW):
     via2(xd, y_up[drn])
 
 for n, y in y_up.items():
-    hw("m2", -HALF + 2.5, HALF - 2.5, y, 0.3)
+    hw("m2", -X_BUS, X_BUS, y, 0.3)
 
 # ---------------------------------------------------------------- MIM top plates to the gate buses
 # Each top plate (met4) drops on met3 past every gate bus to the top shield, with a via
@@ -428,10 +430,11 @@ for k, p in enumerate(PATHS):
     c = caps[p]
     centre = c.bb.center().x
     sg = 1 if k < 2 else -1
-    plate_c = c.bb.left + 9.7 if k < 2 else c.bb.right - 9.7
-    xdrop = pick(NET_G[p], [plate_c + sg * d for d in (0, .4, -.4, .8, -.8, 1.2, -1.2, 1.6, -1.6, 2.0, -2.0)],
+    plate = max(c.m4, key=lambda b: b.area())
+    inner = plate.right - 0.8 if sg > 0 else plate.left + 0.8
+    xdrop = pick(NET_G[p], [inner - sg * d for d in (0, .4, .8, 1.2, 1.6, 2.0, 2.4, 2.8)],
                  y_rb - .3, y_gtop + .2)
-    vw("m4", xdrop, y_cap + 18.0, y_rb + 1.0, 0.8)
+    vw("m4", xdrop, plate.top - 1.0, y_rb + 1.0, 0.8)
     via3(xdrop, y_rb + 0.8)
     vseg(NET_G[p], xdrop, y_rb - .3, y_gtop + .2)
     via2(xdrop, y_g[NET_G[p]])
@@ -443,13 +446,13 @@ for k, p in enumerate(PATHS):
     via12_3(xdrop, near.center().y)
     via1(far.center().x, far.center().y)
     box("m2", far.center().x - .16, y_vbpair - .16, far.center().x + .16, far.center().y)
-hw("m2", -HALF - 2.0, HALF - 6, y_vbpair, 0.32)
+hw("m2", -HALF - 2.0, X_BUS, y_vbpair, 0.32)
 label("m2", -HALF - 1.8, y_vbpair, "vbpair", w=0.32)
 
 for y in y_gshield:
     hw("m2", -HALF, HALF, y, 0.3)
 for n, y in y_g.items():
-    hw("m2", -HALF + 2.5, HALF - 2.5, y, 0.3)
+    hw("m2", -X_BUS, X_BUS, y, 0.3)
 
 # ---------------------------------------------------------------- transconductor quad
 # columns A B C D in the lower row and D C B A in the upper: every device's two halves
@@ -535,9 +538,12 @@ for row, names in enumerate(BLEED):
         outer = u.bb.left if sg > 0 else u.bb.right
         bs = "bs" + h[1] + "_" + path
         sn = "sum_" + path + h[1]
-        s_c = sorted((s.center().x for s in u.s()), key=lambda c: abs(c - outer))
-        d_c = sorted((s.center().x for s in u.d()), key=lambda c: abs(c - outer))
-        sx = pick(bs, s_c[2 * row:], ys - .2, y_bs[bs] + .2)
+        # any place along the straps will do: a fine grid, outer side first
+        span = [u.stripes[0].center().x + 0.1 * i for i in range(int((u.stripes[-1].center().x - u.stripes[0].center().x) / 0.1) + 1)]
+        by_outer = sorted(span, key=lambda c: abs(c - outer))
+        s_c = [c for c in by_outer if u.s()[0].center().x <= c <= u.s()[-1].center().x]
+        d_c = [c for c in by_outer if u.d()[0].center().x <= c <= u.d()[-1].center().x]
+        sx = pick(bs, s_c, ys - .2, y_bs[bs] + .2)
         dx = pick(sn, d_c, y_up[sn] - .2, yd + .2)
         via2(sx, ys)
         vseg(bs, sx, ys - .2, y_bs[bs] + .2)
@@ -563,33 +569,49 @@ vseg("vbp_q", HALF + 1.0, y_vbp0 + .3, y_vbp1 + .7)
 via2(HALF + 1.0, y_vbp0 + .5)
 via2(HALF + 1.0, y_vbp1 + .5)
 for n, y in y_bs.items():
-    hw("m2", -HALF + 2.5, HALF - 2.5, y, 0.3)
+    hw("m2", -X_BUS, X_BUS, y, 0.3)
 
 # ---------------------------------------------------------------- degeneration resistors
-# five strips each, turned upright; the lower ends to the bleeder sources, the upper to vdd
-RD = ["bsp_i", "bsp_q", "bsn_q", "bsn_i"]
-y_rd = max(y_bs.values()) + 1.5
+# five upright strips each, two rows of two: p_i n_i below, p_q n_q above, n mirroring p.
+# Lower ends to the bleeder sources, upper ends to vdd.
+RD = [["bsp_i", "bsn_i"], ["bsp_q", "bsn_q"]]
 RD_GAP = 2.0
-x_rd0 = -2 * H_RD - 1.5 * RD_GAP
-y_vdd_top = y_rd + W_RD + 0.8
-for k, n in enumerate(RD):
-    r = Unit("rd", x_rd0 + k * (H_RD + RD_GAP), y_rd, rot=True, mirror=k >= 2)
-    ends = {}
-    for b in r.m1:
-        ends.setdefault(round(b.center().x, 2), []).append(b)
-    xlo, xhi = min(ends), max(ends)
-    for xx_, net in ((xlo, n), (xhi, "vdd")) if k < 2 else ((xhi, n), (xlo, "vdd")):
-        bs_ = ends[xx_]
-        x0, x1 = min(b.left for b in bs_), max(b.right for b in bs_)
-        y0_, y1_ = min(b.bottom for b in bs_), max(b.top for b in bs_)
-        box("m1", x0, y0_, x1, y1_)
-        if net == "vdd":
-            box("m1", x0, y1_, x1, y_vdd_top + .16)
+y_rd0 = max(y_bs.values()) + 1.5
+y_vdd_rd0 = y_rd0 + H_RD + 0.8
+y_rd1 = y_vdd_rd0 + 1.5
+y_vdd_top = y_rd1 + H_RD + 0.8
+for row, names in enumerate(RD):
+    for col, n in enumerate(names):
+        sg = 1 if col == 0 else -1
+        r = Unit("rd", -W_RD - RD_GAP / 2 if col == 0 else RD_GAP / 2, y_rd0 if row == 0 else y_rd1,
+                 mirror=col == 1)
+        ends = {}
+        for b in r.m1:
+            ends.setdefault(round(b.center().y, 2), []).append(b)
+        ylo, yhi = min(ends), max(ends)
+        lo_pads, hi_pads = ends[ylo], ends[yhi]
+        x0, x1 = min(b.left for b in lo_pads), max(b.right for b in lo_pads)
+        box("m1", x0, min(b.bottom for b in lo_pads), x1, max(b.top for b in lo_pads))
+        xb0, xb1 = min(b.left for b in hi_pads), max(b.right for b in hi_pads)
+        yb1 = max(b.top for b in hi_pads)
+        box("m1", xb0, min(b.bottom for b in hi_pads), xb1, yb1)
+        y_vdd = y_vdd_rd0 if row == 0 else y_vdd_top
+        box("m1", xb0 + 1.0, yb1, xb1 - 1.0, y_vdd + .16)
+        for xx in (xb0 + 1.5, (xb0 + xb1) / 2, xb1 - 1.5):
+            via1(xx, y_vdd)
+        y_pad = (min(b.bottom for b in lo_pads) + max(b.top for b in lo_pads)) / 2
+        if row == 0:
+            box("m1", x0 + 1.0, y_bs[n] - .16, x1 - 1.0, y_pad)
+            for xx in (x0 + 1.5, (x0 + x1) / 2, x1 - 1.5):
+                via1(xx, y_bs[n])
         else:
-            box("m1", x0, y_bs[n] - .16, x1, y0_)
-        for xx in (x0 + .4, (x0 + x1) / 2, x1 - .4):
-            via1(xx, y_vdd_top if net == "vdd" else y_bs[n])
-hw("m2", -HALF, HALF, y_vdd_top, 0.6)
+            # over the lower resistor on met3, between its strips' contacts
+            cands = [(x0 + x1) / 2 + sg * d for d in (0, 1.6, -1.6, 3.2, -3.2, 4.8, -4.8)]
+            xs = pick(n, cands, y_bs[n] - .2, y_pad + .2)
+            vseg(n, xs, y_bs[n] - .2, y_pad + .2)
+            via2(xs, y_bs[n])
+            via12_3(xs, y_pad)
+    hw("m2", -HALF, HALF, y_vdd_rd0 if row == 0 else y_vdd_top, 0.6)
 
 # ---------------------------------------------------------------- supply rails and ports
 y_end = y_vdd_top + 1.0
@@ -601,7 +623,7 @@ for sg in (-1, 1):
     for y in [y_vss_inv, y_vssq] + y_gshield:
         for dx in (-.6, 0, .6):
             via2(xv + dx, y)
-    for y in (y_vdd_inv, y_vdd_b0, y_vdd_b1, y_vdd_top):
+    for y in (y_vdd_inv, y_vdd_b0, y_vdd_b1, y_vdd_rd0, y_vdd_top):
         for dx in (-.6, 0, .6):
             via2(xd + dx, y)
 label("m3", -X_VSS, Y0 + 0.4, "vss")
