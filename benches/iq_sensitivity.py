@@ -1,7 +1,8 @@
 """I path conversion angle against a gate offset on one LO device at a time (design run).
 
 Run as python3 benches/iq_sensitivity.py tt --angle DEG --gc MS, with the I angle and G_c that
-python3 -m woomix.characterize tt prints for the same circuits.
+python3 -m woomix.characterize tt prints. The probed core is the schematic (circuits/mixer_core.spice),
+because a drawn device is spread over many extracted fingers, while characterize runs the extracted core.
 """
 
 import argparse
@@ -18,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from woomix import characterize, corners  # noqa: E402
 
-# device, its subcircuit, the parent and the instance on the I path
+# device, its subcircuit, and the parent and instance on the I path (none for the flat core)
 DEVICES = {
     "chain0.xn1": ("lo_chain", "lo_driver", "xc0", "xn1"),
     "chain0.xp1": ("lo_chain", "lo_driver", "xc0", "xp1"),
@@ -32,16 +33,16 @@ DEVICES = {
     "chain180.xp2": ("lo_chain", "lo_driver", "xc180", "xp2"),
     "chain180.xn3": ("lo_chain", "lo_driver", "xc180", "xn3"),
     "chain180.xp3": ("lo_chain", "lo_driver", "xc180", "xp3"),
-    "path.xna": ("mixer_path", "mixer_core", "xi", "xna"),
-    "path.xpa": ("mixer_path", "mixer_core", "xi", "xpa"),
-    "path.xnb": ("mixer_path", "mixer_core", "xi", "xnb"),
-    "path.xpb": ("mixer_path", "mixer_core", "xi", "xpb"),
-    "path.xpap": ("mixer_path", "mixer_core", "xi", "xpap"),
-    "path.xpbp": ("mixer_path", "mixer_core", "xi", "xpbp"),
-    "path.xpan": ("mixer_path", "mixer_core", "xi", "xpan"),
-    "path.xpbn": ("mixer_path", "mixer_core", "xi", "xpbn"),
-    "path.xgp": ("mixer_path", "mixer_core", "xi", "xgp"),
-    "path.xgn": ("mixer_path", "mixer_core", "xi", "xgn"),
+    "path.xna": ("mixer_core", None, None, "xna_i"),
+    "path.xpa": ("mixer_core", None, None, "xpa_i"),
+    "path.xnb": ("mixer_core", None, None, "xnb_i"),
+    "path.xpb": ("mixer_core", None, None, "xpb_i"),
+    "path.xpap": ("mixer_core", None, None, "xpap_i"),
+    "path.xpbp": ("mixer_core", None, None, "xpbp_i"),
+    "path.xpan": ("mixer_core", None, None, "xpan_i"),
+    "path.xpbn": ("mixer_core", None, None, "xpbn_i"),
+    "path.xgp": ("mixer_core", None, None, "xgp_i"),
+    "path.xgn": ("mixer_core", None, None, "xgn_i"),
 }
 
 # pairs and transconductors move the I offset too, so they need the three-phase angle
@@ -49,12 +50,12 @@ EXACT = ("path.xpap", "path.xpbp", "path.xpan", "path.xpbn", "path.xgp", "path.x
 
 # LO edge times at the last inverter outputs of the I path, read in the late window
 EDGE_MEASURES = """
-meas tran la_rise when v(xm.xi.la)=$&mid rise=90
-meas tran la_fall when v(xm.xi.la)=$&mid fall=90
-meas tran lb_rise when v(xm.xi.lb)=$&mid rise=90
-meas tran lb_fall when v(xm.xi.lb)=$&mid fall=90
-meas tran ga_rise when v(xm.xi.ga)=$&gmid rise=90
-meas tran ga_fall when v(xm.xi.ga)=$&gmid fall=90
+meas tran la_rise when v(xm.la_i)=$&mid rise=90
+meas tran la_fall when v(xm.la_i)=$&mid fall=90
+meas tran lb_rise when v(xm.lb_i)=$&mid rise=90
+meas tran lb_fall when v(xm.lb_i)=$&mid fall=90
+meas tran ga_rise when v(xm.ga_i)=$&gmid rise=90
+meas tran ga_fall when v(xm.ga_i)=$&gmid fall=90
 """
 
 
@@ -72,9 +73,14 @@ def probe_text(text, device, offset):
     gate = words[2]
 
     # NMOS sees its gate lowered by the offset, so a positive offset is a higher threshold
-    probed = body.replace(f".subckt {cell} ", f".subckt {cell}_probe ", 1)
     words[2] = "probe_gate"
-    probed = probed.replace(line, f"vprobe {gate} probe_gate dc {offset}\n" + " ".join(words), 1)
+    probed = body.replace(line, f"vprobe {gate} probe_gate dc {offset}\n" + " ".join(words), 1)
+
+    # the core has one instance, so its device is probed in place
+    if parent is None:
+        return text.replace(body, probed, 1)
+
+    probed = probed.replace(f".subckt {cell} ", f".subckt {cell}_probe ", 1)
     text = text + "\n" + probed + "\n"
 
     parent_body = subckt(text, parent)
@@ -92,7 +98,7 @@ def deck(corner, device, offset, phase):
     text = text.replace(".include ../circuits/mixer_core.spice\n", "")
     text = text.replace("../circuits/", f"{ROOT}/circuits/")
     text = text.replace(".control", f".param phase={phase}\n.control", 1)
-    text = text.replace("save v(xm.xi.xp)", "save v(xm.xi.lb) v(xm.xi.xp)", 1)
+    text = text.replace("save v(xm.xp_i)", "save v(xm.lb_i) v(xm.xp_i)", 1)
     text = text.replace("\n* x and gate a", "\nlet mid = 0.5*vdd_bench\nlet gmid = vbpair_v\n" + EDGE_MEASURES + "\n* x and gate a", 1)
     title, body = text.split("\n", 1)
     return f"{title}\n{corners.header(corner, os.environ['PDK_ROOT'])}{circuits}\n{body}"

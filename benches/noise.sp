@@ -75,10 +75,10 @@ rstb strobe 0 1k
 * Pair-gate currents. They return to vbpair, so a gate sits at vbpair plus the drop on its
 * bias resistor and the replica is left alone. They precharge the coupling caps in the main
 * run's operating point and hold a gate at a frozen phase. Both are set in the control block.
-igai xdut.vbpair xdut.xcore.xi.ga dc 0 pwl(0 0 10p 0)
-igbi xdut.vbpair xdut.xcore.xi.gb dc 0 pwl(0 0 10p 0)
-igaq xdut.vbpair xdut.xcore.xq.ga dc 0 pwl(0 0 10p 0)
-igbq xdut.vbpair xdut.xcore.xq.gb dc 0 pwl(0 0 10p 0)
+igai xdut.vbpair xdut.xcore.ga_i dc 0 pwl(0 0 10p 0)
+igbi xdut.vbpair xdut.xcore.gb_i dc 0 pwl(0 0 10p 0)
+igaq xdut.vbpair xdut.xcore.ga_q dc 0 pwl(0 0 10p 0)
+igbq xdut.vbpair xdut.xcore.gb_q dc 0 pwl(0 0 10p 0)
 
 * Clamps on the I summing nodes, 1 ohm in the probe run and 1e12 ohm otherwise
 rclip xdut.sum_ip clip 1e12
@@ -147,10 +147,10 @@ while passes lt 2
   alter igaq dc = $&probe
   alter igbq dc = $&probe
   op
-  let gai_op = v(xdut.xcore.xi.ga) - v(xdut.vbpair)
-  let gbi_op = v(xdut.xcore.xi.gb) - v(xdut.vbpair)
-  let gaq_op = v(xdut.xcore.xq.ga) - v(xdut.vbpair)
-  let gbq_op = v(xdut.xcore.xq.gb) - v(xdut.vbpair)
+  let gai_op = v(xdut.xcore.ga_i) - v(xdut.vbpair)
+  let gbi_op = v(xdut.xcore.gb_i) - v(xdut.vbpair)
+  let gaq_op = v(xdut.xcore.ga_q) - v(xdut.vbpair)
+  let gbq_op = v(xdut.xcore.gb_q) - v(xdut.vbpair)
   let vbpair_op = v(xdut.vbpair)
   let sum_op = (v(xdut.sum_ip) + v(xdut.sum_in))/2
   set opplot = $curplot
@@ -228,8 +228,8 @@ alter @isqn[pwl] = [ 0 $&value 10p 0 ]
 
 * running state
 save v(if_ip) v(if_in) v(s0) v(s45) v(s180) v(s225) v(xdut.vbpair) v(xdut.sum_ip)
-save v(xdut.xcore.xi.ga) v(xdut.xcore.xi.gb) v(xdut.xcore.xq.ga) v(xdut.xcore.xq.gb)
-save v(xdut.xcore.xi.xp) v(xdut.xcore.xq.xp)
+save v(xdut.xcore.ga_i) v(xdut.xcore.gb_i) v(xdut.xcore.ga_q) v(xdut.xcore.gb_q)
+save v(xdut.xcore.xp_i) v(xdut.xcore.xp_q)
 save v(xdut.sum_in) v(xdut.sum_qp) v(xdut.sum_qn) v(xdut.xtia_i.first) v(xdut.xtia_q.first)
 tran $&tstep $&tstop 0 10p
 set tranplot = $curplot
@@ -252,12 +252,12 @@ let lo0_run = v(s0)[first_phase,last_phase]
 let lo45_run = v(s45)[first_phase,last_phase]
 let lo180_run = v(s180)[first_phase,last_phase]
 let lo225_run = v(s225)[first_phase,last_phase]
-let gai_run = v(xdut.xcore.xi.ga)[first_phase,last_phase]
-let gbi_run = v(xdut.xcore.xi.gb)[first_phase,last_phase]
-let gaq_run = v(xdut.xcore.xq.ga)[first_phase,last_phase]
-let gbq_run = v(xdut.xcore.xq.gb)[first_phase,last_phase]
-let xi_run = v(xdut.xcore.xi.xp)[first_phase,last_phase]
-let xq_run = v(xdut.xcore.xq.xp)[first_phase,last_phase]
+let gai_run = v(xdut.xcore.ga_i)[first_phase,last_phase]
+let gbi_run = v(xdut.xcore.gb_i)[first_phase,last_phase]
+let gaq_run = v(xdut.xcore.ga_q)[first_phase,last_phase]
+let gbq_run = v(xdut.xcore.gb_q)[first_phase,last_phase]
+let xi_run = v(xdut.xcore.xp_i)[first_phase,last_phase]
+let xq_run = v(xdut.xcore.xp_q)[first_phase,last_phase]
 let sum_run = v(xdut.sum_ip)[first_phase,last_phase]
 let vbpair_run = v(xdut.vbpair)[first_phase,last_phase]
 let cmi_all = (v(xdut.sum_ip) + v(xdut.sum_in))/2
@@ -395,12 +395,12 @@ while k lt phases
     set noiseplot = $curplot
     setplot previous
     set opplot = $curplot
-    let gai_op = v(xdut.xcore.xi.ga)
-    let gbi_op = v(xdut.xcore.xi.gb)
-    let gaq_op = v(xdut.xcore.xq.ga)
-    let gbq_op = v(xdut.xcore.xq.gb)
-    let xi_op = v(xdut.xcore.xi.xp)
-    let xq_op = v(xdut.xcore.xq.xp)
+    let gai_op = v(xdut.xcore.ga_i)
+    let gbi_op = v(xdut.xcore.gb_i)
+    let gaq_op = v(xdut.xcore.ga_q)
+    let gbq_op = v(xdut.xcore.gb_q)
+    let xi_op = v(xdut.xcore.xp_i)
+    let xq_op = v(xdut.xcore.xp_q)
     let sum_op = v(xdut.sum_ip)
     let hold_op = vector(4)
     let hold_op[0] = 1e6*i(vhci)

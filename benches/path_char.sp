@@ -47,7 +47,7 @@ xm rfp rfn lo0b lo45b lo180b lo225b sip sin sqp sqn vbpair vbp vbp vddcore 0 mix
 * time constants and vbpair longer, so nothing earlier is steady state.
 .control
 set num_threads=1
-save v(xm.xi.xp) v(xm.xi.ga) v(xm.xi.gb) v(lo0b) v(xm.xi.la) v(vbrf) v(vbpair) i(vsip) i(vsin) i(vsqp) i(vsqn) i(vddlo) i(vddcore)
+save v(xm.xp_i) v(xm.ga_i) v(xm.gb_i) v(lo0b) v(xm.la_i) v(vbrf) v(vbpair) i(vsip) i(vsin) i(vsqp) i(vsqn) i(vddlo) i(vddcore)
 tran 1p 78.19n 0
 
 meas tran isp_a avg i(vsip) from=60.0823n to=68.3128n
@@ -59,10 +59,10 @@ meas tran isp avg i(vsip) from=69.9588n to=78.1893n
 meas tran isn avg i(vsin) from=69.9588n to=78.1893n
 meas tran iqp avg i(vsqp) from=69.9588n to=78.1893n
 meas tran iqn avg i(vsqn) from=69.9588n to=78.1893n
-meas tran xmin min v(xm.xi.xp) from=69.9588n to=78.1893n
-meas tran xmax max v(xm.xi.xp) from=69.9588n to=78.1893n
-meas tran gmin min v(xm.xi.ga) from=69.9588n to=78.1893n
-meas tran gmax max v(xm.xi.ga) from=69.9588n to=78.1893n
+meas tran xmin min v(xm.xp_i) from=69.9588n to=78.1893n
+meas tran xmax max v(xm.xp_i) from=69.9588n to=78.1893n
+meas tran gmin min v(xm.ga_i) from=69.9588n to=78.1893n
+meas tran gmax max v(xm.ga_i) from=69.9588n to=78.1893n
 meas tran vbrf_v avg v(vbrf) from=69.9588n to=78.1893n
 meas tran vbpair_v avg v(vbpair) from=69.9588n to=78.1893n
 meas tran ilo avg i(vddlo) from=69.9588n to=78.1893n
@@ -75,16 +75,16 @@ meas tran lob_min min v(lo0b) from=69.9588n to=78.1893n
 meas tran lob_max max v(lo0b) from=69.9588n to=78.1893n
 meas tran lob_rise trig v(lo0b) val=$&low rise=90 targ v(lo0b) val=$&high rise=90
 meas tran lob_fall trig v(lo0b) val=$&high fall=90 targ v(lo0b) val=$&low fall=90
-meas tran la_min min v(xm.xi.la) from=69.9588n to=78.1893n
-meas tran la_max max v(xm.xi.la) from=69.9588n to=78.1893n
+meas tran la_min min v(xm.la_i) from=69.9588n to=78.1893n
+meas tran la_max max v(xm.la_i) from=69.9588n to=78.1893n
 
 * x and gate a over the last two LO periods, for the waveform figure
 set wr_singlescale
 set wr_vecnames
-wrdata path_char_wave.txt v(xm.xi.xp) v(xm.xi.ga) v(xm.xi.gb)
+wrdata path_char_wave.txt v(xm.xp_i) v(xm.ga_i) v(xm.gb_i)
 
 * transconductor saturation edge at its DC bias
 op
-print @m.xm.xi.xgp.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xm.xgp_i.msky130_fd_pr__nfet_01v8[vdsat]
 .endc
 .end

@@ -50,15 +50,16 @@ def write(path, data, header):
     np.savetxt(path, data, header=header, comments="", fmt="%.10e")
 
 
-# Shares of the output noise by device, with one device of each group under its ngspice name. Two
-# devices are given as a total with a flicker part, and their channel part is the rest.
+# Shares of the output noise by device, with one device of each group under its ngspice name on the
+# extracted core (fingers X0, X1, ... of tests/cases/mixer_core_extracted.spice). Two devices are
+# given as a total with a flicker part, and their channel part is the rest.
 SHARES = {
-    "onoise.m.xdut.xcore.xi.xgp.msky130_fd_pr__nfet_01v8": 0.30,
-    "onoise.m.xdut.xcore.xi.xgn.msky130_fd_pr__nfet_01v8": 0.33,
-    "onoise.m.xdut.xcore.xi.xpap.msky130_fd_pr__nfet_01v8": 0.12,
-    "onoise.m.xdut.xcore.xi.xpbn.msky130_fd_pr__nfet_01v8": 0.12,
-    "onoise.m.xdut.xcore.xi.xbp.msky130_fd_pr__pfet_01v8": 0.06,
-    "onoise_r.xdut.xcore.xi.xrdn.rbody": 0.02,
+    "onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8": 0.30,
+    "onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8": 0.33,
+    "onoise.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8": 0.12,
+    "onoise.m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8": 0.12,
+    "onoise.m.xdut.xcore.x23.msky130_fd_pr__pfet_01v8": 0.06,
+    "onoise_r.xdut.xcore.x8.x0.rbody": 0.02,
     "onoise.m.xdut.xtia_i.xota.xm1.msky130_fd_pr__nfet_01v8": 0.02,
     "onoise_r.xdut.xtia_i.xrf_p.rbody": 0.015,
     "onoise_r.xdut.xbal.rshunt": 0.004,
@@ -66,8 +67,8 @@ SHARES = {
     "onoise_rrf": 0.005,
 }
 FLICKER = {
-    "onoise.m.xdut.xcore.xi.xgn.msky130_fd_pr__nfet_01v8.1overf": 0.25,
-    "onoise.m.xdut.xcore.xi.xpbn.msky130_fd_pr__nfet_01v8.1overf": 0.10,
+    "onoise.m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8.1overf": 0.25,
+    "onoise.m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8.1overf": 0.10,
 }
 EXPECTED_PCT = {
     "transconductor_channel": 38.0, "transconductor_flicker": 25.0, "pair_channel": 14.0, "pair_flicker": 10.0,
@@ -81,7 +82,8 @@ def summary(n_dev):
     for name, share in {**SHARES, **FLICKER}.items():
         plot[name] = np.sqrt(share * n_dev)
     # parts that are already in a total and must not count twice
-    plot["onoise.m.xdut.xcore.xi.xgp.msky130_fd_pr__nfet_01v8.id"] = plot["onoise.m.xdut.xcore.xi.xgp.msky130_fd_pr__nfet_01v8"]
+    plot["onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8.id"] = plot["onoise.m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8"]
+    plot["onoise_r.xdut.xcore.x8.x0.rbody_1overf"] = plot["onoise_r.xdut.xcore.x8.x0.rbody"] / 2
     plot["onoise_r.xdut.xtia_i.xrf_p.rbody_thermal"] = plot["onoise_r.xdut.xtia_i.xrf_p.rbody"]
     return plot
 
@@ -100,10 +102,29 @@ def write_summaries(path, n_dev, plots=None):
                 handle.write(f"\t{plot[name]:.12e}\n")
 
 
+# The run folder's deck as signoff writes it: kit models by absolute path, the library cells in
+# cells.spice and the levels above inline.
+RUN_DECK = """* run at tt, 1.8 V, 27 C
+.include /nonexistent/sky130A/libs.tech/combined/continuous/models_fet.spice
+.temp 27
+.include cells.spice
+.subckt woomix rf vdd vss
+xcore rfp rfn lo0b lo45b lo180b lo225b sum_ip sum_in sum_qp sum_qn vbpair vbp_i vbp_q vdd vss mixer_core
+.ends
+"""
+
+
+def write_netlist(folder, core=None):
+    core = (CASES / "mixer_core_extracted.spice").read_text() if core is None else core
+    (folder / "run.sp").write_text(RUN_DECK)
+    (folder / "cells.spice").write_text(core)
+
+
 def write_run(folder, g_emf, n_dev, **phases):
     write(folder / "noise_tone.txt", tone_record(g_emf), "time if_ip if_in emf")
     write(folder / "noise_phases.txt", phase_record(n_dev, **phases), PHASE_HEADER)
     write_summaries(folder / "noise_devices.raw", n_dev)
+    write_netlist(folder)
 
 
 def run_post(folder, temp_c="27"):
@@ -156,6 +177,7 @@ def test_nf_from_the_phases_ngspice_wrote(tmp_path):
     write(tmp_path / "noise_tone.txt", tone_record(5.0), "time if_ip if_in emf")
     phases = np.loadtxt(CASES / "noise_phases_tt.txt", skiprows=1)[:, 1]
     write_summaries(tmp_path / "noise_devices.raw", phases)
+    write_netlist(tmp_path)
     n_dev = phases.mean()
 
     result, figures = run_post(tmp_path)
@@ -176,6 +198,53 @@ def test_breakdown_by_device_group(tmp_path):
     assert result.returncode == 0, result.stderr
     for group, share in EXPECTED_PCT.items():
         assert figures[f"noise_{group}_pct"] == pytest.approx(share, abs=1e-3), group
+    assert "note:" not in result.stderr
+
+
+def test_breakdown_on_the_schematic_core(tmp_path):
+    # the same shares under the schematic's instance names, with the schematic core in the run folder
+    names = {"x2": "xgp_i", "x3": "xgn_i", "x5": "xpap_i", "x14": "xpan_i", "x23": "xbp_i", "x8.x0": "xrdn_q"}
+    n_dev = np.linspace(20.0, 180.0, 32) * source_noise(4.0)
+    plots = []
+    for value in n_dev:
+        plot = {}
+        for name, density in summary(value).items():
+            for extracted, schematic in names.items():
+                name = name.replace(f".xcore.{extracted}.", f".xcore.{schematic}.")
+            plot[name] = density
+        plots.append(plot)
+    write_run(tmp_path, 4.0, n_dev)
+    write_summaries(tmp_path / "noise_devices.raw", n_dev, plots)
+    write_netlist(tmp_path, (ROOT / "circuits" / "mixer_core.spice").read_text())
+
+    result, figures = run_post(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    for group, share in EXPECTED_PCT.items():
+        assert figures[f"noise_{group}_pct"] == pytest.approx(share, abs=1e-3), group
+
+
+def test_unclassified_core_device_is_other_with_a_note(tmp_path):
+    # a pair-sized device whose gate sits on a net that no rule knows
+    n_dev = np.full(32, 100.0 * source_noise(4.0))
+    plots = []
+    for value in n_dev:
+        plot = summary(value)
+        plot["onoise.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8"] = np.sqrt(0.115 * value)
+        plot["onoise.m.xdut.xcore.x400.msky130_fd_pr__nfet_01v8"] = np.sqrt(0.005 * value)
+        plots.append(plot)
+    write_run(tmp_path, 4.0, n_dev)
+    write_summaries(tmp_path / "noise_devices.raw", n_dev, plots)
+    core = (CASES / "mixer_core_extracted.spice").read_text()
+    core = core.replace(".ends", "X400 xp_i lo_stray sum_ip vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.2\n.ends", 1)
+    write_netlist(tmp_path, core)
+
+    result, figures = run_post(tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert "note: core device xdut.xcore.x400 fits no noise group" in result.stderr
+    assert figures["noise_other_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["noise_pair_channel_pct"] == pytest.approx(13.5, abs=1e-3)
 
 
 def test_breakdown_weights_loud_phases(tmp_path):
@@ -183,9 +252,9 @@ def test_breakdown_weights_loud_phases(tmp_path):
     n_dev = np.tile([3.0, 1.0], 16) * source_noise(4.0)
     plots = []
     for value in n_dev:
-        name = "xgp" if value > 2 * source_noise(4.0) else "xpap"
+        name = "x2" if value > 2 * source_noise(4.0) else "x5"
         plots.append({"onoise_spectrum": np.sqrt(value),
-                      f"onoise.m.xdut.xcore.xi.{name}.msky130_fd_pr__nfet_01v8": np.sqrt(value)})
+                      f"onoise.m.xdut.xcore.{name}.msky130_fd_pr__nfet_01v8": np.sqrt(value)})
     write_run(tmp_path, 4.0, n_dev)
     write_summaries(tmp_path / "noise_devices.raw", n_dev, plots)
 
@@ -197,10 +266,13 @@ def test_breakdown_weights_loud_phases(tmp_path):
 
 
 @pytest.mark.parametrize("path, group", [
-    ("xdut.xcore.xq.xgn", "transconductor_channel"),
-    ("xdut.xcore.xi.xpbp", "pair_channel"),
-    ("xdut.xcore.xi.xrdp.rbody", "bleeder"),
-    ("xdut.xcore.xi.xna", "other"),
+    ("xdut.xcore.xgn_q", "transconductor_channel"),
+    ("xdut.xcore.xpbp_i", "pair_channel"),
+    ("xdut.xcore.xbn_q", "bleeder"),
+    ("xdut.xcore.xrdp_i.rbody", "bleeder"),
+    ("xdut.xcore.xna_i", "other"),
+    ("xdut.xcore.xpa_i", "other"),
+    ("xdut.xcore.xrba_q.rbody", "other"),
     ("xdut.xtia_q.xota.xm2", "ota"),
     ("xdut.xtia_i.xrf_n.rhead", "r_f"),
     ("xdut.xtia_i.xra_p.rbody", "other"),
@@ -209,7 +281,61 @@ def test_breakdown_weights_loud_phases(tmp_path):
     ("rrf", "other"),
 ])
 def test_noise_groups(path, group):
-    assert measure.noise_group(path) == group
+    unknown = set()
+    assert measure.noise_group(path, unknown=unknown) == group
+    assert not unknown
+
+
+@pytest.mark.parametrize("path, group", [
+    ("xdut.xcore.x2", "transconductor_channel"),
+    ("xdut.xcore.x20", "transconductor_channel"),
+    ("xdut.xcore.x5", "pair_channel"),
+    ("xdut.xcore.x74", "pair_channel"),
+    ("xdut.xcore.x23", "bleeder"),
+    ("xdut.xcore.x16", "bleeder"),
+    ("xdut.xcore.x8.x0.rbody", "bleeder"),
+    ("xdut.xcore.x0", "other"),
+    ("xdut.xcore.x78.x0.rbody", "other"),
+    ("xdut.xcore.x182", "other"),
+])
+def test_noise_groups_of_extracted_fingers(path, group):
+    core = measure.core_devices((CASES / "mixer_core_extracted.spice").read_text())
+    unknown = set()
+    assert measure.noise_group(path, core=core, unknown=unknown) == group
+    assert not unknown
+    assert measure.noise_group(path, flicker=True, core=core) == group.replace("channel", "flicker")
+
+
+def test_schematic_core_classifies_by_nets_as_by_names():
+    core = measure.core_devices((ROOT / "circuits" / "mixer_core.spice").read_text())
+    assert None not in core.values()
+    for device in core:
+        path = f"xdut.xcore.{device}"
+        assert measure.noise_group(path, core=core) == measure.noise_group(path), device
+
+
+@pytest.mark.parametrize("path, core", [
+    ("xdut.xcore.x7", None),
+    ("xdut.xcore.x999", {"x2": "transconductor"}),
+    ("xdut.xcore.xgp_i", {"x2": "transconductor"}),
+    ("xdut.xcore", None),
+])
+def test_core_device_that_fits_no_group_is_reported(path, core):
+    unknown = set()
+    assert measure.noise_group(path, core=core, unknown=unknown) == "other"
+    assert unknown == {path}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ".subckt balun rf rfp rfn vbrf vss\n.ends\n",
+    ".subckt mixer_core rfp rfn vss\nX0 a rfp vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5\n",
+    ".subckt mixer_core rfp rfn vss\n.ends\n",
+    ".subckt mixer_core rfp vss\nX0 a b\n.ends\n",
+])
+def test_unreadable_core_netlist_fails(text):
+    with pytest.raises(MeasureError):
+        measure.core_devices(text)
 
 
 # averages and worst values over the phases
@@ -327,17 +453,24 @@ def garble_summaries(folder, how):
         write_summaries(raw, 1.5 * n_dev)
     elif how == "device_missing":
         plots = [summary(value) for value in n_dev]
-        del plots[7]["onoise.m.xdut.xcore.xi.xpap.msky130_fd_pr__nfet_01v8"]
+        del plots[7]["onoise.m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8"]
         write_summaries(raw, n_dev, plots)
     elif how == "cut":
         lines = raw.read_text().splitlines()
         raw.write_text("\n".join(lines[:-3]) + "\n")
     elif how == "text":
         raw.write_text(raw.read_text().replace("Values:\n 0\t1.0e+07\n\t", "Values:\n 0\t1.0e+07\n\tfailed ", 1))
+    elif how == "no_deck":
+        (folder / "run.sp").unlink()
+    elif how == "no_cells":
+        (folder / "cells.spice").unlink()
+    elif how == "no_core":
+        (folder / "cells.spice").write_text((ROOT / "circuits" / "balun.spice").read_text())
 
 
 @pytest.mark.parametrize("spoil, how",
-                         [(garble_summaries, how) for how in ("missing", "fewer", "other_run", "device_missing", "cut", "text")]
+                         [(garble_summaries, how) for how in ("missing", "fewer", "other_run", "device_missing", "cut", "text",
+                                                                "no_deck", "no_cells", "no_core")]
                          + [(garble, how) for how in ("nan", "text", "ragged", "column", "short", "missing_phase", "zero_noise",
                                                       "gate_missed", "emf", "short_tone", "tone_column")])
 def test_post_fails_on_garbled_input(tmp_path, spoil, how):

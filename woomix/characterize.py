@@ -1,4 +1,4 @@
-"""G_c, node x swing and branch current of one mixer path at a corner (design run, not a sign-off bench)."""
+"""G_c, node x swing and branch current of one mixer path at a corner, on the extracted core (design run, not a sign-off bench)."""
 
 import argparse
 import math
@@ -12,6 +12,8 @@ from pathlib import Path
 from woomix import corners
 
 ROOT = Path(__file__).resolve().parent.parent
+CORE_NETLIST = ROOT / "build/extracted/mixer_core.spice"
+CORE_GDS = ROOT / "build/gds/mixer_core.gds"
 PHASES = (0, 120, 240)
 WINDOW_TOLERANCE = 0.01
 SMALL_SIGNAL_ARF = 0.02
@@ -38,9 +40,34 @@ def port_to_gate(dbm, balun_gain):
 
 def parse_output(text):
     found = dict(re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", text))
-    for name, value in re.findall(r"(?m)^@m\.xm\.xi\.xgp\.\S+\[(\w+)\]\s*=\s*([-+0-9.eE]+)", text):
+    for name, value in re.findall(r"(?m)^@m\.xm\.\w+\.\S+\[(\w+)\]\s*=\s*([-+0-9.eE]+)", text):
         found[name] = value
     return found
+
+
+def transconductor_finger(text):
+    """Name of one finger of the I path's xgp_i in a mixer_core netlist, schematic or extracted."""
+    body = re.search(r"(?ms)^\.subckt mixer_core .*?^\.ends", text)
+    if not body:
+        raise CharacterizeError("no mixer_core subcircuit in the core netlist")
+    for line in body[0].lower().splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("x") and "nfet" in words[5] \
+                and words[2] == "rfp" and "xp_i" in (words[1], words[3]):
+            return words[0]
+    raise CharacterizeError("the core netlist has no nfet with its gate on rfp and a drain on xp_i")
+
+
+def extracted_core(netlist=None, gds=None):
+    """The extracted core netlist and the transconductor finger whose vdsat is printed."""
+    netlist = CORE_NETLIST if netlist is None else netlist
+    gds = CORE_GDS if gds is None else gds
+    if not netlist.is_file():
+        raise CharacterizeError(f"{netlist} is missing; run make layout and signoff extract signoff/woomix.toml mixer_core")
+    # make characterize redraws the GDS but does not extract it again
+    if gds.is_file() and gds.stat().st_mtime > netlist.stat().st_mtime:
+        raise CharacterizeError(f"{netlist} is older than {gds}; run signoff extract signoff/woomix.toml mixer_core")
+    return netlist, transconductor_finger(netlist.read_text())
 
 
 # With --balun the tone comes from a 50 ohm port through the balun, so both paths share its
@@ -53,10 +80,15 @@ xbal rf rfp rfn vbrf 0 balun
 """
 
 
-def run_phase(corner, phase, params, folder, balun=False):
+def run_phase(corner, phase, params, folder, core, balun=False):
+    netlist, finger = core
     run = folder / f"{corner}_{phase}"
     run.mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches/path_char.sp").read_text()
+    schematic = ".include ../circuits/mixer_core.spice\n"
+    if schematic not in deck or "@m.xm.xgp_i." not in deck:
+        raise CharacterizeError("benches/path_char.sp has no mixer_core include or xgp_i vdsat print to replace")
+    deck = deck.replace(schematic, f".include {netlist}\n").replace("@m.xm.xgp_i.", f"@m.xm.{finger}.")
     if balun:
         rf = re.search(r"(?m)^vrfp .*\nvrfn .*\n", deck)
         if not rf:
@@ -112,10 +144,10 @@ def check_windows(early, late, tolerance=WINDOW_TOLERANCE):
                 f"({change:.1%}, over {tolerance:.0%}), so the path is not in steady state")
 
 
-def characterize(corner, params, folder, jobs=3, balun=False):
+def characterize(corner, params, folder, core, jobs=3, balun=False):
     arf = float(params.get("arf", SMALL_SIGNAL_ARF))
     with ThreadPoolExecutor(jobs) as pool:
-        results = dict(zip(PHASES, pool.map(lambda phase: run_phase(corner, phase, params, folder, balun), PHASES)))
+        results = dict(zip(PHASES, pool.map(lambda phase: run_phase(corner, phase, params, folder, core, balun), PHASES)))
     rows = conversion(results, arf)
     try:
         check_windows(conversion(results, arf, "_a"), rows)
@@ -141,12 +173,15 @@ def main(argv=None):
     corner = options.corner
 
     try:
-        rows, first, problem = characterize(corner, params, options.out, options.jobs, options.balun)
+        core = extracted_core()
+        print(f"{corner}: mixer core extracted from the layout, {os.path.relpath(core[0], ROOT)} (vdsat of finger {core[1]})")
+        rows, first, problem = characterize(corner, params, options.out, core, options.jobs, options.balun)
         problems = [problem]
         large = None
         if options.dbm is not None:
             arf = port_to_gate(options.dbm, options.ab)
-            large, _, problem = characterize(corner, {**params, "arf": f"{arf:.6g}"}, options.out / f"dbm{options.dbm:g}", options.jobs, options.balun)
+            large, _, problem = characterize(corner, {**params, "arf": f"{arf:.6g}"}, options.out / f"dbm{options.dbm:g}",
+                                             core, options.jobs, options.balun)
             problems.append(problem and f"at {options.dbm:g} dBm, {problem}")
     except CharacterizeError as error:
         print(f"characterize {corner} FAILED: {error}", file=sys.stderr)

@@ -1,5 +1,7 @@
 """Waveform and noise measurements of the woomix benches."""
 
+import re
+
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
@@ -224,18 +226,110 @@ def noise_source(name):
     return None
 
 
-def noise_group(path, flicker=False):
-    """Group of the woomix noise breakdown for a device's instance path (xdut.xcore.xi.xgp, for example)."""
-    parts = path.lower().split(".")
-    if "xcore" in parts and len(parts) > parts.index("xcore") + 2:
-        device = parts[parts.index("xcore") + 2]
-        if device.startswith("xg"):
-            return "transconductor_flicker" if flicker else "transconductor_channel"
-        if device.startswith(("xpa", "xpb")):
-            return "pair_flicker" if flicker else "pair_channel"
-        if device.startswith(("xb", "xrd")):
+# Schematic instance names of the core (circuits/mixer_core.spice), by group
+CORE_NAMES = (
+    (r"xg[pn]_[iq]", "transconductor"),
+    (r"xp[ab][pn]_[iq]", "pair"),
+    (r"(xb[pn]|xrd[pn])_[iq]", "bleeder"),
+    (r"(x[pn][ab]|xrb[ab]|xcc[ab])_[iq]", "other"),
+)
+
+LO_INVERTER_INPUTS = ("lo0b", "lo45b", "lo180b", "lo225b")
+
+
+def core_device_kind(model, nets):
+    """Group of a mixer_core device from its model and nets, or None when no rule fits.
+
+    Extracted devices are renumbered finger by finger (X0, X1, ...) and may have drain and
+    source swapped, so only the gate of a MOS and the two ends of a resistor are read. A MOS
+    with every terminal on one net is a row-end dummy.
+    """
+    model = model.lower()
+    nets = [net.lower() for net in nets]
+    if "fet" in model and len(nets) == 4:
+        gate = nets[1]
+        if len(set(nets)) == 1:
+            return "other"
+        if gate in ("rfp", "rfn"):
+            return "transconductor"
+        if gate.startswith(("ga_", "gb_")):
+            return "pair"
+        if "pfet" in model and gate.startswith("vbp_"):
             return "bleeder"
+        if gate in LO_INVERTER_INPUTS:
+            return "other"
+        return None
+    if "res" in model and len(nets) >= 2:
+        ends = nets[:2]
+        if any(net.startswith(("bsp_", "bsn_")) for net in ends):
+            return "bleeder"
+        if "vbpair" in ends:
+            return "other"
+        return None
+    if "cap" in model:
         return "other"
+    return None
+
+
+def core_devices(text):
+    """Group of every device of the mixer_core subcircuit in a netlist, by lower-case instance name.
+
+    A device that no rule fits maps to None, so that noise_group can report it.
+    """
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    starts = [index for index, line in enumerate(lines) if re.match(r"(?i)\.subckt\s+mixer_core\s", line)]
+    if len(starts) != 1:
+        raise MeasureError(f"the netlist holds {len(starts)} mixer_core subcircuits, not one")
+    devices = {}
+    for line in lines[starts[0] + 1:]:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword.startswith(".ends"):
+            break
+        if keyword.startswith(".subckt"):
+            raise MeasureError("mixer_core has no .ends before the next subcircuit")
+        if keyword.startswith("x"):
+            terminals = [word for word in words[1:] if "=" not in word]
+            if len(terminals) < 3:
+                raise MeasureError(f"unreadable mixer_core device line: {line.strip()}")
+            devices[keyword] = core_device_kind(terminals[-1], terminals[:-1])
+    else:
+        raise MeasureError("mixer_core has no .ends")
+    if not devices:
+        raise MeasureError("the netlist's mixer_core holds no devices")
+    return devices
+
+
+def noise_group(path, flicker=False, core=None, unknown=None):
+    """Group of the woomix noise breakdown for a device's instance path (xdut.xcore.xgp_i, for example).
+
+    A core device is found in core, the map that core_devices reads from the netlist that the run
+    simulated, or by its schematic name when core is None. A core device that neither classifies
+    is counted as other and its path is added to unknown.
+    """
+    parts = path.lower().split(".")
+    if "xcore" in parts:
+        at = parts.index("xcore") + 1
+        device = parts[at] if at < len(parts) else ""
+        if core is not None:
+            kind = core.get(device)
+        else:
+            kind = next((group for pattern, group in CORE_NAMES if re.fullmatch(pattern, device)), None)
+        if kind is None:
+            if unknown is not None:
+                unknown.add(path)
+            return "other"
+        if kind in ("transconductor", "pair"):
+            return f"{kind}_flicker" if flicker else f"{kind}_channel"
+        return kind
     if "xota" in parts:
         return "ota"
     if any(part.startswith("xrf_") for part in parts) and any(part.startswith("xtia") for part in parts):
@@ -247,11 +341,12 @@ def noise_group(path, flicker=False):
     return "other"
 
 
-def noise_breakdown(contributions, total=None, tolerance=0.01):
+def noise_breakdown(contributions, total=None, tolerance=0.01, core=None, unknown=None):
     """Output noise power density by group (V^2/Hz) from one ngspice noise summary.
 
     contributions maps vector names to densities in V/sqrt(Hz). The flicker part of the transconductors
-    and pairs is split off their total, and the groups must add up to the output noise.
+    and pairs is split off their total, and the groups must add up to the output noise. core and
+    unknown are passed on to noise_group.
     """
     groups = dict.fromkeys(NOISE_GROUPS, 0.0)
     flicker = dict.fromkeys(NOISE_GROUPS, 0.0)
@@ -264,9 +359,9 @@ def noise_breakdown(contributions, total=None, tolerance=0.01):
         path, kind = source
         power = float(density) ** 2
         if kind == "total":
-            groups[noise_group(path)] += power
+            groups[noise_group(path, core=core, unknown=unknown)] += power
         else:
-            group = noise_group(path, flicker=True)
+            group = noise_group(path, flicker=True, core=core, unknown=unknown)
             if group in ("transconductor_flicker", "pair_flicker"):
                 flicker[group] += power
 

@@ -277,19 +277,47 @@ def read_noise_summaries(path):
     return plots
 
 
+def read_deck(path, depth=0):
+    """Text of a run's deck with its includes inside the run folder spliced in.
+
+    Absolute includes (the kit's models) are left out, as they hold no woomix subcircuit.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+    if depth > 4:
+        raise PostError(f"{path}: includes nest too deep")
+    text = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and not Path(words[1].strip("\"'")).is_absolute():
+            text.append(read_deck(path.parent / words[1].strip("\"'"), depth + 1))
+        else:
+            text.append(line)
+    return "\n".join(text)
+
+
 def noise_shares(folder, n_dev):
-    """Mean share of each device group in the output noise, percent, over the frozen phases."""
+    """Mean share of each device group in the output noise, percent, over the frozen phases.
+
+    The core's devices are classified from the netlist that the run simulated (run.sp and
+    cells.spice in the run folder), because extracted devices carry no names of their own.
+    """
     plots = read_noise_summaries(folder / "noise_devices.raw")
     if len(plots) != len(n_dev):
         raise PostError(f"{len(plots)} noise summaries for {len(n_dev)} phases")
+    core = measure.core_devices(read_deck(folder / "run.sp"))
 
     groups = {name: 0.0 for name in measure.NOISE_GROUPS}
+    unknown = set()
     for plot, density in zip(plots, n_dev):
         total = plot.get("onoise_spectrum")
         if total is None or not np.isclose(total**2, density, rtol=1e-4, atol=0):
             raise PostError(f"a noise summary gives {total!r} V/sqrt(Hz) where its phase has {density:.6g} V^2/Hz")
-        for name, power in measure.noise_breakdown(plot).items():
+        for name, power in measure.noise_breakdown(plot, core=core, unknown=unknown).items():
             groups[name] += power
+    for path in sorted(unknown):
+        print(f"note: core device {path} fits no noise group and is counted as other", file=sys.stderr)
     mean = float(np.mean(n_dev))
     return {f"noise_{name}_pct": 100.0 * power / len(plots) / mean for name, power in groups.items()}
 
