@@ -8,15 +8,17 @@
 * The load is mostly the coupling MIM, so a weak inverter gives the slow, nearly
 * triangular edges that let node x dip into triode at each LO crossing. The long
 * channel gives the same drive with much more gate area, so threshold mismatch moves
-* the I and Q edges apart far less than in 0.15 um devices.
-xpa_i la_i lo0b vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.5 nf=2 ad=1.2 as=2.41 pd=8.88 ps=17.76
-xna_i la_i lo0b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
-xpb_i lb_i lo180b vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.5 nf=2 ad=1.2 as=2.41 pd=8.88 ps=17.76
-xnb_i lb_i lo180b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
-xpa_q la_q lo45b vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.5 nf=2 ad=1.2 as=2.41 pd=8.88 ps=17.76
-xna_q la_q lo45b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
-xpb_q lb_q lo225b vdd vdd sky130_fd_pr__pfet_01v8 w=8.3 l=0.5 nf=2 ad=1.2 as=2.41 pd=8.88 ps=17.76
-xnb_q lb_q lo225b vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 nf=2 ad=0.51 as=1.02 pd=4.08 ps=8.16
+* the I and Q edges apart far less than in 0.15 um devices. The drawn core's wiring adds
+* about 30% to their load, and the edges are slew limited, so they are 1.5 times the
+* first schematic's 8.3/3.5 to keep the gate swing.
+xpa_i la_i lo0b vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=0.5 nf=2 ad=1.8 as=3.6 pd=13 ps=26
+xna_i la_i lo0b vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 nf=2 ad=0.75 as=1.5 pd=5.8 ps=11.6
+xpb_i lb_i lo180b vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=0.5 nf=2 ad=1.8 as=3.6 pd=13 ps=26
+xnb_i lb_i lo180b vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 nf=2 ad=0.75 as=1.5 pd=5.8 ps=11.6
+xpa_q la_q lo45b vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=0.5 nf=2 ad=1.8 as=3.6 pd=13 ps=26
+xna_q la_q lo45b vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 nf=2 ad=0.75 as=1.5 pd=5.8 ps=11.6
+xpb_q lb_q lo225b vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=0.5 nf=2 ad=1.8 as=3.6 pd=13 ps=26
+xnb_q lb_q lo225b vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 nf=2 ad=0.75 as=1.5 pd=5.8 ps=11.6
 
 * coupling caps, about 740 fF against about 130 fF of pair gates, upright for the cap row
 * Top plate (first terminal) on the pair gate, so the bottom plate's substrate

@@ -30,8 +30,8 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk") + "/sky130A"
 DEVICES = {
     "gm": ("nfet_01v8", "w 5 l 0.5 nf 8"),        # transconductor half, 40/0.5
     "pair": ("nfet_01v8", "w 4.5 l 0.2 nf 3"),    # pair half, 13.5/0.2 (also the dummies)
-    "invn": ("nfet_01v8", "w 1.75 l 0.5 nf 2"),   # inverter nfet, 3.5/0.5
-    "invp": ("pfet_01v8", "w 4.15 l 0.5 nf 2"),   # inverter pfet, 8.3/0.5
+    "invn": ("nfet_01v8", "w 2.6 l 0.5 nf 2"),    # inverter nfet, 5.2/0.5
+    "invp": ("pfet_01v8", "w 6.2 l 0.5 nf 2"),    # inverter pfet, 12.4/0.5
     "bleed": ("pfet_01v8", "w 20 l 0.5 nf 15"),   # bleeder half, 300/0.5
     "cc": ("cap_mim_m3_1", "w 12 l 30"),          # coupling MIM, upright
     "rb": ("res_high_po_0p35", "w 0.35 l 7.5"),   # gate bias resistor
@@ -268,7 +268,7 @@ W_RD, H_RD = dims("rd")
 W_IN, H_IN = dims("invn")
 W_IP, H_IP = dims("invp")
 
-HALF = 38.4                 # half width of the core, to the supply rails' outer edges
+HALF = 39.6                 # half width of the core, to the supply rails' outer edges
 RAIL_W = 2.0                # vertical vss and vdd rails on met3 at both edges
 X_VSS = HALF - 1.0          # rail centres: vss outside, vdd inside
 X_VDD = HALF - 3.6
@@ -352,6 +352,13 @@ for k, p in enumerate(PATHS):
     caps[p] = Unit("cc", cap_x[k], y_cap, mirror=k >= 2)
 y_cap_top = y_cap + H_CC
 
+# vss walls on met3 beside every bottom plate, 1.4 um away on both sides, so that each LO line
+# sees the same neighbours and no other LO line
+wall_x = [cap_x[0] - 1.6] + [cap_x[k] + W_CC + CAP_GAP / 2 for k in range(3)] + [cap_x[3] + W_CC + 1.6]
+for x in wall_x:
+    vseg("vss", x, y_vss_inv - .2, y_cap_top, 0.4)
+    via2(x, y_vss_inv)
+
 y_rb = y_cap_top + 2.0
 y_vbpair = y_rb - 0.75
 y_gbus0 = y_rb + 3.0
@@ -370,10 +377,12 @@ ROW = ["dummy"] + HALF_ROW + HALF_ROW[::-1] + ["dummy"]
 PR_PITCH = W_PR + 0.6
 x_row0 = -len(ROW) * PR_PITCH / 2 + 0.3
 y_pr = y_gtop + 1.0
-UP = ["sum_ip", "sum_in", "sum_qp", "sum_qn", "xp_i", "xn_i", "xp_q", "xn_q"]
+# vss shields keep the I and Q nets apart, and the x nets away from the sums
+UP = ["sum_ip", "sum_in", "vss", "sum_qp", "sum_qn", "vss", "xp_i", "xn_i", "vss", "xp_q", "xn_q", "vss"]
 UP_P = 1.0
 y_up0 = y_pr + H_PR + 1.2
-y_up = {n: y_up0 + i * UP_P for i, n in enumerate(UP)}
+y_up = {n: y_up0 + i * UP_P for i, n in enumerate(UP) if n != "vss"}
+y_upshield = [y_up0 + i * UP_P for i, n in enumerate(UP) if n == "vss"]
 y_uptop = y_up0 + (len(UP) - 1) * UP_P
 
 
@@ -422,6 +431,8 @@ for k, h in enumerate(ROW):
 
 for n, y in y_up.items():
     hw("m2", -X_BUS, X_BUS, y, 0.3)
+for y in y_upshield:
+    hw("m2", -HALF, HALF, y, 0.3)
 
 # ---------------------------------------------------------------- MIM top plates to the gate buses
 # Each top plate (met4) drops on met3 past every gate bus to the top shield, with a via
@@ -438,6 +449,10 @@ for k, p in enumerate(PATHS):
     via3(xdrop, y_rb + 0.8)
     vseg(NET_G[p], xdrop, y_rb - .3, y_gtop + .2)
     via2(xdrop, y_g[NET_G[p]])
+    # a vss line on the drop's inner side, the same for all four, down to the lowest shield
+    xsh = pick("vss", [xdrop + sg * d for d in (1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6)], y_cap_top + 1.4, y_gbus0 + .2)
+    vseg("vss", xsh, y_cap_top + 1.4, y_gbus0 + .2)
+    via2(xsh, y_gbus0)
     # gate bias resistor laid flat outward of the drop, vbpair at its far end
     r = Unit("rb", xdrop - 1.2 - dims("rb")[1] if sg > 0 else xdrop + 1.2, y_rb - 0.9, rot=True)
     pads = sorted(r.m1, key=lambda b: b.left)
@@ -620,7 +635,7 @@ for sg in (-1, 1):
     xd = sg * X_VDD
     vseg("vss", xv, Y0, y_end, RAIL_W)
     vseg("vdd", xd, y_vss_inv + 1.0, y_end, RAIL_W)
-    for y in [y_vss_inv, y_vssq] + y_gshield:
+    for y in [y_vss_inv, y_vssq] + y_gshield + y_upshield:
         for dx in (-.6, 0, .6):
             via2(xv + dx, y)
     for y in (y_vdd_inv, y_vdd_b0, y_vdd_b1, y_vdd_rd0, y_vdd_top):
