@@ -7,7 +7,7 @@ tia testbench: bandwidth, loop stability and DAC span with the mixer stand-in, D
 
 * Stand-in for the mixer core's DC current and output impedance, because .ac cannot run with
 * the LO switching: an NMOS sink of about 0.57 mA and 150 fF of pair-device capacitance on each
-* summing node, and copies of the core's degenerated PMOS bleeders.
+* summing node, copies of the core's degenerated PMOS bleeders and the drawn core's wiring.
 .subckt mixer_standin sum_p sum_n vbp sink_ref vdd vss
 xmref sink_ref sink_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rgate sink_ref sink_gate 10k
@@ -17,10 +17,20 @@ cdev_p sum_p vss 150f
 cdev_n sum_n vss 150f
 
 * bleeders
-xrs_p vdd bleed_p vss sky130_fd_pr__res_high_po w=30 l=16.5
-xrs_n vdd bleed_n vss sky130_fd_pr__res_high_po w=30 l=16.5
-xmb_p sum_p vbp bleed_p vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
-xmb_n sum_n vbp bleed_n vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=60 ad=87 as=95.7 pd=630 ps=690
+xrs_p vdd bleed_p vss sky130_fd_pr__res_high_po w=5.73 l=15.75 m=5
+xrs_n vdd bleed_n vss sky130_fd_pr__res_high_po w=5.73 l=15.75 m=5
+xmb_p sum_p vbp bleed_p vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=92.8 as=92.8 pd=649 ps=649
+xmb_n sum_n vbp bleed_n vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=30 ad=92.8 as=92.8 pd=649 ps=649
+
+* wiring of the drawn core on a summing node, from its extraction at tt (make layout):
+* bleeder source and drain strips, bleeder gate line, the rest to ground, and the other side
+cws_p sum_p bleed_p 58f
+cws_n sum_n bleed_n 58f
+cwg_p sum_p vbp 25f
+cwg_n sum_n vbp 25f
+cwr_p sum_p vss 33f
+cwr_n sum_n vss 33f
+cwpn sum_p sum_n 7f
 .ends mixer_standin
 
 * supplies: the TIA alone on vdd_tia so that its power can be read
