@@ -355,9 +355,15 @@ y_cap_top = y_cap + H_CC
 # vss walls on met3 beside every bottom plate, 1.4 um away on both sides, so that each LO line
 # sees the same neighbours and no other LO line
 wall_x = [cap_x[0] - 1.6] + [cap_x[k] + W_CC + CAP_GAP / 2 for k in range(3)] + [cap_x[3] + W_CC + 1.6]
+# The walls go up to met4 as well, where each MIM has its top plate and the strip that brings
+# its bottom plate up: without them a path's two bottom-plate strips face each other in the
+# middle gap, which loads the Q lines more than the I lines.
 for x in wall_x:
     vseg("vss", x, y_vss_inv - .2, y_cap_top, 0.4)
     via2(x, y_vss_inv)
+    vw("m4", x, y_cap, y_cap_top, 0.4)
+    for y in (y_cap + 1.0, y_cap + H_CC / 2, y_cap_top - 1.0):
+        via3(x, y)
 
 y_rb = y_cap_top + 2.0
 y_vbpair = y_rb - 0.75
