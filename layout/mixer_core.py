@@ -380,11 +380,11 @@ NET_G = {"a_i": "ga_i", "a_q": "ga_q", "b_q": "gb_q", "b_i": "gb_i"}
 # the sequence mirrored about x = 0 so that every device's centroid is on the axis.
 HALF_ROW = ["pa_i", "pa_q", "pb_i", "pb_q", "na_i", "na_q", "nb_i", "nb_q"]
 ROW = ["dummy"] + HALF_ROW + HALF_ROW[::-1] + ["dummy"]
-PR_PITCH = W_PR + 0.6
+PR_PITCH = W_PR + 0.8        # room for a vss shield between halves
 x_row0 = -len(ROW) * PR_PITCH / 2 + 0.3
 y_pr = y_gtop + 1.0
 # vss shields keep the I and Q nets apart, and the x nets away from the sums
-UP = ["sum_ip", "sum_in", "vss", "sum_qp", "sum_qn", "vss", "xp_i", "xn_i", "vss", "xp_q", "xn_q", "vss"]
+UP = ["xp_i", "xn_i", "vss", "xp_q", "xn_q", "vss", "sum_ip", "sum_in", "vss", "sum_qp", "sum_qn", "vss"]
 UP_P = 1.0
 y_up0 = y_pr + H_PR + 1.2
 y_up = {n: y_up0 + i * UP_P for i, n in enumerate(UP) if n != "vss"}
@@ -434,6 +434,15 @@ for k, h in enumerate(ROW):
     via2(xd, yd)
     vseg(drn, xd, yd - .2, y_up[drn] + .2)
     via2(xd, y_up[drn])
+
+# vss shields between the halves, from the gate shields to the top of the drain buses, so that
+# no I wire runs beside a Q wire
+for k in range(len(ROW) - 1):
+    x = x_row0 + k * PR_PITCH + W_PR + 0.4
+    vseg("vss", x, y_gshield[-1] - .2, y_upshield[-1] + .2)
+    via2(x, y_gshield[-1])
+    for y in y_upshield:
+        via2(x, y)
 
 for n, y in y_up.items():
     hw("m2", -X_BUS, X_BUS, y, 0.3)
@@ -488,7 +497,11 @@ y_rfp = y_q0 + H_GM + 0.8
 y_rfn = y_rfp + 0.8
 y_qtop = y_q1 + H_GM
 y_vssq = y_qtop + 0.6
-x_vssq = set()
+# vss rails between the columns, first, so that the drains' drops are chosen clear of them
+x_vssq = sorted(set(grid(x_q0 + col * GM_PITCH + dx) for col in range(4) for dx in (-.8, W_GM + .8)))
+for xv in x_vssq:
+    vseg("vss", xv, y_uptop + 0.6, y_vssq + 0.3)
+    via2(xv, y_vssq)
 for row, names in enumerate(QUAD):
     for col, h in enumerate(names):
         x = x_q0 + col * GM_PITCH
@@ -503,21 +516,18 @@ for row, names in enumerate(QUAD):
         ys = u.stripes[0].bottom + 1.2 if row == 0 else u.stripes[0].top - 1.2
         yd = u.stripes[0].top - 1.2 if row == 0 else u.stripes[0].bottom + 1.2
         u.strap(u.s(), ys, x0=u.bb.left - .9, x1=u.bb.right + .9)
-        u.strap(u.d(), yd)
+        u.strap(u.d(), yd, x0=u.bb.left - .3, x1=u.bb.right + .3)
         for xv in (u.bb.left - .8, u.bb.right + .8):
             via2(xv, ys)
-            x_vssq.add(grid(xv))
         net = "x" + h[1] + "_" + h[3]
-        cands = [s.center().x for s in u.d()]
+        d0, d1 = u.bb.left - .2, u.bb.right + .2
+        cands = [d0 + 0.1 * i for i in range(int((d1 - d0) / 0.1) + 1)]
         cands.sort(key=lambda c: abs(c - u.bb.center().x) if row == 0 else -abs(c - u.bb.center().x))
         xdrop = pick(net, cands, y_up[net] - .2, yd + .2)
         via2(xdrop, yd)
         vseg(net, xdrop, y_up[net] - .2, yd + .2)
         via2(xdrop, y_up[net])
         u.tie("bot" if row == 0 else "top")
-for xv in sorted(x_vssq):
-    vseg("vss", xv, y_uptop + 0.6, y_vssq + 0.3)
-    via2(xv, y_vssq)
 hw("m2", -HALF - 2.0, x_q0 + 4 * GM_PITCH, y_rfp, 0.3)
 hw("m2", x_q0 - 1.6, HALF + 2.0, y_rfn, 0.3)
 label("m2", -HALF - 1.8, y_rfp, "rfp", w=0.3)
@@ -530,13 +540,15 @@ BLEED = [["bp_i", "bp_q", "bn_q", "bn_i"], ["bn_i", "bn_q", "bp_q", "bp_i"]]
 BL_PITCH = W_BL + 0.4        # implants apart; one nwell over the row
 x_b0 = -2 * BL_PITCH + 0.2
 y_vbp0 = y_vssq + 1.0
-y_b0 = y_vbp0 + 1.3
+y_b0 = y_vbp0 + 2.0
 y_vdd_b0 = y_b0 + H_BL + 0.4
 y_vbp1 = y_vdd_b0 + 1.0
-y_b1 = y_vbp1 + 1.3
+y_b1 = y_vbp1 + 2.0
 y_vdd_b1 = y_b1 + H_BL + 0.4
-BS = ["bsp_i", "bsp_q", "bsn_q", "bsn_i"]
-y_bs = {n: y_vdd_b1 + 1.0 + i * UP_P for i, n in enumerate(BS)}
+BS = ["bsp_i", "bsn_i", "vss", "bsp_q", "bsn_q", "vss"]
+y_bs = {n: y_vdd_b1 + 1.0 + i * UP_P for i, n in enumerate(BS) if n != "vss"}
+y_bsshield = [y_vdd_b1 + 1.0 + i * UP_P for i, n in enumerate(BS) if n == "vss"]
+VBP_DY = 1.2                 # vbp_q line above vbp_i, a vss line between them
 for row, names in enumerate(BLEED):
     y = y_b0 if row == 0 else y_b1
     y_vbp = y_vbp0 if row == 0 else y_vbp1
@@ -546,7 +558,7 @@ for row, names in enumerate(BLEED):
         path = h[3]
         sg = 1 if col < 2 else -1
         ybar = u.gate_bar("bot")
-        yl = y_vbp if path == "i" else y_vbp + .5
+        yl = y_vbp if path == "i" else y_vbp + VBP_DY
         for pad in (u.bot[4], u.bot[-5]):
             xg = pad.center().x
             box("m1", xg - .16, yl - .16, xg + .16, ybar)
@@ -578,19 +590,22 @@ for row, names in enumerate(BLEED):
             via1(x, y_vdd)
     box("nwell", x_b0, y, -x_b0, y + H_BL)
     hw("m2", -HALF - 2.0, HALF - 6, y_vbp, 0.3)
-    hw("m2", -HALF + 6, HALF + 2.0, y_vbp + .5, 0.3)
+    hw("m2", -HALF, HALF, y_vbp + VBP_DY / 2, 0.3)
+    hw("m2", -HALF + 6, HALF + 2.0, y_vbp + VBP_DY, 0.3)
     hw("m2", -HALF, HALF, y_vdd, 0.6)
 label("m2", -HALF - 1.8, y_vbp0, "vbp_i", w=0.3)
-label("m2", HALF + 1.8, y_vbp0 + .5, "vbp_q", w=0.3)
+label("m2", HALF + 1.8, y_vbp0 + VBP_DY, "vbp_q", w=0.3)
 # the two rows' vbp lines joined outside the rails
 vseg("vbp_i", -HALF - 1.0, y_vbp0 - .2, y_vbp1 + .2)
 via2(-HALF - 1.0, y_vbp0)
 via2(-HALF - 1.0, y_vbp1)
-vseg("vbp_q", HALF + 1.0, y_vbp0 + .3, y_vbp1 + .7)
-via2(HALF + 1.0, y_vbp0 + .5)
-via2(HALF + 1.0, y_vbp1 + .5)
+vseg("vbp_q", HALF + 1.0, y_vbp0 + VBP_DY - .2, y_vbp1 + VBP_DY + .2)
+via2(HALF + 1.0, y_vbp0 + VBP_DY)
+via2(HALF + 1.0, y_vbp1 + VBP_DY)
 for n, y in y_bs.items():
     hw("m2", -X_BUS, X_BUS, y, 0.3)
+for y in y_bsshield:
+    hw("m2", -HALF, HALF, y, 0.3)
 
 # ---------------------------------------------------------------- degeneration resistors
 # five upright strips each, two rows of two: p_i n_i below, p_q n_q above, n mirroring p.
@@ -641,7 +656,7 @@ for sg in (-1, 1):
     xd = sg * X_VDD
     vseg("vss", xv, Y0, y_end, RAIL_W)
     vseg("vdd", xd, y_vss_inv + 1.0, y_end, RAIL_W)
-    for y in [y_vss_inv, y_vssq] + y_gshield + y_upshield:
+    for y in [y_vss_inv, y_vssq, y_vbp0 + VBP_DY / 2, y_vbp1 + VBP_DY / 2] + y_gshield + y_upshield + y_bsshield:
         for dx in (-.6, 0, .6):
             via2(xv + dx, y)
     for y in (y_vdd_inv, y_vdd_b0, y_vdd_b1, y_vdd_rd0, y_vdd_top):
