@@ -435,13 +435,12 @@ for k, h in enumerate(ROW):
     vseg(drn, xd, yd - .2, y_up[drn] + .2)
     via2(xd, y_up[drn])
 
-# vss shields between the halves, from the gate shields to the top of the drain buses, so that
-# no I wire runs beside a Q wire
+# vss shields between the halves, from the lowest gate shield to the top of the drain buses,
+# so that no gate spine or drain wire runs beside another path's
 for k in range(len(ROW) - 1):
     x = x_row0 + k * PR_PITCH + W_PR + 0.4
-    vseg("vss", x, y_gshield[-1] - .2, y_upshield[-1] + .2)
-    via2(x, y_gshield[-1])
-    for y in y_upshield:
+    vseg("vss", x, y_gshield[0] - .2, y_upshield[-1] + .2)
+    for y in y_gshield + y_upshield:
         via2(x, y)
 
 for n, y in y_up.items():
