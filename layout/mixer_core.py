@@ -268,7 +268,7 @@ W_RD, H_RD = dims("rd")
 W_IN, H_IN = dims("invn")
 W_IP, H_IP = dims("invp")
 
-HALF = 39.6                 # half width of the core, to the supply rails' outer edges
+HALF = 42.0                 # half width of the core, to the supply rails' outer edges
 RAIL_W = 2.0                # vertical vss and vdd rails on met3 at both edges
 X_VSS = HALF - 1.0          # rail centres: vss outside, vdd inside
 X_VDD = HALF - 3.6
@@ -380,8 +380,28 @@ NET_G = {"a_i": "ga_i", "a_q": "ga_q", "b_q": "gb_q", "b_i": "gb_i"}
 # the sequence mirrored about x = 0 so that every device's centroid is on the axis.
 HALF_ROW = ["pa_i", "pa_q", "pb_i", "pb_q", "na_i", "na_q", "nb_i", "nb_q"]
 ROW = ["dummy"] + HALF_ROW + HALF_ROW[::-1] + ["dummy"]
-PR_PITCH = W_PR + 0.8        # room for a vss shield between halves
-x_row0 = -len(ROW) * PR_PITCH / 2 + 0.3
+# Halves 0.8 um apart, room for a vss shield, and two 2.3 um windows a side where a MIM's gate
+# drop comes up between two shields: so no drop runs beside a pair's gate spine.
+GAP, WINDOW = 0.8, 2.3
+WINDOW_AFTER = (8, 4)        # windows outward of these halves, counted from the row's left end
+row_x, gap_x, drop_x = [0.0] * len(ROW), [], []
+edge = -GAP / 2
+for k in range(len(ROW) // 2 - 1, -1, -1):
+    row_x[k] = edge - W_PR
+    edge = row_x[k]
+    if k == 0:
+        break
+    if k in WINDOW_AFTER:
+        gap_x += [edge - 0.4, edge - WINDOW + 0.4]
+        drop_x.append(edge - WINDOW / 2)
+        edge -= WINDOW
+    else:
+        gap_x.append(edge - GAP / 2)
+        edge -= GAP
+for k in range(len(ROW) // 2):
+    row_x[len(ROW) - 1 - k] = -row_x[k] - W_PR
+gap_x = gap_x + [0.0] + [-x for x in gap_x]
+drop_x = sorted(drop_x + [-x for x in drop_x])      # a_i, a_q, b_q, b_i
 y_pr = y_gtop + 1.0
 # vss shields keep the I and Q nets apart, and the x nets away from the sums
 UP = ["xp_i", "xn_i", "vss", "xp_q", "xn_q", "vss", "sum_ip", "sum_in", "vss", "sum_qp", "sum_qn", "vss"]
@@ -400,8 +420,7 @@ def pair_nets(h):
 
 
 for k, h in enumerate(ROW):
-    x = x_row0 + k * PR_PITCH
-    u = Unit("pair", x, y_pr)
+    u = Unit("pair", row_x[k], y_pr)
     sg = 1 if u.bb.center().x < 0 else -1
     yb = u.gate_bar("bot")
     yt = u.gate_bar("top")
@@ -437,9 +456,9 @@ for k, h in enumerate(ROW):
 
 # vss shields between the halves, from the lowest gate shield to the top of the drain buses,
 # so that no gate spine or drain wire runs beside another path's
-for k in range(len(ROW) - 1):
-    x = x_row0 + k * PR_PITCH + W_PR + 0.4
-    vseg("vss", x, y_gshield[0] - .2, y_upshield[-1] + .2)
+for x in gap_x:
+    at_window = any(abs(x - d) < 1.0 for d in drop_x)
+    vseg("vss", x, (y_cap_top + 1.4) if at_window else (y_gshield[0] - .2), y_upshield[-1] + .2)
     for y in y_gshield + y_upshield:
         via2(x, y)
 
@@ -449,24 +468,20 @@ for y in y_upshield:
     hw("m2", -HALF, HALF, y, 0.3)
 
 # ---------------------------------------------------------------- MIM top plates to the gate buses
-# Each top plate (met4) drops on met3 past every gate bus to the top shield, with a via
-# only at its own bus, so the four gate wires have the same length and neighbours.
+# Each top plate (met4) drops on met3 in its window of the pair row, between two vss lines, past
+# every gate bus to the top shield with a via only at its own bus, so the four gate wires have
+# the same length and the same neighbours.
 for k, p in enumerate(PATHS):
     c = caps[p]
-    centre = c.bb.center().x
     sg = 1 if k < 2 else -1
     plate = max(c.m4, key=lambda b: b.area())
-    inner = plate.right - 0.8 if sg > 0 else plate.left + 0.8
-    xdrop = pick(NET_G[p], [inner - sg * d for d in (0, .4, .8, 1.2, 1.6, 2.0, 2.4, 2.8)],
-                 y_rb - .3, y_gtop + .2)
+    xdrop = drop_x[k]
+    if not plate.left + 0.5 < xdrop < plate.right - 0.5:
+        sys.exit(f"mixer_core layout: the {p} drop at {xdrop:.2f} misses its top plate")
     vw("m4", xdrop, plate.top - 1.0, y_rb + 1.0, 0.8)
     via3(xdrop, y_rb + 0.8)
     vseg(NET_G[p], xdrop, y_rb - .3, y_gtop + .2)
     via2(xdrop, y_g[NET_G[p]])
-    # a vss line on the drop's inner side, the same for all four, down to the lowest shield
-    xsh = pick("vss", [xdrop + sg * d for d in (1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4, 2.6)], y_cap_top + 1.4, y_gbus0 + .2)
-    vseg("vss", xsh, y_cap_top + 1.4, y_gbus0 + .2)
-    via2(xsh, y_gbus0)
     # gate bias resistor laid flat outward of the drop, vbpair at its far end
     r = Unit("rb", xdrop - 1.2 - dims("rb")[1] if sg > 0 else xdrop + 1.2, y_rb - 0.9, rot=True)
     pads = sorted(r.m1, key=lambda b: b.left)
