@@ -410,6 +410,8 @@ y_up0 = y_pr + H_PR + 1.2
 y_up = {n: y_up0 + i * UP_P for i, n in enumerate(UP) if n != "vss"}
 y_upshield = [y_up0 + i * UP_P for i, n in enumerate(UP) if n == "vss"]
 y_uptop = y_up0 + (len(UP) - 1) * UP_P
+y_xbot = min(y_up[n] for n in y_up if n.startswith("x"))
+y_xtop = max(y_up[n] for n in y_up if n.startswith("x"))
 
 
 def pair_nets(h):
@@ -448,7 +450,7 @@ for k, h in enumerate(ROW):
     vseg(g, xg, y_gbus0 - .2, yt + .2)     # past every gate bus: all spines alike
     via2(xg, y_g[g])
     via2(xs, ys)
-    vseg(src, xs, ys - .2, y_up[src] + .2)
+    vseg(src, xs, ys - .2, y_xtop + .2)    # past every x bus: the four x nets alike
     via2(xs, y_up[src])
     via2(xd, yd)
     vseg(drn, xd, yd - .2, y_up[drn] + .2)
@@ -537,9 +539,9 @@ for row, names in enumerate(QUAD):
         d0, d1 = u.bb.left - .2, u.bb.right + .2
         cands = [d0 + 0.1 * i for i in range(int((d1 - d0) / 0.1) + 1)]
         cands.sort(key=lambda c: abs(c - u.bb.center().x) if row == 0 else -abs(c - u.bb.center().x))
-        xdrop = pick(net, cands, y_up[net] - .2, yd + .2)
+        xdrop = pick(net, cands, y_xbot - .2, yd + .2)
         via2(xdrop, yd)
-        vseg(net, xdrop, y_up[net] - .2, yd + .2)
+        vseg(net, xdrop, y_xbot - .2, yd + .2)      # past every x bus, as the pairs' spines
         via2(xdrop, y_up[net])
         u.tie("bot" if row == 0 else "top")
 hw("m2", -HALF - 2.0, x_q0 + 4 * GM_PITCH, y_rfp, 0.3)
