@@ -238,3 +238,23 @@ there, on the schematic.
        "Choosing the sizes"); R_f and the TIA were resized for the new branch current and gain.
      - characterization and noise bench trials in the design notes; the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: compression 0.08 to
        0.16 dB over the four corners.
+   * - 27
+     - The drawn core loses gain and quadrature to its own wiring: the slew-limited last inverters
+       see about 30% more load, and coupling between I and Q gate, LO and bias wires skews the LO
+       edges of one path against the other.
+     - serious
+     - Common-centroid quad of transconductor halves, one interleaved pair row with dummies, the last
+       inverters, MIMs and bias resistors mirrored in one row each, vss walls and shields between every
+       I and Q wire, gate drops in windows of the pair row, and last inverters 1.5 times wider (design
+       notes, "The drawn core").
+     - ``signoff run signoff/woomix.toml`` on the extracted core (compression, system and noise
+       benches at the four corners, system bench over 8 seeds); the phase error steps of the design
+       notes are ``signoff sim signoff/woomix.toml system --corner tt``.
+   * - 28
+     - A pair drain left off its summing strap while drawing floats half of that pair, so one side of
+       the path converts less and the IF offset moves.
+     - serious
+     - LVS of the drawn core against the schematic in ``signoff/mixer_core.toml``, with the slip planted
+       as ``tests/faults/pair_drain_unstrapped.patch``.
+     - ``signoff run signoff/mixer_core.toml``: the planted fault is caught by LVS (a floating drain
+       net, 17 pair devices in the layout against 16).

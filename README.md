@@ -15,41 +15,54 @@ transimpedance amplifier, and a SAR loop trims the IF offset of both paths after
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads, no layout yet) and come
-from the `signoff run` inside `bash .ci/run` on a clean clone of commit 672972f (1137 s on 8 cores,
-about 114 core-minutes of simulation, the longest run inject at 9.2 minutes; verdict SIGNOFF OPEN),
-unless the row says otherwise. `signoff sim` runs one bench.
+The mixer core is drawn (`layout/mixer_core.py`) and every bench simulates its extracted netlist; the
+other blocks are schematics with estimated wire loads. All figures below come from the two `signoff
+run`s inside `bash .ci/run` on a clean clone of commit RUNCOMMIT (RUNTIME), unless the row says
+otherwise: `signoff/woomix.toml` (verdict SIGNOFF OPEN) and `signoff/mixer_core.toml` (SIGNOFF PASS).
+`signoff sim` runs one bench.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| Conversion gain, whole circuit after calibration (function_tt) | at least 12 dB | 21.7 dB | tt | system bench |
-| Conversion gain, whole circuit (function) | at least 12 dB | 18.6 dB (ss_hot) to 22.7 dB (ss_cold) | all four | system bench |
-| Small-signal conversion gain (conversion_gain) | at least 12 dB | 18.6 dB (ss_hot) to 22.8 dB (ss_cold); no layout yet, so the extracted-core item stays open | all four | compression bench |
+| Conversion gain, whole circuit after calibration (function_tt) | at least 12 dB | 20.8 dB | tt | system bench |
+| Conversion gain, whole circuit (function) | at least 12 dB | 17.3 dB (ss_hot) to 21.8 dB (ss_cold) | all four | system bench |
+| Small-signal conversion gain (conversion_gain, both configurations) | at least 12 dB | 17.3 dB (ss_hot) to 21.8 dB (ss_cold) | all four | compression bench |
 | Gain change at -20 dBm (compression) | at most 1 dB | 0.08 to 0.16 dB | all four | compression bench |
-| Residual IF offset after calibration (residual_offset) | at most 8 mV | 0.52 to 1.79 mV | all four | system bench |
-| Residual offset under mismatch | at most 8 mV | 0.31 to 2.39 mV | tt, 8 seeds | system bench |
-| IF offset before calibration (reported) | none | 1.4 to 3.5 mV over the corners; 7.8 to 21.3 mV under mismatch | all four; tt, 8 seeds | system bench |
-| IF drift during the first decision (first_cycle_drift_mv, reported) | none | 0.010 to 0.058 mV | all four | system bench |
-| I/Q phase error under mismatch (iq_phase) | at most 3 deg | 0.03 to 1.87 deg over the 8 samples; 0.24 to 0.39 deg with no mismatch | tt, 8 seeds; all four | system bench |
-| Residual offset after searches of either sign (calibration_either_sign) | at most 8 mV | 1.13 and 1.36 mV | tt | inject bench |
-| Power (power) | at most 18 mW | 11.5 mW | tt | system bench |
-| DSB noise figure, estimate (nf) | at most 20 dB | 19.95 dB at tt, 23.1 dB at ss_hot (not met) | tt, ss_hot | noise bench |
-| TIA closed-loop bandwidth | at least 20 MHz | 32.6 to 47.8 MHz | all four | tia bench |
-| TIA phase margin, differential loop | at least 45 deg | 79.3 to 87.0 deg | all four | tia bench |
-| TIA phase margin, CMFB and servo loops | at least 45 deg | 56.3 to 81.1 deg | all four | tia bench |
+| Residual IF offset after calibration (residual_offset) | at most 8 mV | 1.04 to 1.80 mV | all four | system bench |
+| Residual offset under mismatch | at most 8 mV | 0.17 to 2.41 mV | tt, 8 seeds | system bench |
+| IF offset before calibration (reported) | none | 1.6 to 3.4 mV over the corners; 4.1 to 18.8 mV under mismatch | all four; tt, 8 seeds | system bench |
+| IF drift during the first decision (first_cycle_drift_mv, reported) | none | 0.010 to 0.059 mV | all four | system bench |
+| I/Q phase error under mismatch (iq_phase) | at most 3 deg | 0.18 to 2.50 deg over the 8 samples; 0.37 to 1.28 deg with no mismatch | tt, 8 seeds; all four | system bench |
+| Residual offset after searches of either sign (calibration_either_sign) | at most 8 mV | 1.54 and 1.61 mV | tt | inject bench |
+| Power (power) | at most 18 mW | 12.5 mW | tt | system bench |
+| DSB noise figure, estimate (nf) | at most 20 dB | 20.7 dB at tt, 24.1 dB at ss_hot (not met) | tt, ss_hot | noise bench |
+| TIA closed-loop bandwidth | at least 20 MHz | 32.9 to 48.3 MHz | all four | tia bench |
+| TIA phase margin, differential loop | at least 45 deg | 78.5 to 86.2 deg | all four | tia bench |
+| TIA phase margin, CMFB and servo loops | at least 45 deg | 56.3 to 79.9 deg | all four | tia bench |
 | DAC span, smaller side | at least 64 mV | 68.0 to 76.9 mV | all four | tia bench |
-| Settling after a 20 ns supply ramp, LO running or started 200 ns late (startup) | at most 2000 ns | 155 to 250 ns; IF within one DAC step after 53 to 136 ns | all four | startup bench |
+| Settling after a 20 ns supply ramp, LO running or started 200 ns late (startup) | at most 2000 ns | 159 to 250 ns; IF within one DAC step after 53 to 137 ns | all four | startup bench |
+
+The TIA bench has no mixer core in it. Its stand-in for the core carries the drawn core's bleeders and
+the summing-node wiring read from the extraction at tt. The drawn core's own figures:
+
+| Figure | Value |
+|---|---|
+| Area (mixer_core.area_um2) | 18229 um2 (88.0 by 207.2 um) |
+| Extracted wiring capacitance, all nets (mixer_core.wiring_fF) | 1843 fF |
+| DRC (the kit's KLayout deck and Magic's full rules) | no errors |
+| LVS against `circuits/mixer_core.spice` | match |
+| Planted layout fault (a pair drain left off its summing strap) | caught by LVS |
 
 The planted TIA fault (Miller nulling resistors ten times too long) gives a differential phase margin
-of 10.6 to 25.2 deg in the same run and is caught. The IIP3, model agreement, logic bench, reset test
-and flow rows have no bench yet. The mixer core's steady-state conversion (G_c 1.20 mS at ss_hot to
-2.19 mS at ss_cold) is in `doc/design_notes.md`, from `python3 -m woomix.characterize`. At the crossed
-corners of supply, temperature and passives (outside CI, `make crossed`) every block works, with the
-lowest gain 14.0 dB at ss, 1.7 V, 85 C with low passives (design notes, "Crossed corners").
+of 10.9 to 25.9 deg in the same run and is caught. The IIP3, model agreement, logic bench, reset test
+and flow rows have no bench yet. The drawing, its matching plan and what it cost in gain and I/Q phase
+are in `doc/design_notes.md` ("The drawn core"). The conversion figures of the schematic core (G_c 1.20
+mS at ss_hot to 2.19 mS at ss_cold, from `python3 -m woomix.characterize`) and the crossed corners
+(outside CI, `make crossed`, lowest gain 14.0 dB at ss, 1.7 V, 85 C with low passives) are schematic
+results from before the core was drawn.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise bench averages
 `.noise` at 32 frozen LO phases and refers it to the source with the gain of a tone in the same deck
-(`doc/noise_notes.md`).
+(`doc/noise_notes.md`). On the schematic core it was 19.95 dB at tt and 23.1 dB at ss_hot.
 
 What is not met or not built yet is listed, with its reason, in `signoff/pending`, which CI prints.
 
@@ -58,9 +71,10 @@ What is not met or not built yet is listed, with its reason, in `signoff/pending
 The project needs `signoff`, the sign-off command installed on this machine, which judges every row of
 the specification from the project's benches. Only a run whose last line is SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45 (with
-XSPICE d_cosim), Icarus Verilog 13, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and Python 3.11
-with the packages of `requirements.txt` (numpy, scipy, pytest, matplotlib, pinned), which `make setup`
-installs.
+XSPICE d_cosim), Icarus Verilog 13, Yosys with read_slang, Magic, netgen and KLayout (the layout script
+runs under `$PYTHON_EXE`, a Python with the klayout module), the sky130A PDK under `$PDK_ROOT`, and
+Python 3.11 with the packages of `requirements.txt` (numpy, scipy, pytest, matplotlib, pinned), which
+`make setup` installs.
 
 ## Getting started
 
@@ -70,11 +84,13 @@ On a fresh machine, from the repository root:
 |---|---|
 | `make system` | the main job: the whole circuit at typical (supply ramp, offset search, 2.44 GHz tone), about 6 min |
 | `make test` | the Python tests of the measurement code and of the SAR in co-simulation |
-| `make check` | the README's test command and CI's: build, tests, `signoff run` on `signoff/woomix.toml`, then the pending list |
+| `make layout` | draws the mixer core (`build/gds/mixer_core.gds`) and extracts it (`build/extracted/`) |
+| `make check` | the README's test command and CI's: build and layout, tests, `signoff run` on every configuration in `signoff/` (`woomix.toml` and `mixer_core.toml`), then the pending list |
 
 `bash .ci/run` installs what is missing, runs `make check` and prints its own time and the core count.
-`make characterize CORNER=tt` measures one mixer path in steady state (design run), `make plots` redraws
-`doc/figures/x_waveform.png`, and `make crossed` runs the tia, startup and compression benches at the
+`make characterize CORNER=tt` measures one mixer path of the extracted core in steady state (design run),
+`make plots` redraws `doc/figures/x_waveform.png`, `make floorplan` redraws
+`doc/figures/mixer_core_floorplan.png` from the GDS, and `make crossed` runs the tia, startup and compression benches at the
 crossed corners of `benches/crossed_corners.toml` (design runs, outside CI).
 
 ## Ports
@@ -108,6 +124,7 @@ moves the codes as the offset does and can leave a residual far above 8 mV.
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `woomix.spice` is the top level |
+| layout/ | the mixer core's layout script, the finger merge of its extraction, the floor plan figure's script |
 | benches/ | ngspice decks of the sign-off benches; design runs outside CI: `path_char.sp` (characterization), `balun_ac.sp`, `comparator_offset.sp`, `comparator_speed.sp`, `iq_sensitivity.py` and `crossed_corners.toml` (`make crossed`) |
 | rtl/ | the SAR, its d_cosim wrapper and their Makefile |
 | woomix/ | measurement code that the benches call as their post step, corner headers, characterization, plots |

@@ -10,7 +10,8 @@ transconductor's saturation edge, the drain current becomes beta (Vgs - Vt - Vds
 of the RF gate voltage with the 2.43 GHz swing of x is the IF current. G_c is therefore a fraction of the
 transconductor's gm, set by how much of each 2.43 GHz period x spends in triode.
 
-The pair gates are driven by long-channel last inverters (NMOS 3.5/0.5, PMOS 8.3/0.5) through 740 fF
+The pair gates are driven by long-channel last inverters (NMOS 5.2/0.5, PMOS 12.4/0.5 in the drawn core,
+3.5/0.5 and 8.3/0.5 in the schematic work below) through 740 fF
 MIMs and biased through 7 kohm from vbpair, a diode copy of the pair device at its crossing density
 (80 uA into four 80/0.15 diodes, so vbpair settles quickly after the LO starts). The inverters are weak
 against the coupling cap, so the gate edges are slow and nearly triangular, and at each LO crossing both
@@ -357,11 +358,81 @@ state. With the bench's nodesets ("Simulation time" below) it converges directly
 The startup bench at that crossing, which powers the circuit up from zero, settles in 192 ns. The
 comparator's speed deck and the whole circuit were not run at the crossings.
 
+## The drawn core
+
+`layout/mixer_core.py` draws the whole of `circuits/mixer_core.spice`: both paths, the four last LO
+inverters, the MIMs, the gate bias resistors, the bleeders and their degeneration resistors. The kit's
+Magic generators make the devices (with a guard ring each), and the script places them and draws every
+wire, so each net and its neighbours are chosen by hand. `make layout` builds the GDS, has `signoff
+extract` write Magic's netlist, and merges its parallel fingers into one device each
+(`layout/merge_fingers.py`), which is the netlist that every bench simulates. The core is 88.0 by
+207.2 um.
+
+![Floor plan](figures/mixer_core_floorplan.png)
+
+From the bottom: the LO inputs between vss shields, the four last inverters in one row, each under its
+MIM (order a_i, a_q, b_q, b_i), the MIMs with vss walls on met3 and met4 between them, the bias
+resistors and the gate buses (each between two vss lines), the pair row, the x and summing buses,
+the transconductor quad, two rows of bleeders and the two rows of degeneration resistors. The right half
+mirrors the left, with a and b of a path (and p and n) as each other's images.
+
+| Group | Matching |
+|---|---|
+| transconductors | each drawn as two 40/0.5 halves, A B C D over D C B A (I p, I n, Q p, Q n): every device's halves share one centroid |
+| pairs | each drawn as two 13.5/0.2 halves in one interleaved row (pa_i pa_q pb_i pb_q na_i na_q nb_i nb_q, mirrored), a dummy at each end, a vss line between halves |
+| last inverters, MIMs, bias resistors | one row each, mirrored about the axis; every LO line and every gate wire has the same length and the same neighbours |
+| bleeders | two 300/0.5 halves each, in two rows of four, common centroid |
+
+**Five decibels lost to the first drawing.** The first layout (116 um wide, wires at 0.4 um spacing)
+gave 17.1 dB at tt in the compression bench against 22.2 dB for the same schematic without wire loads.
+Runs with groups of the extracted capacitors taken out (`signoff sim signoff/woomix.toml compression
+--corner tt -D core_netlist=...`) put 2.9 dB on the gate and LO nodes, 1.3 dB on node x and little on
+the summing nodes or the RF gates. The last inverters are slew limited into their load, so the gate
+swing falls in proportion to the load. The drawn wiring added about 30%, and the inverter's output
+peaked at 1.28 V in `python3 -m woomix.characterize tt` against 1.82 V on the schematic. Compacting the core to 80 um with buses at 1.0 to 1.2 um
+pitch gave 18.3 dB, and inverters 1.3 and 1.5 times wider gave 20.7 and 21.2 dB. The inverters are now
+1.5 times the schematic's (12.4/0.5 and 5.2/0.5), which costs 0.24 mA of LO supply.
+
+**I/Q phase error from the wiring.** With the gain back, the system bench at tt read a phase error of
+3.31 deg with no mismatch, against 0.24 to 0.39 deg on the schematic. Taking out every coupling between
+an I net and a Q net brought it to 0.86 deg, every coupling between signal nets to 0.35 deg. The last
+inverters are slew limited, so a femtofarad of coupling from another phase on a gate or LO node (about
+150 fF of effective load) moves its edge by about a picosecond, and 1.14 ps is 1 deg at 2.43 GHz. The
+culprits, in the order fixed, and the phase error after each fix (system bench, tt):
+
+| Fix | Phase error |
+|---|---|
+| the first compact layout with 1.5 times the inverters | 3.31 deg |
+| vss walls between the MIMs reach met4, where each MIM brings its bottom plate up in a strip: a_q and b_q had their strips facing each other | 2.93 deg |
+| vss lines between the vbp_i and vbp_q lines (14.7 fF) and between the I and Q bleeder-source, x and summing buses | 2.65 deg |
+| the vss lines between pair halves go down through the gate buses, where adjacent halves' gate spines ran side by side | 1.79 deg |
+| each MIM's gate wire comes up in a window of the pair row between two vss lines, not beside a pair's gate spine | 1.24 deg |
+| the pair source spines and transconductor drain wires run past all x buses, so the four x nets carry the same wiring | 1.19 deg |
+
+What is left is a uniform 0.6 to 0.7 fF between every two gate nets (spines crossing the other gate
+buses, which cancels between the 45 degree neighbours), and 1 to 2 fF between I and Q x nodes in the
+quad and the drain wiring. The sign-off run named in the README gives 0.37 to 1.28 deg over the four
+corners and 0.18 to 2.50 deg over the 8 mismatch samples at tt, against 3 deg.
+
+**Drawing slips caught by DRC and LVS.** Coordinates off the 5 nm grid (the script now snaps every
+box), the gate bias resistors of a_q and b_q overlapping in the middle, gate drops closer than 1.2 um to
+a MIM bottom plate (capm.2b), abutted bleeder halves whose n implants were 0.11 um apart (now 0.4 um
+apart under one n-well), and two rfp/rfn gate jumpers of the quad in the same column, which shorted rfp
+to rfn. After the bleeder halves went from 30 to 15 fingers, a stripe count that is even put the last
+stripe of a half on the drain side, and the source spine's via could land beyond the source strap,
+which left two bleeder halves without their degeneration resistor. Every spine is now chosen within
+its own strap's span.
+
+**Simulation time.** Magic's netlist has one device a finger (374 in the first drawing, 254 now), and
+the compression bench at tt took 6.8 minutes on it against 3.6 minutes with the fingers merged, with
+the same gain within 0.01 dB. Every bench runs on the merged netlist.
+
 ## Open failures
 
-**Noise figure at ss_hot.** 23.1 dB against 20 dB, with 19.95 dB at tt (`signoff sim
-signoff/woomix.toml noise --corner tt` and `--corner ss_hot` on the design with the centre-tapped gate
-coil). Four attempts and their breakdowns are in `doc/noise_notes.md`, with the LO drive and pair
+**Noise figure.** With the core drawn and extracted, 24.1 dB at ss_hot and 20.7 dB at tt against 20 dB
+(the `signoff run` of `signoff/woomix.toml` named in the README). On the schematic core it was 23.1 and
+19.95 dB (`signoff sim signoff/woomix.toml noise --corner tt` and `--corner ss_hot` on the design with
+the centre-tapped gate coil). The drawn core's wiring lowers G_emf at tt from 6.08 to 5.56. Four attempts and their breakdowns are in `doc/noise_notes.md`, with the LO drive and pair
 trials in "Choosing the sizes" above. G_emf at ss_hot is about 0.65 of that at tt in the noise bench
 (3.95 against 6.08), and wider transconductors (attempt 4) raised it at tt but not at ss_hot, where the
 unchanged pairs then set a lower x.
