@@ -17,7 +17,8 @@ transimpedance amplifier, and a SAR loop trims the IF offset of both paths after
 
 The mixer core is drawn (`layout/mixer_core.py`) and every bench simulates its extracted netlist; the
 other blocks are schematics with estimated wire loads. All figures below come from the two `signoff
-run`s inside `bash .ci/run` on a clean clone of commit RUNCOMMIT (RUNTIME), unless the row says
+run`s inside `bash .ci/run` on a clean clone of commit e0c5092 (1540 s on 8 cores, about 146
+core-minutes of simulation, the longest run inject at 10.0 minutes), unless the row says
 otherwise: `signoff/woomix.toml` (verdict SIGNOFF OPEN) and `signoff/mixer_core.toml` (SIGNOFF PASS).
 `signoff sim` runs one bench.
 

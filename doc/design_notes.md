@@ -439,6 +439,13 @@ unchanged pairs then set a lower x.
 
 ## Simulation time
 
+With the core drawn and extracted, the clean CI run of e0c5092 took 1540 s on 8 cores, and its run
+folders add up to about 146 core-minutes, the longest run inject at 10.0 minutes. That includes the
+compression bench of `signoff/mixer_core.toml` at the four corners (4 minutes of the 1540 s) and the
+merged extraction of "The drawn core". The schematic-core run of 672972f took 1137 s and about 114
+core-minutes.
+
+
 The clean CI run of eae1883 took 2775 s on 8 cores and about 245 core-minutes, against 30 minutes and
 about 180 core-minutes. Three things were cut: the tia bench's operating points, the solver of the
 transient benches, and the record of the inject bench. Nothing that a bench measures moved beyond the
