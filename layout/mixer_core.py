@@ -91,25 +91,32 @@ def vw(layer, x, y0, y1, w):
     box(layer, x - w / 2, y0, x + w / 2, y1)
 
 
-def via1(x, y):
+# cut half size, then the metal below and above with their half sizes
+VIAS = {
+    "via1": (.075, ("m1", .16), ("m2", .16)),
+    "via2": (.1, ("m2", .185), ("m3", .2)),
+    "via3": (.1, ("m3", .2), ("m4", .2)),
+}
+
+
+def via(cut, x, y):
     x, y = grid(x), grid(y)
-    box("via1", x - .075, y - .075, x + .075, y + .075)
-    box("m1", x - .16, y - .16, x + .16, y + .16)
-    box("m2", x - .16, y - .16, x + .16, y + .16)
+    size, *metals = VIAS[cut]
+    box(cut, x - size, y - size, x + size, y + size)
+    for layer, half in metals:
+        box(layer, x - half, y - half, x + half, y + half)
+
+
+def via1(x, y):
+    via("via1", x, y)
 
 
 def via2(x, y):
-    x, y = grid(x), grid(y)
-    box("via2", x - .1, y - .1, x + .1, y + .1)
-    box("m2", x - .185, y - .185, x + .185, y + .185)
-    box("m3", x - .2, y - .2, x + .2, y + .2)
+    via("via2", x, y)
 
 
 def via3(x, y):
-    x, y = grid(x), grid(y)
-    box("via3", x - .1, y - .1, x + .1, y + .1)
-    box("m3", x - .2, y - .2, x + .2, y + .2)
-    box("m4", x - .2, y - .2, x + .2, y + .2)
+    via("via3", x, y)
 
 
 def via12_3(x, y):
