@@ -30,7 +30,7 @@ build/extracted/mixer_core_merged.spice: build/gds/mixer_core.gds layout/merge_f
 	signoff extract -D core_netlist= signoff/woomix.toml mixer_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice $@
 
-# floor plan figure for the README, from the script's own GDS
+# floor plan figure of the design notes, from the script's own GDS
 floorplan: build/gds/mixer_core.gds
 	$(PYTHON_EXE) layout/floorplan.py $< doc/figures/mixer_core_floorplan.png
 

@@ -28,9 +28,9 @@ cws_p sum_p bleed_p 58f
 cws_n sum_n bleed_n 58f
 cwg_p sum_p vbp 25f
 cwg_n sum_n vbp 25f
-cwr_p sum_p vss 33f
-cwr_n sum_n vss 33f
-cwpn sum_p sum_n 7f
+cwr_p sum_p vss 45f
+cwr_n sum_n vss 45f
+cwpn sum_p sum_n 8f
 .ends mixer_standin
 
 * supplies: the TIA alone on vdd_tia so that its power can be read

@@ -2,7 +2,7 @@
 """Merge the parallel fingers of an extracted netlist into one device each.
 
 Generates build/extracted/mixer_core_merged.spice from Magic's finger-by-finger netlist
-(make extracted). Every capacitor and resistor is kept as extracted. MOS fingers with the
+(make layout). Every capacitor and resistor is kept as extracted. MOS fingers with the
 same model, length, finger width and nets (drain and source in either order) become one
 device with nf fingers, the summed width and the summed junction areas and perimeters,
 which is how the schematic writes them and what the kit's models expect. On the first drawn

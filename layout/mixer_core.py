@@ -7,13 +7,14 @@ only places them and draws the wires. Coordinates are in um, x = 0 is the core's
 
 Floor plan, bottom to top:
   LO inputs, the four last inverters in one row       order  a_i  a_q  b_q  b_i
-  the four coupling MIMs above their inverters         order  a_i  a_q  b_q  b_i
+  the four coupling MIMs above their inverters, vss walls between them
   the four gate bias resistors, then the gate buses (shielded by vss lines)
-  the pair row: eight pairs as sixteen halves, interleaved, a dummy at each end
-  the drain buses (x and sum nets)
+  the pair row: eight pairs as sixteen halves, interleaved, a dummy at each end,
+    vss lines between halves and a window for each MIM's gate drop
+  the x and summing buses, I and Q apart by vss lines
   the transconductor quad, two rows of four halves, common centroid
   the bleeders, two rows of four halves, common centroid
-  the bleeder degeneration resistors                   order  p_i  p_q  n_q  n_i
+  the bleeder degeneration resistors, p_i n_i below p_q n_q
 Every pair of a path's a and b parts (and p and n parts) sits mirrored about x = 0.
 """
 import os
@@ -132,18 +133,18 @@ def label(layer, x, y, text, w=0.4):
 
 # ---------------------------------------------------------------- device cells
 
-tmpdir = tempfile.mkdtemp(prefix="mixer_core_")
-generate(tmpdir)
 CELLS = {}
-for name in DEVICES:
-    src = db.Layout()
-    src.read(os.path.join(tmpdir, f"{name}.gds"))
-    dev = [c for c in src.each_cell() if c.name != name]
-    if len(dev) != 1:
-        sys.exit(f"mixer_core layout: {name}.gds holds {len(dev)} device cells")
-    cell = ly.create_cell(dev[0].name)
-    cell.copy_tree(dev[0])
-    CELLS[name] = cell
+with tempfile.TemporaryDirectory(prefix="mixer_core_") as tmpdir:
+    generate(tmpdir)
+    for name in DEVICES:
+        src = db.Layout()
+        src.read(os.path.join(tmpdir, f"{name}.gds"))
+        dev = [c for c in src.each_cell() if c.name != name]
+        if len(dev) != 1:
+            sys.exit(f"mixer_core layout: {name}.gds holds {len(dev)} device cells")
+        cell = ly.create_cell(dev[0].name)
+        cell.copy_tree(dev[0])
+        CELLS[name] = cell
 
 
 def boxes(cell, layer, trans):
@@ -234,8 +235,8 @@ class Unit:
 
 
 # ---------------------------------------------------------------- vertical met3 tracks
-# Every vertical met3 wire is drawn through vseg and remembered, so that a spine whose
-# place is free can be chosen among the stripes of its device (pick).
+# Every vertical met3 wire is drawn through vseg and remembered, so that a spine can be
+# placed where it is free along its strap (pick).
 VSEGS = []
 
 
@@ -693,8 +694,6 @@ for n, sg in (("sum_ip", -1), ("sum_in", -1), ("sum_qp", 1), ("sum_qn", 1)):
     box("m2", min(xe, sg * (HALF - 6)) - .15, y - .15, max(xe, sg * (HALF - 6)) + .15, y + .15)
     label("m2", xe, y, n, w=0.3)
 
-if os.environ.get("LAYOUT_DEBUG"):
-    print({k: round(v, 3) for k, v in globals().items() if k.startswith("y_") and isinstance(v, float)})
 bb = top.dbbox()
 box("boundary", bb.left, bb.bottom, bb.right, bb.top)
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)

@@ -121,7 +121,7 @@ def test_transconductor_finger_in_extracted_and_schematic_cores():
 def test_extracted_core_missing_or_older_than_the_layout_fails(tmp_path):
     netlist = tmp_path / "mixer_core.spice"
     gds = tmp_path / "mixer_core.gds"
-    with pytest.raises(CharacterizeError, match="signoff extract"):
+    with pytest.raises(CharacterizeError, match="run make layout"):
         characterize.extracted_core(netlist, gds)
 
     netlist.write_text(EXTRACTED.read_text())
@@ -135,10 +135,10 @@ def test_extracted_core_missing_or_older_than_the_layout_fails(tmp_path):
 
 
 def test_main_fails_plainly_without_the_extracted_core(monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(characterize, "CORE_NETLIST", tmp_path / "mixer_core.spice")
+    monkeypatch.setattr(characterize, "CORE_NETLIST", tmp_path / "mixer_core_merged.spice")
     monkeypatch.setattr(characterize, "CORE_GDS", tmp_path / "mixer_core.gds")
     assert characterize.main(["tt", "--out", str(tmp_path)]) == 1
-    assert "signoff extract signoff/woomix.toml mixer_core" in capsys.readouterr().err
+    assert "missing; run make layout" in capsys.readouterr().err
 
 
 def test_parse_output_reads_measures_and_vdsat():

@@ -12,7 +12,7 @@ from pathlib import Path
 from woomix import corners
 
 ROOT = Path(__file__).resolve().parent.parent
-CORE_NETLIST = ROOT / "build/extracted/mixer_core.spice"
+CORE_NETLIST = ROOT / "build/extracted/mixer_core_merged.spice"
 CORE_GDS = ROOT / "build/gds/mixer_core.gds"
 PHASES = (0, 120, 240)
 WINDOW_TOLERANCE = 0.01
@@ -46,7 +46,7 @@ def parse_output(text):
 
 
 def transconductor_finger(text):
-    """Name of one finger of the I path's xgp_i in a mixer_core netlist, schematic or extracted."""
+    """Name of the I path's xgp_i (or one of its fingers) in a mixer_core netlist, schematic or extracted."""
     body = re.search(r"(?ms)^\.subckt mixer_core .*?^\.ends", text)
     if not body:
         raise CharacterizeError("no mixer_core subcircuit in the core netlist")
@@ -59,14 +59,13 @@ def transconductor_finger(text):
 
 
 def extracted_core(netlist=None, gds=None):
-    """The extracted core netlist and the transconductor finger whose vdsat is printed."""
+    """The extracted core netlist that the benches simulate and the transconductor whose vdsat is printed."""
     netlist = CORE_NETLIST if netlist is None else netlist
     gds = CORE_GDS if gds is None else gds
     if not netlist.is_file():
-        raise CharacterizeError(f"{netlist} is missing; run make layout and signoff extract signoff/woomix.toml mixer_core")
-    # make characterize redraws the GDS but does not extract it again
+        raise CharacterizeError(f"{netlist} is missing; run make layout")
     if gds.is_file() and gds.stat().st_mtime > netlist.stat().st_mtime:
-        raise CharacterizeError(f"{netlist} is older than {gds}; run signoff extract signoff/woomix.toml mixer_core")
+        raise CharacterizeError(f"{netlist} is older than {gds}; run make layout")
     return netlist, transconductor_finger(netlist.read_text())
 
 
@@ -174,7 +173,7 @@ def main(argv=None):
 
     try:
         core = extracted_core()
-        print(f"{corner}: mixer core extracted from the layout, {os.path.relpath(core[0], ROOT)} (vdsat of finger {core[1]})")
+        print(f"{corner}: mixer core extracted from the layout, {os.path.relpath(core[0], ROOT)} (vdsat of {core[1]})")
         rows, first, problem = characterize(corner, params, options.out, core, options.jobs, options.balun)
         problems = [problem]
         large = None
