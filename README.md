@@ -17,8 +17,8 @@ transimpedance amplifier, and a SAR loop trims the IF offset of both paths after
 
 The mixer core is drawn (`layout/mixer_core.py`) and every bench simulates its extracted netlist; the
 other blocks are schematics with estimated wire loads. All figures below come from the two `signoff
-run`s inside `bash .ci/run` on a clean clone of commit e0c5092 (1540 s on 8 cores, about 146
-core-minutes of simulation, the longest run inject at 10.0 minutes), unless the row says
+run`s inside `bash .ci/run` on a clean clone of commit 360dbdc (1290 s on 8 cores, about 124
+core-minutes of simulation, the longest run inject at 6.8 minutes), unless the row says
 otherwise: `signoff/woomix.toml` (verdict SIGNOFF OPEN) and `signoff/mixer_core.toml` (SIGNOFF PASS).
 `signoff sim` runs one bench.
 
@@ -36,8 +36,8 @@ otherwise: `signoff/woomix.toml` (verdict SIGNOFF OPEN) and `signoff/mixer_core.
 | Residual offset after searches of either sign (calibration_either_sign) | at most 8 mV | 1.54 and 1.61 mV | tt | inject bench |
 | Power (power) | at most 18 mW | 12.5 mW | tt | system bench |
 | DSB noise figure, estimate (nf) | at most 20 dB | 20.7 dB at tt, 24.1 dB at ss_hot (not met) | tt, ss_hot | noise bench |
-| TIA closed-loop bandwidth | at least 20 MHz | 32.9 to 48.3 MHz | all four | tia bench |
-| TIA phase margin, differential loop | at least 45 deg | 78.5 to 86.2 deg | all four | tia bench |
+| TIA closed-loop bandwidth | at least 20 MHz | 32.9 to 48.4 MHz | all four | tia bench |
+| TIA phase margin, differential loop | at least 45 deg | 78.4 to 86.1 deg | all four | tia bench |
 | TIA phase margin, CMFB and servo loops | at least 45 deg | 56.3 to 79.9 deg | all four | tia bench |
 | DAC span, smaller side | at least 64 mV | 68.0 to 76.9 mV | all four | tia bench |
 | Settling after a 20 ns supply ramp, LO running or started 200 ns late (startup) | at most 2000 ns | 159 to 250 ns; IF within one DAC step after 53 to 137 ns | all four | startup bench |
@@ -54,7 +54,7 @@ the summing-node wiring read from the extraction at tt. The drawn core's own fig
 | Planted layout fault (a pair drain left off its summing strap) | caught by LVS |
 
 The planted TIA fault (Miller nulling resistors ten times too long) gives a differential phase margin
-of 10.9 to 25.9 deg in the same run and is caught. The IIP3, model agreement, logic bench, reset test
+of 10.9 to 26.1 deg in the same run and is caught. The IIP3, model agreement, logic bench, reset test
 and flow rows have no bench yet. The drawing, its matching plan and what it cost in gain and I/Q phase
 are in `doc/design_notes.md` ("The drawn core"). The conversion figures of the schematic core (G_c 1.20
 mS at ss_hot to 2.19 mS at ss_cold, from `python3 -m woomix.characterize`) and the crossed corners
