@@ -16,7 +16,10 @@ woomix calibration with injected offsets of either sign
 
 * supply ramps over 20 ns with the LO already running
 vdd vdd 0 pwl(0 0 20n {vdd})
-ibias vdd ibias dc 10u
+* reference current from a source on the same supply: it ramps with the supply, and 10 Mohm
+* across it stands for the reference's output resistance (about 0.1 uA more at the diode)
+ibias vdd ibias pwl(0 0 20n 10u)
+rbias vdd ibias 10meg
 
 * synthesizer LO phases, 50 ohm lines
 vl0 s0 0 pulse(0 {vdd} {0*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})

@@ -12,10 +12,15 @@ woomix start-up: supply ramp with the LO running, then the LO started after the 
 .param flo=1.215e9 tlo={1/flo} tedge=50p
 * LO start: 0 for the first run, after the supply and bias have settled for the second
 .param lo_start=0
+* reference current start: with the supply, or after it for a late reference
+.param tref=1p
 
 * supply ramps over 20 ns as in the system bench
 vdd vdd 0 pwl(0 0 20n {vdd})
-ibias vdd ibias dc 10u
+* reference current from a source on the same supply: it ramps with the supply, and 10 Mohm
+* across it stands for the reference's output resistance (about 0.1 uA more at the diode)
+ibias vdd ibias pwl(0 0 {tref} 0 {tref+20n} 10u)
+rbias vdd ibias 10meg
 
 * synthesizer LO phases, 50 ohm lines, held low until lo_start
 vl0 s0 0 pulse(0 {vdd} {lo_start+0*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
