@@ -77,6 +77,7 @@ isig_n 0 sum_n dc 0 ac 0
 idm_p 0 if_p dc 0 ac 0
 idm_n if_n 0 dc 0 ac 0
 isv 0 vbp_mix dc 0 ac 0
+ibref 0 xbias.nref_gate dc 0 ac 0
 * CMFB loop closes inside ota, where no source may sit. A current J across each sense resistor is
 * the Norton form of a series voltage J*R in that branch, so it injects the voltage; iicm_* injects
 * the current at the resistor's output end.
@@ -126,7 +127,7 @@ set num_threads=1
 alterparam bench_temp = $temp
 reset
 
-save vdd vtia#branch v.xtia.vbreak_p#branch v.xtia.vbreak_n#branch vservo#branch if_p if_n vbp vbp_mix xtia.out_p xtia.out_n xtia.xota.sense
+save vdd vtia#branch v.xtia.vbreak_p#branch v.xtia.vbreak_n#branch vservo#branch if_p if_n vbp vbp_mix xtia.out_p xtia.out_n xtia.xota.sense v.xbias.vbreak_ref#branch xbias.nref xbias.nref_gate
 op
 let tia_ua = -i(vtia)*1e6
 echo "TIA supply current (uA): $&tia_ua"
@@ -244,5 +245,27 @@ let loop_db = db(loop)
 let phase = 180/pi*ph(loop)
 let margin = 180 + phase - 360*(phase gt 0)
 meas ac pm_cm_deg find margin when loop_db = 0 fall=1
+
+* bias block's reference servo, broken at the pair gate on R_ref
+alter @v.xbias.vbreak_ref[acmag] = 1
+ac dec 40 1k 10g
+alter @v.xbias.vbreak_ref[acmag] = 0
+set voltage_run = $curplot
+let tv = -v(xbias.nref)/v(xbias.nref_gate)
+alter @ibref[acmag] = 1
+ac dec 40 1k 10g
+alter @ibref[acmag] = 0
+let i_return = i(v.xbias.vbreak_ref)
+let ti = i_return/(1 - i_return)
+let tv = {$voltage_run}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let phase = 180/pi*ph(loop)
+let margin = 180 + phase - 360*(phase gt 0)
+let f_mhz = real(frequency)/1e6
+let bias_loop_gain_db = loop_db[0]
+echo "bias_loop_gain_db = $&bias_loop_gain_db"
+meas ac bias_crossover_mhz find f_mhz when loop_db = 0 fall=1
+meas ac pm_bias_deg find margin when loop_db = 0 fall=1
 .endc
 .end

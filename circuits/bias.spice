@@ -81,7 +81,7 @@ xmp3 ntail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 
 * servo pair: vfrac on the diode side, R_ref top on the output side
 xmsa nsa vfrac ntail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmsb vgref nref ntail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmsb vgref nref_gate ntail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 8 um2 each keeps the servo offset near 2 mV against 0.3 V across R_ref
 xmsc nsa nsa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsd vgref nsa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -125,6 +125,9 @@ xmpo vbdac nmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=
 cwmir nmir vss 5f
 * estimated wire load
 cwref nref vss 10f
+
+* Loop-break probe of the servo for the tia testbench (zero volts in normal use)
+vbreak_ref nref_gate nref dc 0
 
 * R_ref: 15 segments of the R_f unit (w=2, l=14.6), so I_unit * R_f = (vocm/3) / (15 * 16)
 xrr1 nref nr1 vss sky130_fd_pr__res_high_po w=2 l=14.6

@@ -114,16 +114,20 @@ doubled gain scales the transconductor's share of the raw offset with it.
 
 vocm and vsum come from one string of 18 equal res_high_po segments (w=1, l=4) with 1 pF MIM caps on both taps. A third tap at 3/18 of vdd (vfrac = vocm/3) is the servo reference.
 
-The DAC reference is a small servo. A PMOS pair (8/1, 2.4 uA tail) compares vfrac with the top of R_ref and drives a degenerated NMOS (4/2 over 25 kohm), whose current a 16/1 PMOS diode mirrors 1:1 into R_ref and into the 16-unit DAC master. R_ref is 15 segments of w=2, l=14.6, exactly the TIA's R_f segment, so it tracks R_f over the res corners and temperature. We used a PMOS input pair because vfrac sits at 0.28 to 0.32 V. The degeneration lowers the loop gain so that a 0.5 pF compensation cap is enough. The servo holds R_ref within 0.7% of vfrac.
+The DAC reference is a small servo. A PMOS pair (8/1, 2.4 uA tail) compares vfrac with the top of R_ref and drives a degenerated NMOS (4/2 over 25 kohm), whose current an 8/0.5 PMOS diode mirrors 1:1 into R_ref and, through eight copies, into the 128-unit DAC master. R_ref is 15 segments of w=2, l=14.6, exactly the TIA's R_f segment, so it tracks R_f over the res corners and temperature. We used a PMOS input pair because vfrac sits at 0.28 to 0.32 V. The degeneration lowers the loop gain so that a 0.5 pF compensation cap is enough. The servo holds R_ref within 0.7% of vfrac.
+
+The tia bench breaks this loop at the pair gate on R_ref (the zero-volt probe `vbreak_ref` in the bias block) and takes the loop gain from a voltage and a current injection there, as for the TIA's own loops. The margins below are from `signoff sim signoff/woomix.toml tia --corner CORNER --samples 0`, with the kick on vgref, the 8/0.5 mirrors and the eight-copy feed of the master in place.
 
 | Corner | Loop gain | Crossover | Phase margin |
 |---|---|---|---|
-| tt | 43.7 dB | 7.4 MHz | 68 deg |
-| ss_cold | 45.3 dB | 8.3 MHz | 64 deg |
-| ss_hot | 42.7 dB | 5.4 MHz | 70 deg |
-| ff_hot | 42.3 dB | 7.1 MHz | 70 deg |
+| tt | 40.2 dB | 4.7 MHz | 79.7 deg |
+| ss_cold | 41.8 dB | 5.3 MHz | 77.8 deg |
+| ss_hot | 39.1 dB | 3.5 MHz | 80.8 deg |
+| ff_hot | 38.6 dB | 4.5 MHz | 80.9 deg |
 
-The servo cannot stick at zero current. With R_ref at 0 V the pair drives vgref up, so it starts whenever the tail has current from ibias. Two helpers speed up the start. While no reference current flows, nmir sits near vdd and a 0.42/1 NMOS follower (xmst) pulls vgref up, because the 2.4 uA tail alone slews vgref at only 4 V/us. The two DACs put about 8 pF of sink gates on vbdac, which a 4.9 uA master alone would take 1.5 us to charge, so a charger (xmkick) pulls vbdac up while an 8-unit sense device carries less than a quarter-size copy of the reference current. It turns off 30 to 40 mV short of the final vbdac and sits at 0.11 to 0.14 V in operation, where xmkick is off. With 5 sense units it did not turn off (the copy runs at a higher Vsd than its master), so 8 units keep a margin for mismatch.
+The measurement follows the compensation cap. With xccomp cut from 16 by 16 um to 3 by 3 um in a scratch copy, the tt crossover moved to 22.7 MHz and the margin fell to 46.1 deg.
+
+The servo cannot stick at zero current. With R_ref at 0 V the pair drives vgref up, so it starts whenever the tail has current from ibias. Two start-up circuits speed it up. While no reference current flows, nmir sits near vdd and a 0.42/1 NMOS follower (xmst) pulls vgref up, because the 2.4 uA tail alone slews vgref at only 4 V/us. The two DACs put about 8 pF of sink gates on vbdac, which a 4.9 uA master alone would take 1.5 us to charge, so a charger (xmkick) pulls vbdac up while an 8-unit sense device carries less than a quarter-size copy of the reference current. It turns off 30 to 40 mV short of the final vbdac and sits at 0.11 to 0.14 V in operation, where xmkick is off. With 5 sense units it did not turn off (the copy runs at a higher Vsd than its master), so 8 units keep a margin for mismatch.
 
 We ramped vdd from 0 to vdd in 1 us with ibias fixed at 10 uA from t = 0 (initial conditions zero), once with a unit sink on vbdac and once with both DACs on vbdac, and took the time after the end of the ramp from which every bias output stays within 10 mV of its final value. vbdac is always the last. We also ran the repository's start-up deck on the whole circuit with the same rule (a copy in a scratch folder with the corner loaded by hand).
 
@@ -158,7 +162,6 @@ The comparator's offset and speed come from `benches/comparator_offset.sp` and `
 | Comparator offset (first cut) | 33 strobes 20 ns apart with inputs stepping from -4 to +4 mV, one run per seed |
 | Input capacitance | ac at 1 MHz with strobe held low or high |
 | Bias voltages and currents | op with ibias = 10 uA and a unit sink on vbdac |
-| Servo loop | the pair gate on R_ref broken by a 1 MH inductor, ac injected through a 1 F capacitor |
 | Start-up | 5 us transient of bias with a unit sink on vbdac, and of bias with two dac instances on vbdac (summing nodes held at 1.1 V), vdd ramped in 1 us or 20 ns |
 
 ## Open problems
