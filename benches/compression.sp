@@ -12,6 +12,9 @@ woomix whole circuit at mid DAC code: gain at -40 dBm and at -20 dBm, after 150 
 .param flo=1.215e9 tlo={1/flo} tedge=50p
 .param frf=2.44e9 prf_dbm=-40
 .param vemf={sqrt(8*50*1e-3*pwr(10,prf_dbm/10))}
+.csparam frf={frf}
+.csparam flo={flo}
+.csparam vemf={vemf}
 
 vdd vdd 0 {vdd}
 ibias vdd ibias dc 10u
@@ -61,9 +64,19 @@ set wr_vecnames
 save v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)
 tran 10p 260n 0 10p
 wrdata compression_small.txt v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)
+
+* tone frequencies and source EMF beside the record, for its post step
+set numdgt=12
+print frf flo vemf > compression_small.tone
+unset numdgt
 alterparam prf_dbm=-20
 reset
 tran 10p 260n 0 10p
 wrdata compression_large.txt v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn)
+
+* tone frequencies and source EMF beside the record, for its post step
+set numdgt=12
+print frf flo vemf > compression_large.tone
+unset numdgt
 .endc
 .end

@@ -24,6 +24,8 @@ woomix DSB noise figure, an estimate from .noise at 32 frozen LO phases (ngspice
 .param tone_from={(settle_periods+13)*tlo}
 .param tstop={tone_from+101n}
 
+.csparam frf={frf}
+.csparam flo={flo}
 .csparam vemf={vemf}
 .csparam tstep={tlo/32}
 .csparam tprobe={probe_periods*tlo}
@@ -275,6 +277,11 @@ let if_in = {$runplot}.tone_in
 let emf = vemf + 0*time
 setscale time
 wrdata noise_tone.txt if_ip if_in emf
+
+* tone frequencies and source EMF beside the record, for its post step
+set numdgt=12
+print frf flo vemf > noise_tone.tone
+unset numdgt
 
 setplot $benchplot
 let phase_time = {$runplot}.phase_time

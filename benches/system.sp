@@ -14,6 +14,9 @@ woomix whole circuit: supply ramp, SAR offset search after reset, then a 2.44 GH
 .param frf=2.44e9 prf_dbm=-40 ton=490n
 * source EMF for the available power into 50 ohm
 .param vemf={sqrt(8*50*1e-3*pwr(10,prf_dbm/10))}
+.csparam frf={frf}
+.csparam flo={flo}
+.csparam vemf={vemf}
 
 * supply ramps over 20 ns with the LO already running
 vdd vdd 0 pwl(0 0 20n {vdd})
@@ -76,5 +79,10 @@ echo "power_mw = $&power_mw"
 set wr_singlescale
 set wr_vecnames
 wrdata system_tone.txt v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done) v(strobe)
+
+* tone frequencies and source EMF beside the record, for its post step
+set numdgt=12
+print frf flo vemf > system_tone.tone
+unset numdgt
 .endc
 .end

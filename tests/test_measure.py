@@ -250,21 +250,29 @@ def test_nf_dsb_rejects_bad_input():
 HEADER = "time v(rf) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(done) v(strobe)"
 
 
-def tone_record(rf_amplitude, gains, phases, ratios=(0.0, 0.0)):
+def tone_record(rf_amplitude, gains, phases, ratios=(0.0, 0.0), f_rf=F_RF, f_if=F_IF):
     """RF tone and both IF outputs, each path the fundamental of a cubic with a3/a1 = ratio."""
     t = uneven_time(100e-9, 4e-12)
-    columns = [t, cosine(t, rf_amplitude, F_RF)]
+    columns = [t, cosine(t, rf_amplitude, f_rf)]
     for gain, phase, ratio in zip(gains, phases, ratios):
         amplitude = rf_amplitude * gain * (1 + 0.75 * ratio * rf_amplitude**2)
-        half = cosine(t, amplitude / 2, F_IF, phase)
+        half = cosine(t, amplitude / 2, f_if, phase)
         columns += [0.9 + half + cosine(t, 0.01, F_LO), 0.9 - half + cosine(t, 0.01, F_LO)]
     columns.append(np.full_like(t, 1.8))
     columns.append(np.where((t > 50e-9) & (t < 70e-9), 1.8, 0.0))
     return np.column_stack(columns)
 
 
-def write_record(path, data, header=HEADER):
+def write_record(path, data, header=HEADER, f_rf=F_RF, f_lo=F_LO / 2, emf=None):
+    """A record and the tone file that the deck prints beside it, the EMF twice the port tone."""
     np.savetxt(path, data, header=header, comments="", fmt="%.12e")
+    if emf is None:
+        emf = 2 * measure.tone(data[:, 0], data[:, 1], f_rf)[0]
+    write_tones(path, f_rf, f_lo, emf)
+
+
+def write_tones(record, f_rf, f_lo, emf):
+    Path(record).with_suffix(".tone").write_text(f"frf = {f_rf:.12e}\nflo = {f_lo:.12e}\nvemf = {emf:.12e}\n")
 
 
 def run_post(bench, folder, *options):
@@ -396,6 +404,91 @@ def test_post_fails_without_run_folder_or_bench():
 
     result, _ = run_post("nonesuch", ROOT)
     assert result.returncode != 0
+
+
+# tones of the run
+
+# band edges with the LO moved along, and an RF tone giving 11 MHz with the LO at its usual place
+EDGES = [(2.402e9, 1.196e9, 10e6), (2.480e9, 1.235e9, 10e6), (2.441e9, 1.215e9, 11e6)]
+
+
+@pytest.mark.parametrize("f_rf, f_lo, f_if", EDGES)
+def test_post_compression_takes_the_run_frequencies(tmp_path, f_rf, f_lo, f_if):
+    for name, amplitude in (("small", 0.001), ("large", 0.1)):
+        data = tone_record(amplitude, (6.0, 5.0), (0.0, 90.0), (-5.0, -12.0), f_rf=f_rf, f_if=f_if)
+        write_record(tmp_path / f"compression_{name}.txt", data, f_rf=f_rf, f_lo=f_lo)
+
+    result, figures = run_post("compression", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(5.0), abs=0.01)
+    assert figures["gain_change_q_db"] == pytest.approx(0.82, abs=0.01)
+
+
+@pytest.mark.parametrize("f_rf, f_lo, f_if", EDGES)
+def test_post_system_takes_the_run_frequencies(tmp_path, f_rf, f_lo, f_if):
+    data = tone_record(0.01, (4.0, 5.0), (20.0, -72.0), f_rf=f_rf, f_if=f_if)
+    write_record(tmp_path / "system_tone.txt", data, f_rf=f_rf, f_lo=f_lo)
+
+    result, figures = run_post("system", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["gain_i_db"] == pytest.approx(20 * np.log10(4.0), abs=0.01)
+    assert figures["gain_q_db"] == pytest.approx(20 * np.log10(5.0), abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(2.0, abs=0.05)
+
+
+@pytest.mark.parametrize("recorded, claimed", [(2.402e9, 2.44e9), (2.44e9, 2.402e9)])
+def test_post_fails_when_the_rf_tone_is_absent(tmp_path, recorded, claimed):
+    data = tone_record(0.001, (6.0, 5.0), (0.0, 90.0), f_rf=recorded)
+    for name in ("small", "large"):
+        write_record(tmp_path / f"compression_{name}.txt", data, f_rf=claimed, f_lo=1.215e9, emf=0.002)
+
+    result, figures = run_post("compression", tmp_path)
+
+    assert result.returncode != 0 and "no RF tone" in result.stderr
+    assert not figures
+
+
+def test_post_fails_on_a_silent_port(tmp_path):
+    data = tone_record(0.001, (6.0, 5.0), (0.0, 90.0))
+    data[:, 1] = 0.0
+    write_record(tmp_path / "system_tone.txt", data, emf=0.002)
+
+    result, figures = run_post("system", tmp_path)
+
+    assert result.returncode != 0 and "no RF tone" in result.stderr
+    assert not figures
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        None,
+        "",
+        "frf = 2.44e9\nflo = 1.215e9\n",
+        "frf = 2.44e9\nflo = 1.215e9\nvemf = 0.004\nflo = 1.22e9\n",
+        "frf = 2.44e9\nflo = 1.215e9\nvemf = four\n",
+        "frf = 2.44e9\nflo = 1.215e9\nvemf = -0.004\n",
+        "frf = 2.44e9\nflo = 1.215e9\nvemf = nan\n",
+        "frf = 2.43e9\nflo = 1.215e9\nvemf = 0.004\n",
+        "frf 2.44e9\nflo = 1.215e9\nvemf = 0.004\n",
+        "frf = 2.44e9\nflo = 1.215e9\nvemf = 0.004\nprf = -40\n",
+    ],
+)
+def test_post_fails_on_a_missing_or_garbled_tone_file(tmp_path, text):
+    path = tmp_path / "system_tone.txt"
+    write_record(path, tone_record(0.002, (4.0, 4.0), (0.0, 90.0)))
+    tones = path.with_suffix(".tone")
+    if text is None:
+        tones.unlink()
+    else:
+        tones.write_text(text)
+
+    result, figures = run_post("system", tmp_path)
+
+    assert result.returncode != 0 and "system_tone.tone" in result.stderr
+    assert not figures
 
 
 # drift in the first search cycle

@@ -50,6 +50,12 @@ def write(path, data, header):
     np.savetxt(path, data, header=header, comments="", fmt="%.10e")
 
 
+def write_tone(path, g_emf, f_lo=1 / T_LO_HALF):
+    """The tone record and the frequencies that the deck prints beside it."""
+    write(path, tone_record(g_emf), "time if_ip if_in emf")
+    path.with_suffix(".tone").write_text(f"frf = {2 * f_lo + F_IF:.12e}\nflo = {f_lo:.12e}\nvemf = {EMF:.12e}\n")
+
+
 # Shares of the output noise by device, with one device of each group under its ngspice name on the
 # extracted core (fingers X0, X1, ... of tests/cases/mixer_core_extracted.spice). Two devices are
 # given as a total with a flicker part, and their channel part is the rest.
@@ -121,7 +127,7 @@ def write_netlist(folder, core=None):
 
 
 def write_run(folder, g_emf, n_dev, **phases):
-    write(folder / "noise_tone.txt", tone_record(g_emf), "time if_ip if_in emf")
+    write_tone(folder / "noise_tone.txt", g_emf)
     write(folder / "noise_phases.txt", phase_record(n_dev, **phases), PHASE_HEADER)
     write_summaries(folder / "noise_devices.raw", n_dev)
     write_netlist(folder)
@@ -174,7 +180,7 @@ def test_nf_follows_the_gain_squared(tmp_path):
 def test_nf_from_the_phases_ngspice_wrote(tmp_path):
     # phases from the deck at tt, with a tone of known gain
     shutil.copy(CASES / "noise_phases_tt.txt", tmp_path / "noise_phases.txt")
-    write(tmp_path / "noise_tone.txt", tone_record(5.0), "time if_ip if_in emf")
+    write_tone(tmp_path / "noise_tone.txt", 5.0)
     phases = np.loadtxt(CASES / "noise_phases_tt.txt", skiprows=1)[:, 1]
     write_summaries(tmp_path / "noise_devices.raw", phases)
     write_netlist(tmp_path)
@@ -383,7 +389,7 @@ def test_post_fails_without_files(tmp_path):
     assert result.returncode == 1
     assert "no such file" in result.stderr
 
-    write(tmp_path / "noise_tone.txt", tone_record(4.0), "time if_ip if_in emf")
+    write_tone(tmp_path / "noise_tone.txt", 4.0)
     result, _ = run_post(tmp_path)
     assert result.returncode == 1
     assert "noise_phases.txt" in result.stderr

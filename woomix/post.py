@@ -2,14 +2,12 @@
 
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
 from woomix import measure
-
-F_RF = 2.44e9
-F_IF = 10e6
 
 TONE_COLUMNS = ("rf", "if_ip", "if_in", "if_qp", "if_qn")
 
@@ -64,10 +62,53 @@ def run_folder():
     return Path(folder)
 
 
-def path_gains(table):
+Tones = namedtuple("Tones", "f_rf f_lo f_if emf")
+
+# The RF tone at a matched port is half the source EMF. Below this share of the EMF the tone is
+# taken as absent, as when the record's frequency is not the one the deck ran at.
+PORT_TONE_SHARE = 0.25
+
+
+def read_tones(record):
+    """RF and half-rate LO frequencies and the source EMF that a deck printed beside its record."""
+    path = Path(record).with_suffix(".tone")
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+
+    values = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not line.strip():
+            continue
+        if not equals or name not in ("frf", "flo", "vemf") or name in values:
+            raise PostError(f"{path}: unexpected line {line!r}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise PostError(f"{path}: unreadable value in {line!r}") from None
+        if not (np.isfinite(values[name]) and values[name] > 0):
+            raise PostError(f"{path}: {name} must be positive, got {value.strip()}")
+
+    missing = [name for name in ("frf", "flo", "vemf") if name not in values]
+    if missing:
+        raise PostError(f"{path}: no {', '.join(missing)}")
+    f_if = abs(values["frf"] - 2 * values["flo"])
+    if f_if < 1e-6 * values["frf"]:
+        raise PostError(f"{path}: the RF tone lands on the doubled LO, so there is no IF")
+    return Tones(values["frf"], values["flo"], f_if, values["vemf"])
+
+
+def path_gains(table, tones):
     t = table["scale"]
+    port, _ = measure.tone(t, table["rf"], tones.f_rf)
+    if port < PORT_TONE_SHARE * tones.emf:
+        raise PostError(
+            f"no RF tone at {tones.f_rf / 1e9:.6g} GHz at the port: {1e3 * port:.3g} mV "
+            f"against an EMF of {1e3 * tones.emf:.3g} mV"
+        )
     return {
-        path: measure.gain_db(t, table["rf"], table[f"if_{path}p"], table[f"if_{path}n"], F_RF, F_IF)
+        path: measure.gain_db(t, table["rf"], table[f"if_{path}p"], table[f"if_{path}n"], tones.f_rf, tones.f_if)
         for path in ("i", "q")
     }
 
@@ -123,7 +164,9 @@ def first_cycle_drift_mv(table):
 
 
 def system(start=None):
-    whole = read_wrdata(run_folder() / "system_tone.txt", TONE_COLUMNS + ("done", "strobe"))
+    record = run_folder() / "system_tone.txt"
+    whole = read_wrdata(record, TONE_COLUMNS + ("done", "strobe"))
+    tones = read_tones(record)
     drift = first_cycle_drift_mv(whole)
     table = from_time(whole, start)
 
@@ -131,11 +174,11 @@ def system(start=None):
     if table["done"].min() < 0.5 * table["done"].max() or table["done"].max() < 0.5:
         raise PostError("done is not high over the whole tone window")
     t = table["scale"]
-    gains = path_gains(table)
+    gains = path_gains(table, tones)
 
     phases = {}
     for path in ("i", "q"):
-        _, phases[path] = measure.tone(t, table[f"if_{path}p"] - table[f"if_{path}n"], F_IF)
+        _, phases[path] = measure.tone(t, table[f"if_{path}p"] - table[f"if_{path}n"], tones.f_if)
 
     return {
         "gain_db": measure.lowest(list(gains.values())),
@@ -149,9 +192,12 @@ def system(start=None):
 
 
 def compression(start=None):
-    folder = run_folder()
-    small = path_gains(from_time(read_wrdata(folder / "compression_small.txt", TONE_COLUMNS), start))
-    large = path_gains(from_time(read_wrdata(folder / "compression_large.txt", TONE_COLUMNS), start))
+    gains = {}
+    for level in ("small", "large"):
+        record = run_folder() / f"compression_{level}.txt"
+        table = from_time(read_wrdata(record, TONE_COLUMNS), start)
+        gains[level] = path_gains(table, read_tones(record))
+    small, large = gains["small"], gains["large"]
     change = {path: measure.gain_change_db(small[path], large[path]) for path in ("i", "q")}
 
     return {
@@ -225,7 +271,6 @@ def startup(start=None):
     }
 
 
-F_LO_HALF = 1.215e9
 NOISE_PHASES = 32
 NOISE_PHASE_COLUMNS = ("n_dev", "error_xi", "error_xq", "error_gai", "error_gbi", "error_gaq", "error_gbq", "error_sum")
 GATE_ERRORS = ("error_gai", "error_gbi", "error_gaq", "error_gbq")
@@ -328,16 +373,17 @@ def noise(start=None):
     kelvin = corner_kelvin()
 
     table = from_time(read_wrdata(folder / "noise_tone.txt", ("if_ip", "if_in", "emf")), start)
+    tones = read_tones(folder / "noise_tone.txt")
     emf = table["emf"]
     if not emf.min() > 0 or np.ptp(emf) > 1e-6 * emf.max():
         raise PostError("the emf column does not hold one positive amplitude")
-    amplitude, _ = measure.tone(table["scale"], table["if_ip"] - table["if_in"], F_IF)
+    amplitude, _ = measure.tone(table["scale"], table["if_ip"] - table["if_in"], tones.f_if)
     g_emf = amplitude / emf[0]
 
     phases = read_wrdata(folder / "noise_phases.txt", NOISE_PHASE_COLUMNS, minimum_rows=NOISE_PHASES)
     if not phases["n_dev"].min() > 0:
         raise PostError("a frozen phase has no output noise")
-    n_dev = measure.phase_mean(phases["scale"], phases["n_dev"], 1.0 / F_LO_HALF, NOISE_PHASES)
+    n_dev = measure.phase_mean(phases["scale"], phases["n_dev"], 1.0 / tones.f_lo, NOISE_PHASES)
     gate_error = measure.worst_abs(np.concatenate([phases[name] for name in GATE_ERRORS]))
     if gate_error > GATE_LANDING_MV:
         raise PostError(f"a frozen gate lies {gate_error:.3g} mV from the running state")
