@@ -6,10 +6,11 @@ BUILD := $(ROOT)/build/rtl
 IVERILOG ?= iverilog
 YOSYS    ?= yosys
 
-SOURCES := woomix_cal.sv
-COSIM   := woomix_cal_cosim.sv
+SOURCES     := woomix_cal.sv
+COSIM       := woomix_cal_cosim.sv
+TESTBENCHES := woomix_cal_tb woomix_cal_reset_tb
 
-.PHONY: all cosim synth clean
+.PHONY: all cosim bench synth clean
 
 all: cosim
 
@@ -18,6 +19,12 @@ cosim: $(BUILD)/woomix_cal.vvp
 # ngspice's ivlng loads this file with its own libvvp and ivlng.vpi, so a plain vvp target is all it needs
 $(BUILD)/woomix_cal.vvp: $(COSIM) $(SOURCES) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s woomix_cal_cosim -o $@ $(COSIM) $(SOURCES)
+
+# self-checking testbenches, run by benches/sar.py or by hand with vvp -n
+bench: $(TESTBENCHES:%=$(BUILD)/%.vvp)
+
+$(TESTBENCHES:%=$(BUILD)/%.vvp): $(BUILD)/%.vvp: %.sv $(SOURCES) | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s $* -o $@ $< $(SOURCES)
 
 synth: $(BUILD)/woomix_cal_synth.json
 
