@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: setup all rtl synth layout floorplan test signoff check system characterize plots crossed pending clean
+.PHONY: setup all rtl synth layout floorplan test signoff check system rf_during_search characterize plots crossed pending clean
 
 all: rtl synth layout
 
@@ -54,6 +54,26 @@ check: setup all test signoff pending
 # the main job: the whole circuit at one corner
 system: setup rtl layout
 	signoff sim signoff/woomix.toml system --corner $(CORNER) --samples 0
+
+# The system search at tt with a 2.44 GHz tone at the port until the last decision, at two levels
+# (design run, outside CI). signoff sim exits 1 when the residual is over 8 mV, which is a result
+# here, so only a run that printed no residual fails.
+SEARCH_DBM ?= -70 -60
+rf_during_search: setup rtl layout
+	@for level in $(SEARCH_DBM); do \
+	    signoff sim signoff/woomix.toml system --corner tt --samples 0 --at search_dbm=$$level \
+	        --out build/rf_during_search_$$level; \
+	done
+	@status=0; for level in $(SEARCH_DBM); do \
+	    values=build/rf_during_search_$$level/spec/values.csv; \
+	    residual=$$(awk -F, '$$1 == "residual_offset" {print $$3}' $$values 2>/dev/null); \
+	    before=$$(awk -F, '$$1 == "offset_before" {print $$3}' $$values 2>/dev/null); \
+	    if echo "$$residual" | grep -Eqx '[0-9.]+(e[-+]?[0-9]+)?'; then \
+	        echo "search tone at $$level dBm: residual_mv = $$residual, before_mv = $$before"; \
+	    else \
+	        echo "search tone at $$level dBm: no residual offset, see build/rf_during_search_$$level/spec"; status=1; \
+	    fi; \
+	done; exit $$status
 
 characterize: layout
 	$(PYTHON) -m woomix.characterize $(CORNER)

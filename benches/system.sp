@@ -39,6 +39,14 @@ rl225 s225 lo225 50
 vrf srf 0 dc 0 sin(0 {vemf} {frf} {ton})
 rrf srf rf 50
 
+* tone at frf during the search (make rf_during_search), exactly zero at the default level
+.param search_dbm=-999
+.param search_emf={search_dbm > -200 ? sqrt(8*50*1e-3*pwr(10,search_dbm/10)) : 0}
+* It is the Norton form of a second 50 ohm source (rrf, with srf at 0 V until ton), on from the
+* release of reset to 5 ns after the last decision at 440 ns, so that the IF has settled before the
+* residual is read from 465 ns, where a 10 MHz tone would not average out.
+bsearch 0 rf i={search_emf/50}*sin(2*pi*{frf}*(time-160n))*u(time-160n)*u(445n-time)
+
 * 25 MHz calibration clock, rising at 20 ns + k 40 ns, reset released at 160 ns
 vclk clk 0 pulse(0 {vdd} 20n 50p 50p {20n-50p} 40n)
 vrst rst_n 0 pwl(0 0 160n 0 160.05n {vdd})

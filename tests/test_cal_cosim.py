@@ -1,8 +1,10 @@
 """woomix_cal in ngspice d_cosim against a behavioural IF offset (logic and wrapper, no transistors)."""
 
+import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +27,9 @@ STOP = 1200e-9
 
 COLUMNS = ("clk", "rst_n", "strobe", "done", "code_i", "code_q", "if_i", "if_q")
 
+# what ngspice prints when d_cosim did not load the SAR, after which ivlng can deadlock
+LOAD_FAILURE = re.compile(r"Unable to open input file|mismatched XSPICE/co-simulator")
+
 
 def expected_code(offset):
     """Highest code whose IF output is not positive, the code the search must end on."""
@@ -43,26 +48,49 @@ def value_at(t, v, time):
 
 
 @pytest.fixture(scope="module")
-def vvp():
+def checkout(tmp_path_factory):
+    """The project copied under a folder whose name has capitals, with the SAR built there."""
     for tool in ("make", "iverilog", "ngspice"):
         assert shutil.which(tool), f"{tool} is not installed"
-    subprocess.run(["make", "-C", str(ROOT / "rtl"), "cosim"], check=True, capture_output=True)
-    path = ROOT / "build" / "rtl" / "woomix_cal.vvp"
-    assert path.is_file()
-    return path
+    copy = tmp_path_factory.mktemp("cosim") / "WoomixCheckout"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
+    subprocess.run(["make", "-C", str(copy / "rtl"), "cosim"], check=True, capture_output=True)
+    assert (copy / "build" / "rtl" / "woomix_cal.vvp").is_file()
+    return copy
 
 
-def run_deck(folder, offset_i, offset_q):
-    shutil.copy(ROOT / "tests" / "cases" / "cal_cosim.sp", folder)
-    logic = (ROOT / "benches" / "cal_logic.inc").read_text().replace("$ROOT", str(ROOT))
+def run_ngspice(folder, deck):
+    """ngspice in batch mode in folder, killed at the first sign that the SAR did not load."""
+    # The 300 s limit only ends a hang that prints nothing, which no run seen so far has done.
+    with subprocess.Popen(
+        ["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True
+    ) as process:
+        watchdog = threading.Timer(300, process.kill)
+        watchdog.start()
+        lines, unloaded = [], False
+        try:
+            for line in process.stdout:
+                lines.append(line)
+                if LOAD_FAILURE.search(line):
+                    unloaded = True
+                    process.kill()
+            process.wait()
+        finally:
+            watchdog.cancel()
+    log = "".join(lines)
+    assert not unloaded, f"the SAR did not load:\n{log}"
+    return process.returncode, log
+
+
+def run_deck(checkout, folder, offset_i, offset_q):
+    folder.mkdir()
+    shutil.copy(checkout / "tests" / "cases" / "cal_cosim.sp", folder)
+    logic = (checkout / "benches" / "cal_logic.inc").read_text().replace("$ROOT", str(checkout))
     (folder / "cal_logic.inc").write_text(logic)
     (folder / "cal_offsets.inc").write_text(f".param offset_i={offset_i!r}\n.param offset_q={offset_q!r}\n")
 
-    result = subprocess.run(
-        ["ngspice", "-b", "cal_cosim.sp"], cwd=folder, capture_output=True, text=True, timeout=300
-    )
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
+    returncode, log = run_ngspice(folder, "cal_cosim.sp")
+    assert returncode == 0, log
     assert "error" not in log.lower(), log
     return read_wrdata(folder / "cal_cosim.txt", COLUMNS)
 
@@ -72,8 +100,8 @@ OFFSETS = [(39.6e-3, -27.6e-3), (-51.6e-3, 10.8e-3), (80e-3, -80e-3)]
 
 
 @pytest.mark.parametrize("offset_i, offset_q", OFFSETS)
-def test_search_converges(tmp_path, vvp, offset_i, offset_q):
-    data = run_deck(tmp_path, offset_i, offset_q)
+def test_search_converges(tmp_path, checkout, offset_i, offset_q):
+    data = run_deck(checkout, tmp_path / "RunFolder", offset_i, offset_q)
     t = data["scale"]
 
     # mid code during reset, both times
