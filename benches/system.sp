@@ -67,9 +67,11 @@ tran 10p 610n 0 10p
 let if_i = v(if_ip) - v(if_in)
 let if_q = v(if_qp) - v(if_qn)
 
-* offset before and after the search, LO ripple averaged out
-meas tran before_i avg if_i from=140n to=160n
-meas tran before_q avg if_q from=140n to=160n
+* Offset before and after the search, LO ripple averaged out. The offset before is read at mid code
+* over the 20 ns ahead of the first decision (strobe at 240 ns), because with the reference current
+* ramping up with the supply the IF is still settling at the release of reset.
+meas tran before_i avg if_i from=220n to=240n
+meas tran before_q avg if_q from=220n to=240n
 meas tran tdone when v(done)=0.8 rise=1
 meas tran after_i avg if_i from=465n to=485n
 meas tran after_q avg if_q from=465n to=485n
