@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: setup all rtl synth layout floorplan test signoff check system rf_during_search characterize plots crossed pending clean
+.PHONY: setup all rtl synth layout floorplan test signoff check system sar flow rf_during_search characterize plots crossed pending clean
 
 all: rtl synth layout
 
@@ -54,6 +54,14 @@ check: setup all test signoff pending
 # the main job: the whole circuit at one corner
 system: setup rtl layout
 	signoff sim signoff/woomix.toml system --corner $(CORNER) --samples 0
+
+# the SAR's self-checking bench and reset test in Icarus
+sar:
+	$(PYTHON) benches/sar.py
+
+# the SAR through the stock OpenROAD flow on sky130hd, about 3 min on one thread
+flow:
+	$(PYTHON) benches/flow.py
 
 # The system search at tt with a 2.44 GHz tone at the port until the last decision, at two levels
 # (design run, outside CI). signoff sim exits 1 when the residual is over 8 mV, which is a result
