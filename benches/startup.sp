@@ -1,4 +1,4 @@
-woomix start-up: supply ramp with the LO running, then the LO started after the supply has settled
+woomix start-up: supply ramp with the LO running, the LO started late, and the reference current started late
 .include ../circuits/balun.spice
 .include ../circuits/lo_driver.spice
 .include ../circuits/mixer_core.spice
@@ -10,17 +10,20 @@ woomix start-up: supply ramp with the LO running, then the LO started after the 
 .include ../circuits/woomix.spice
 
 .param flo=1.215e9 tlo={1/flo} tedge=50p
-* LO start: 0 for the first run, after the supply and bias have settled for the second
+* LO start: 0, or after the supply and bias have settled
 .param lo_start=0
 * reference current start: with the supply, or after it for a late reference
 .param tref=1p
 
-* supply ramps over 20 ns as in the system bench
-vdd vdd 0 pwl(0 0 20n {vdd})
+* Supply ramps over 20 ns as in the system bench. The dc values serve the operating point only,
+* which the bias nodes' targets come from.
+vdd vdd 0 dc {vdd} pwl(0 0 20n {vdd})
 * reference current from a source on the same supply: it ramps with the supply, and 10 Mohm
 * across it stands for the reference's output resistance (about 0.1 uA more at the diode)
-ibias vdd ibias pwl(0 0 {tref} 0 {tref+20n} 10u)
-rbias vdd ibias 10meg
+ibias vdd iref dc 10u pwl(0 0 {tref} 0 {tref+20n} 10u)
+rbias vdd iref 10meg
+* senses the reference current into the chip
+vref iref ibias dc 0
 
 * synthesizer LO phases, 50 ohm lines, held low until lo_start
 vl0 s0 0 pulse(0 {vdd} {lo_start+0*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
@@ -58,42 +61,41 @@ xdut rf lo0 lo45 lo180 lo225 ibias
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(lo0) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vocm) v(xdut.vsum) v(xdut.vbn) v(xdut.vbrf)
+save v(vdd) v(lo0) i(vref) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(xdut.vocm) v(xdut.vsum) v(xdut.vbn) v(xdut.vbrf)
 + v(xdut.vbpair) v(xdut.vbdac) v(xdut.vbp_i) v(xdut.vbp_q) v(xdut.sum_ip) v(xdut.sum_in) v(xdut.sum_qp) v(xdut.sum_qn)
 
-* LO running through the supply ramp
-* A 20 ps step cap is enough here, since every figure is an average over the LO period.
-tran 20p 400n 0 20p
-let vocm = v(xdut.vocm)
-let vsum = v(xdut.vsum)
+* operating point with the supply and reference at their dc values and the LO idle
+op
 let vbn = v(xdut.vbn)
 let vbrf = v(xdut.vbrf)
 let vbpair = v(xdut.vbpair)
 let vbdac = v(xdut.vbdac)
-let vbp_i = v(xdut.vbp_i)
-let vbp_q = v(xdut.vbp_q)
-let sum_ip = v(xdut.sum_ip)
-let sum_in = v(xdut.sum_in)
-let sum_qp = v(xdut.sum_qp)
-let sum_qn = v(xdut.sum_qn)
-wrdata startup_running.txt vdd lo0 vocm vsum vbn vbrf vbpair vbdac vbp_i vbp_q sum_ip sum_in sum_qp sum_qn if_ip if_in if_qp if_qn
+print vbn vbrf vbpair vbdac > startup_op.txt
+
+* LO running through the supply ramp
+* A 20 ps step cap is enough here, since every figure is an average over the LO period.
+tran 20p 400n 0 20p
+wrdata startup_running.txt v(vdd) v(lo0) i(vref) v(xdut.vocm) v(xdut.vsum) v(xdut.vbn) v(xdut.vbrf) v(xdut.vbpair)
++ v(xdut.vbdac) v(xdut.vbp_i) v(xdut.vbp_q) v(xdut.sum_ip) v(xdut.sum_in) v(xdut.sum_qp) v(xdut.sum_qn)
++ v(if_ip) v(if_in) v(if_qp) v(if_qn)
 
 * LO idle until the bias has settled, as while the synthesizer locks
 alterparam lo_start=200n
 reset
 tran 20p 500n 0 20p
-let vocm = v(xdut.vocm)
-let vsum = v(xdut.vsum)
-let vbn = v(xdut.vbn)
-let vbrf = v(xdut.vbrf)
-let vbpair = v(xdut.vbpair)
-let vbdac = v(xdut.vbdac)
-let vbp_i = v(xdut.vbp_i)
-let vbp_q = v(xdut.vbp_q)
-let sum_ip = v(xdut.sum_ip)
-let sum_in = v(xdut.sum_in)
-let sum_qp = v(xdut.sum_qp)
-let sum_qn = v(xdut.sum_qn)
-wrdata startup_late.txt vdd lo0 vocm vsum vbn vbrf vbpair vbdac vbp_i vbp_q sum_ip sum_in sum_qp sum_qn if_ip if_in if_qp if_qn
+wrdata startup_late_lo.txt v(vdd) v(lo0) i(vref) v(xdut.vocm) v(xdut.vsum) v(xdut.vbn) v(xdut.vbrf) v(xdut.vbpair)
++ v(xdut.vbdac) v(xdut.vbp_i) v(xdut.vbp_q) v(xdut.sum_ip) v(xdut.sum_in) v(xdut.sum_qp) v(xdut.sum_qn)
++ v(if_ip) v(if_in) v(if_qp) v(if_qn)
+
+* reference current 200 ns after the supply, LO running from the start
+* The bias starts over when the reference arrives, so this record runs as long after it as the
+* first one does after the supply.
+alterparam lo_start=0
+alterparam tref=200n
+reset
+tran 20p 600n 0 20p
+wrdata startup_late_reference.txt v(vdd) v(lo0) i(vref) v(xdut.vocm) v(xdut.vsum) v(xdut.vbn) v(xdut.vbrf) v(xdut.vbpair)
++ v(xdut.vbdac) v(xdut.vbp_i) v(xdut.vbp_q) v(xdut.sum_ip) v(xdut.sum_in) v(xdut.sum_qp) v(xdut.sum_qn)
++ v(if_ip) v(if_in) v(if_qp) v(if_qn)
 .endc
 .end

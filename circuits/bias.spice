@@ -3,17 +3,24 @@
 .subckt bias ibias vbrf vbpair vbn vbdac vocm vsum vdd vss
 
 * reference diode
-xmn0 ibias vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn0 ibias vbnr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * OTA tails copy this device, so it stays one finger of 5/1
-rwvbn ibias vbn 1
+rwvbn ibias vbnr 1
 * estimated wire resistance of the gate strap
 cwibias ibias vss 20f
+
+* TIA bias diode, eight fingers of the reference diode at 80 uA from the vbrf branch
+* The TIAs hang about 3 pF of mirror gates on vbn. The 10 uA reference diode alone took 120 to
+* 150 ns to charge them after the reference current arrived, and everything else waited for it.
+* The PMOS copy sees less Vsd than prf, so vbn sits up to 4 mV below vbnr (ss_cold).
+xmpn vbn prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 m=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xmnd vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * estimated wire load (vbn runs to both TIAs)
 cwvbn vbn vss 30f
 xcvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * PMOS reference, 10 uA
-xmn1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn1 vbp vbnr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * wide PMOS keeps Vsd(sat) near 0.2 V at 1.7 V
 cwvbp vbp vss 10f
@@ -23,7 +30,7 @@ cwvbp vbp vss 10f
 * 200 uA so that vbrf charges the balun's RF ground within the reset time. The branch has
 * its own small PMOS diode, because twenty copies of the 20/1 reference would load vbp
 * with 3.6 pF and hold vbrf near ground for 300 ns after power-up.
-xmnrf prf vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmnrf prf vbnr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmprf prf prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmp1 vbrf prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 m=5 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xmrf vbrf vbrf vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
@@ -91,7 +98,7 @@ cwsrv2 nsa vss 5f
 cwsrv3 vgref vss 5f
 
 * servo compensation (dominant pole)
-xccomp vgref vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xccomp vgref vss sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
 
 * servo start-up
 * The 2.4 uA tail slews vgref at only 4 V/us. While no reference current flows, nmir
@@ -114,14 +121,15 @@ cwkickg kickg vss 3f
 * reference current, about 7.5 uA
 xmref nmir vgref nrd vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrdeg nrd vss vss sky130_fd_pr__res_high_po w=0.5 l=37
-* The 25 kohm degeneration cuts the loop gain, so a 0.5 pF compensation cap gives
-* 64 degrees or more.
+* The 25 kohm degeneration cuts the loop gain, so a 0.25 pF compensation cap gives
+* 64 degrees or more at a 6 to 9 MHz crossover. With 0.5 pF the reference current's
+* last approach took about 45 ns at ss_hot, and vbdac waited for it.
 * The nmir mirrors are 8/0.5 rather than 16/1, so the reference current charges a quarter
 * of the gate capacitance at power-up.
 xmpd nmir nmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpr nref nmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* eight copies feed the master, so vbdac settles in tens of ns against the DACs' 8 pF
-xmpo vbdac nmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=8 mult=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sixteen copies feed the master, so vbdac settles in tens of ns against the DACs' 8 pF
+xmpo vbdac nmir vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 m=16 mult=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cwmir nmir vss 5f
 * estimated wire load
 cwref nref vss 10f
@@ -146,8 +154,10 @@ xrr13 nr12 nr13 vss sky130_fd_pr__res_high_po w=2 l=14.6
 xrr14 nr13 nr14 vss sky130_fd_pr__res_high_po w=2 l=14.6
 xrr15 nr14 vss vss sky130_fd_pr__res_high_po w=2 l=14.6
 
-* DAC unit-sink master: 128 units in parallel, about 0.47 uA each
-xmdac vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=128 mult=128 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* DAC unit-sink master: 256 units in parallel, about 0.47 uA each
+* vbdac ends on the master's gm against the gates of master and DACs. With 128 units the last
+* 50 mV took a 53 ns time constant at ss_hot, with 256 units it takes 35 ns.
+xmdac vbdac vbdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=256 mult=256 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcvbdac vbdac vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 cwvbdac vbdac vss 30f
 * estimated wire load (vbdac runs to both DACs)
@@ -158,10 +168,11 @@ cwvbdac vbdac vss 30f
 * less than the load, a quarter-size copy of the reference mirror. At the final vbdac
 * the sense device would take about 1.5 times the load (the load runs at a higher Vsd
 * than its master), so the kick node sits near ground and xmkick is off. Fewer than
-* 8 units leave too little margin for mismatch.
+* 8 units leave too little margin for mismatch. xmkick is 4/0.5 because near the final
+* vbdac at 1.7 V a follower has little gate drive left, and at 1/0.5 it let go 100 mV short.
 xmkl kick nmir vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmks kick vbdac vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=16 m=8 mult=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmkick vdd kick vbdac vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkick vdd kick vbdac vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cwkick kick vss 3f
 * estimated wire load
 

@@ -51,8 +51,11 @@ xml vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 m=5 ad=2.61 as=2.61 pd=18.58
 xmo vbp first trim_s vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=52.64 ps=65.8
 xrmo vdd trim_s vss sky130_fd_pr__res_high_po w=1 l=12
 
-* integrator, 6 pF
-xccs first von sky130_fd_pr__cap_mim_m3_1 w=54.8 l=54.8
+* integrator, 4 pF
+* With 6 pF the servo's last approach after a late LO start at ff_hot had a time constant
+* near 35 ns, and 200 ns after the LO start the summing nodes still moved 3 mV in 100 ns.
+* 4 pF keeps 53 degrees of servo margin at tt.
+xccs first von sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * trim start point, the gate voltage of xmo at 10 uA from five copies at 50 uA
 * The integrator returns to von, which a diode-connected copy can only pull up. With one copy at

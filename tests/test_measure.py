@@ -536,54 +536,249 @@ def test_settle_time_of_an_exponential():
     t, v = settling_record(100e-9)
 
     # 1.1 V e^(-t/tau) falls under 10 mV at tau ln(110)
-    assert measure.settle_time(t, v, 0.01, 2.7e-6) == pytest.approx(100e-9 * np.log(110), abs=2e-9)
+    assert measure.settle_time(t, v, 0.01, 2.7e-6, 1.1, 0.01) == pytest.approx(100e-9 * np.log(110), abs=2e-9)
 
 
-def startup_record(path, lo_start, tau, slow_tau=None, if_tau=40e-9):
-    """Bias nodes settling from the later of a 20 ns supply ramp and lo_start, under LO ripple."""
-    t = np.arange(0.0, 800e-9, 20e-12)
-    reference = max(20e-9, lo_start)
-    after = np.clip(t - reference, 0.0, None)
-    ripple = cosine(t, 0.02, F_LO) * (t >= lo_start)
-    nodes = {name: 1.1 * (1 - np.exp(-after / tau)) + ripple for name in post.STARTUP_NODES}
-    if slow_tau:
-        nodes["vbp_q"] = 1.1 * (1 - np.exp(-after / slow_tau)) + ripple
-    nodes["if_ip"] = 0.9 + 0.05 * np.exp(-after / if_tau) + ripple
-    nodes["if_in"] = np.full_like(t, 0.9) + ripple
+@pytest.mark.parametrize("level", [0.0, 1.45])
+def test_settle_time_fails_for_a_node_away_from_its_target(level):
+    # a node stuck at zero or resting on a clamp never leaves its band
+    t = np.linspace(0.0, 3e-6, 3001)
+    with pytest.raises(MeasureError, match="from its target"):
+        measure.settle_time(t, np.full_like(t, level), 0.01, 2.7e-6, 1.1, 0.01)
+
+
+def test_settle_time_of_a_node_at_its_target_from_the_start():
+    t = np.linspace(0.0, 3e-6, 3001)
+    assert measure.settle_time(t, np.full_like(t, 1.104), 0.01, 2.7e-6, 1.1, 0.01) == 0.0
+
+
+@pytest.mark.parametrize("offset", [-0.015, 0.015])
+def test_settle_time_holds_the_final_value_to_its_target(offset):
+    t, v = settling_record(100e-9)
+    with pytest.raises(MeasureError, match="from its target"):
+        measure.settle_time(t, v + offset, 0.01, 2.7e-6, 1.1, 0.01)
+
+    # inside the target's tolerance an offset leaves the settling time alone
+    settled = measure.settle_time(t, v + offset / 3, 0.01, 2.7e-6, 1.1, 0.01)
+    assert settled == pytest.approx(100e-9 * np.log(110), abs=2e-9)
+
+
+def test_settle_time_fails_when_still_moving():
+    t = np.linspace(0.0, 3e-6, 3001)
+    with pytest.raises(MeasureError, match="still outside"):
+        measure.settle_time(t, 0.1 * t / 1e-6, 0.01, 2.7e-6, 0.285, 0.01)
+    with pytest.raises(MeasureError):
+        measure.settle_time(t, np.ones_like(t), 0.01, 4e-6, 1.0, 0.01)
+
+
+@pytest.mark.parametrize("slope", [3e4, -1.5e4])
+def test_end_drift_of_a_ramp(slope):
+    t = uneven_time(500e-9, 20e-12)
+    assert measure.end_drift(t, 0.9 + slope * t, 50e-9, 100e-9) == pytest.approx(slope, rel=1e-6)
+
+
+def exponential_mean(amplitude, tau, start, stop):
+    """Mean of amplitude e^(-t/tau) from start to stop."""
+    return amplitude * tau * (np.exp(-start / tau) - np.exp(-stop / tau)) / (stop - start)
+
+
+def test_end_drift_of_an_exponential_tail():
+    t = np.linspace(0.0, 500e-9, 25001)
+    v = 1.1 - 0.04 * np.exp(-t / 150e-9)
+
+    late = exponential_mean(0.04, 150e-9, 450e-9, 500e-9)
+    early = exponential_mean(0.04, 150e-9, 350e-9, 400e-9)
+    assert measure.end_drift(t, v, 50e-9, 100e-9) == pytest.approx((early - late) / 100e-9, rel=1e-4)
+
+
+def test_end_drift_needs_both_windows():
+    t = np.linspace(0.0, 120e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.end_drift(t, np.ones_like(t), 50e-9, 100e-9)
+
+
+# start-up post step
+
+STARTUP_POINT = {"vbn": 0.70, "vbrf": 0.85, "vbpair": 0.54, "vbdac": 0.92}
+STARTUP_TARGETS = {"vocm": 0.9, "vsum": 1.1, "vbp_i": 0.55, "vbp_q": 0.55, **STARTUP_POINT,
+                   **dict.fromkeys(post.STARTUP_SUMMING, 1.1)}
+
+# LO start, reference current start and record length of each case, as in the deck
+STARTUP_RUNS = {"running": (0.0, 1e-12, 400e-9), "late_lo": (200e-9, 1e-12, 500e-9),
+                "late_reference": (0.0, 200e-9, 500e-9)}
+
+
+def write_operating_point(folder, text=None):
+    if text is None:
+        text = "".join(f"{name} = {value:.10e}\n" for name, value in STARTUP_POINT.items())
+    (folder / "startup_op.txt").write_text(text)
+
+
+def startup_case(folder, case, slow=None, tails=(), levels=None, offsets=None, stop=None, columns=None):
+    """One record of the startup deck under LO ripple.
+
+    Every node settles with 10 ns from the latest of supply valid, reference current valid and
+    LO start, and the differential I output with 40 ns from 50 mV. slow is (node, tau), tails add
+    amplitude e^(-t/tau) to a node as (node, amplitude, tau), levels hold nodes at a voltage and
+    offsets move nodes off their targets.
+    """
+    lo_start, reference_start, length = STARTUP_RUNS[case]
+    t = np.arange(0.0, stop or length, 20e-12)
     vdd = np.clip(t / 20e-9, 0.0, 1.0) * 1.8
+    iref = 10e-6 * np.clip((t - reference_start) / 20e-9, 0.0, 1.0) + 0.1e-6
+    after = np.clip(t - max(20e-9, lo_start, reference_start + 20e-9), 0.0, None)
+    ripple = cosine(t, 0.02, F_LO) * (t >= lo_start)
+
+    taus = dict.fromkeys(post.STARTUP_NODES, 10e-9)
+    if slow:
+        taus[slow[0]] = slow[1]
+    nodes = {node: STARTUP_TARGETS[node] * (1 - np.exp(-after / taus[node])) + ripple for node in post.STARTUP_NODES}
+    for node, amplitude, tau in tails:
+        nodes[node] = nodes[node] + amplitude * np.exp(-after / tau)
+    for node, level in (levels or {}).items():
+        nodes[node] = np.full_like(t, level)
+    for node, offset in (offsets or {}).items():
+        nodes[node] = nodes[node] + offset
+    nodes["if_ip"] = 0.9 + 0.05 * np.exp(-after / 40e-9) + ripple
+    nodes["if_in"] = 0.9 + ripple
+    nodes["if_qp"] = nodes["if_qn"] = 0.9 + ripple
+
+    names = {"vdd": "v(vdd)", "lo0": "v(lo0)", "iref": "i(vref)"}
+    names.update((node, f"v(xdut.{node})") for node in post.STARTUP_NODES)
+    names.update((node, f"v({node})") for node in post.STARTUP_OUTPUTS)
     lo0 = np.where((t >= lo_start) & (np.sin(2 * np.pi * F_LO / 2 * (t - lo_start)) >= 0), vdd, 0.0)
-    columns = [t, vdd, lo0] + [nodes[name] for name in post.STARTUP_NODES]
-    header = "time vdd lo0 " + " ".join(post.STARTUP_NODES)
-    np.savetxt(path, np.column_stack(columns), header=header, comments="", fmt="%.12e")
+    data = {"vdd": vdd, "lo0": lo0, "iref": iref, **nodes}
+    keep = [name for name in names if columns is None or name in columns]
+    header = "time " + " ".join(names[name] for name in keep)
+    np.savetxt(folder / f"startup_{case}.txt", np.column_stack([t] + [data[name] for name in keep]),
+               header=header, comments="", fmt="%.12e")
 
 
-@pytest.mark.parametrize("slow_in_late", [False, True])
-def test_post_startup_takes_the_slowest_node_of_either_case(tmp_path, slow_in_late):
-    startup_record(tmp_path / "startup_running.txt", 0.0, 20e-9, None if slow_in_late else 60e-9)
-    startup_record(tmp_path / "startup_late.txt", 300e-9, 20e-9, 60e-9 if slow_in_late else None)
+def startup_run(folder, **changes):
+    """All three records and the operating point, with changes = {case: startup_case arguments}."""
+    write_operating_point(folder)
+    for case in post.STARTUP_CASES:
+        startup_case(folder, case, **changes.get(case, {}))
+
+
+@pytest.mark.parametrize("case", post.STARTUP_CASES)
+def test_post_startup_takes_the_slowest_node_of_any_case(tmp_path, case):
+    startup_run(tmp_path, **{case: {"slow": ("vbdac", 20e-9)}})
 
     result, figures = run_post("startup", tmp_path)
 
     assert result.returncode == 0, result.stderr
-    assert figures["settle_ns"] == pytest.approx(60 * np.log(110), abs=2.0)
+    # each case counts from its own reference: 0.92 V e^(-t/20 ns) falls under 10 mV at 20 ns ln(92)
+    assert figures["settle_ns"] == pytest.approx(20 * np.log(92), abs=2.0)
+    assert f"vbdac ({case})" in result.stderr
     # 50 mV of differential IF falls under one DAC step of 2.4 mV at 40 ns ln(50/2.4)
     assert figures["if_settle_ns"] == pytest.approx(40 * np.log(50 / 2.4), abs=2.0)
     assert figures["reset_release_ns"] == pytest.approx(40 * np.log(50 / 2.4) - 60, abs=2.0)
 
 
-def test_post_startup_fails_without_the_lo_or_the_second_case(tmp_path):
-    startup_record(tmp_path / "startup_running.txt", 0.0, 20e-9)
-    result, _ = run_post("startup", tmp_path)
-    assert result.returncode != 0 and "startup_late.txt" in result.stderr
+@pytest.mark.parametrize("case", post.STARTUP_CASES)
+@pytest.mark.parametrize("node, level", [("vbdac", 0.0), ("vbn", 0.0), ("sum_ip", 1.45), ("vocm", 0.85)])
+def test_post_startup_fails_for_a_node_away_from_its_target(tmp_path, case, node, level):
+    startup_run(tmp_path, **{case: {"levels": {node: level}}})
 
-    startup_record(tmp_path / "startup_late.txt", 900e-9, 20e-9)
+    result, figures = run_post("startup", tmp_path)
+
+    assert result.returncode != 0 and not figures
+    assert f"{case}, {node}: final value" in result.stderr
+
+
+@pytest.mark.parametrize("first, second", [(0.012, -0.008), (-0.008, 0.012)])
+def test_post_startup_gives_the_farthest_final_value(tmp_path, first, second):
+    offsets = {"sum_qn": first, "vocm": second}
+    startup_run(tmp_path, **{case: {"offsets": offsets} for case in post.STARTUP_CASES})
+
+    result, figures = run_post("startup", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["target_error_mv"] == pytest.approx(12.0, abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [0.025, -0.025])
+def test_post_startup_fails_for_a_final_value_past_the_target_tolerance(tmp_path, offset):
+    startup_run(tmp_path, late_reference={"offsets": {"vbrf": offset}})
+
+    result, _ = run_post("startup", tmp_path)
+
+    assert result.returncode != 0 and "late_reference, vbrf: final value" in result.stderr
+
+
+def test_post_startup_fails_for_servo_gates_away_from_the_running_case(tmp_path):
+    startup_run(tmp_path, late_lo={"levels": {"vbp_q": 0.58}})
+
+    result, _ = run_post("startup", tmp_path)
+
+    assert result.returncode != 0 and "late_lo, vbp_q: final value" in result.stderr
+
+
+def tail_drift_mv(amplitude, case="running"):
+    """Change of amplitude e^(-t/150 ns) between the two end windows of a case's record, in mV."""
+    _, reference_start, length = STARTUP_RUNS[case]
+    end = length - max(20e-9, reference_start + 20e-9)
+    late = exponential_mean(amplitude, 150e-9, end - 50e-9, end)
+    early = exponential_mean(amplitude, 150e-9, end - 150e-9, end - 100e-9)
+    return 1e3 * abs(late - early)
+
+
+def test_post_startup_fails_on_a_slow_tail(tmp_path):
+    # 40 mV e^(-t/150 ns) lies within the band before the final window, but moves 3.6 mV in 100 ns at the end
+    assert tail_drift_mv(0.04) > 2
+    startup_run(tmp_path, running={"tails": [("sum_qp", 0.04, 150e-9)]})
+
+    result, figures = run_post("startup", tmp_path)
+
+    assert result.returncode != 0 and not figures
+    assert "running, sum_qp: drifts" in result.stderr
+
+
+@pytest.mark.parametrize("first, second", [(0.01, -0.007), (-0.007, 0.01)])
+def test_post_startup_gives_the_steepest_end_drift(tmp_path, first, second):
+    tails = [("vbp_i", first, 150e-9), ("sum_in", second, 150e-9)]
+    startup_run(tmp_path, late_reference={"tails": tails})
+
+    result, figures = run_post("startup", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    assert figures["end_drift_mv"] == pytest.approx(tail_drift_mv(0.01, "late_reference"), rel=0.02)
+
+
+def test_post_startup_fails_on_missing_or_short_records(tmp_path):
+    startup_run(tmp_path)
+    (tmp_path / "startup_late_reference.txt").unlink()
+    result, _ = run_post("startup", tmp_path)
+    assert result.returncode != 0 and "startup_late_reference.txt" in result.stderr
+
+    startup_case(tmp_path, "late_reference", stop=400e-9)
+    result, _ = run_post("startup", tmp_path)
+    assert result.returncode != 0 and "ends 180 ns after the reference" in result.stderr
+
+    startup_case(tmp_path, "late_reference", columns=("vdd", "lo0") + post.STARTUP_NODES + post.STARTUP_OUTPUTS)
+    result, _ = run_post("startup", tmp_path)
+    assert result.returncode != 0 and "i(vref)" in result.stderr
+
+    startup_case(tmp_path, "late_lo", stop=180e-9)
     result, _ = run_post("startup", tmp_path)
     assert result.returncode != 0 and "LO never starts" in result.stderr
 
 
-def test_settle_time_fails_when_still_moving():
-    t = np.linspace(0.0, 3e-6, 3001)
-    with pytest.raises(MeasureError):
-        measure.settle_time(t, 0.1 * t / 1e-6, 0.01, 2.7e-6)
-    with pytest.raises(MeasureError):
-        measure.settle_time(t, np.ones_like(t), 0.01, 4e-6)
+@pytest.mark.parametrize(
+    "text",
+    [None, "", "vbn = 0.7\nvbrf = 0.85\nvbpair = 0.54\n", "vbn = 0.7\nvbrf = 0.85\nvbpair = 0.54\nvbdac = high\n",
+     "vbn = 0.7\nvbrf = 0.85\nvbpair = 0.54\nvbdac = 0.92\nvbn = 0.7\n",
+     "vbn = 0.7\nvbrf = 0.85\nvbpair = 0.54\nvbdac = nan\n", "vbn 0.7\nvbrf = 0.85\nvbpair = 0.54\nvbdac = 0.92\n"],
+)
+def test_post_startup_fails_on_a_missing_or_garbled_operating_point(tmp_path, text):
+    startup_run(tmp_path)
+    if text is None:
+        (tmp_path / "startup_op.txt").unlink()
+    else:
+        write_operating_point(tmp_path, text)
+
+    result, figures = run_post("startup", tmp_path)
+
+    assert result.returncode != 0 and "startup_op.txt" in result.stderr
+    assert not figures

@@ -164,24 +164,53 @@ def nf_dsb_db(n_dev, g_emf, temp_k):
     return float(10.0 * np.log10(factor))
 
 
-def settle_time(t, v, tolerance, final_from):
+def window_average(t, v, start, stop):
+    """Mean of v over [start, stop], linear between samples."""
+    t, v = check_waveform(t, v)
+    slack = 1e-9 * (t[-1] - t[0])
+    if not stop > start or start < t[0] - slack or stop > t[-1] + slack:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record of {t[0]:g} to {t[-1]:g} s")
+    start, stop = max(start, t[0]), min(stop, t[-1])
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
+def settle_time(t, v, tolerance, final_from, target, target_tolerance):
     """Last time at which v lies further than tolerance from its final value.
 
-    The final value is the mean of v from final_from to the end of the record. A node that never
-    leaves the band gives the record's first time.
+    The final value is the mean of v from final_from to the end of the record, and it must lie
+    within target_tolerance of target. So a node that never leaves its band has been at its target
+    from the start and gives the record's first time, while a node that never moves from its start
+    or rests on a clamp away from its target fails.
     """
     t, v = check_waveform(t, v)
-    if not tolerance > 0:
-        raise MeasureError(f"tolerance must be positive, got {tolerance}")
-    tail = t >= final_from
-    if np.count_nonzero(tail) < 2 or final_from <= t[0]:
+    if not (tolerance > 0 and target_tolerance > 0 and np.isfinite(target)):
+        raise MeasureError(f"bad tolerance {tolerance}, target {target} or target tolerance {target_tolerance}")
+    if np.count_nonzero(t >= final_from) < 2 or final_from <= t[0]:
         raise MeasureError(f"no final window from {final_from:g} s in a record of {t[0]:g} to {t[-1]:g} s")
-    final = float(np.mean(v[tail]))
+    final = window_average(t, v, final_from, t[-1])
+    if abs(final - target) > target_tolerance:
+        raise MeasureError(f"final value {final:.4f} V is {1000 * (final - target):+.1f} mV from its target {target:.4f} V")
 
     outside = np.nonzero(np.abs(v - final) > tolerance)[0]
     if outside.size and t[outside[-1]] >= final_from:
         raise MeasureError(f"still outside the band in the final window at {t[outside[-1]]:g} s")
     return float(t[outside[-1] + 1]) if outside.size else float(t[0])
+
+
+def end_drift(t, v, length, spacing):
+    """Slope of v at the end of the record (V/s), from its means over two windows of length spacing apart.
+
+    The later window ends with the record.
+    """
+    t, v = check_waveform(t, v)
+    if not (length > 0 and spacing > 0):
+        raise MeasureError(f"window length {length} and spacing {spacing} must be positive")
+    late = window_average(t, v, t[-1] - length, t[-1])
+    early = window_average(t, v, t[-1] - spacing - length, t[-1] - spacing)
+    return (late - early) / spacing
 
 
 def phase_mean(times, values, period, minimum=32):

@@ -212,9 +212,32 @@ def compression(start=None):
     }
 
 
-STARTUP_NODES = ("vocm", "vsum", "vbn", "vbrf", "vbpair", "vbdac", "vbp_i", "vbp_q",
-                 "sum_ip", "sum_in", "sum_qp", "sum_qn", "if_ip", "if_in", "if_qp", "if_qn")
-STARTUP_RECORDS = ("startup_running.txt", "startup_late.txt")
+STARTUP_CASES = ("running", "late_lo", "late_reference")
+STARTUP_BIAS = ("vbn", "vbrf", "vbpair", "vbdac")
+STARTUP_SERVO = ("vbp_i", "vbp_q")
+STARTUP_SUMMING = ("sum_ip", "sum_in", "sum_qp", "sum_qn")
+STARTUP_NODES = ("vocm", "vsum") + STARTUP_BIAS + STARTUP_SERVO + STARTUP_SUMMING
+STARTUP_OUTPUTS = ("if_ip", "if_in", "if_qp", "if_qn")
+
+# Settling band, and how far a final value may lie from its target. The target tolerance
+# catches a node that never started or rests on a clamp, hundreds of mV away, and leaves room
+# for the static errors of the loops that set the nodes: up to 12 mV below vocm at the IF
+# (the OTA's common-mode loop at ff_hot) and 9 mV above the divider ratio on vocm.
+STARTUP_BAND = 0.01
+STARTUP_TARGET = 0.02
+
+# Final values are the means over the last 100 ns. The end drift compares the mean over the
+# last 50 ns with the mean over the 50 ns that end 100 ns earlier, so the record must reach
+# 200 ns past the reference.
+STARTUP_FINAL = 100e-9
+STARTUP_DRIFT_WINDOW = 50e-9
+STARTUP_DRIFT_SPACING = 100e-9
+STARTUP_DRIFT_LIMIT = 2e-3
+STARTUP_LEAST_RECORD = 200e-9
+
+# common-mode divider taps
+VOCM_SHARE = 9 / 18
+VSUM_SHARE = 11 / 18
 
 # one DAC step at the IF output, and the shortest time from reset release to the first strobe
 # (release just ahead of a clock edge, two synchronizer edges, then half a cycle)
@@ -232,42 +255,152 @@ def lo_average(t, v):
     return grid[width - 1:], averaged
 
 
+def read_operating_point(path):
+    """Bias node voltages that the startup deck prints from its operating point, as name = value lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or name not in STARTUP_BIAS or name in values:
+            raise PostError(f"{path}: unexpected line {line!r}")
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise PostError(f"{path}: unreadable value in {line!r}") from None
+        if not np.isfinite(values[name]):
+            raise PostError(f"{path}: {name} is not finite")
+    missing = [name for name in STARTUP_BIAS if name not in values]
+    if missing:
+        raise PostError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def valid_time(t, v, share=0.99):
+    """Time from which v stays at or above share of its last value."""
+    final = v[-1]
+    if not final > 0:
+        raise PostError(f"final value {final:g} is not positive")
+    low = np.flatnonzero(v < share * final)
+    return float(t[0]) if not low.size else float(t[low[-1] + 1])
+
+
 def startup_reference(table):
-    """The later of supply valid (99% of its final value) and the first LO edge."""
+    """The latest of supply valid, reference current valid and the first LO edge."""
     t = table["scale"]
     vdd = table["vdd"]
     supply = t[np.flatnonzero(vdd >= 0.99 * vdd[-1])[0]]
+    try:
+        reference = valid_time(t, table["iref"])
+    except PostError as error:
+        raise PostError(f"reference current: {error}") from None
     lo = table["lo0"]
     edges = np.flatnonzero((lo[:-1] < 0.5 * vdd[-1]) & (lo[1:] >= 0.5 * vdd[-1]))
     if not edges.size:
         raise PostError("the LO never starts")
-    return max(supply, t[edges[0]])
+    return max(supply, reference, t[edges[0]])
+
+
+def read_startup_case(case):
+    columns = {"vdd": "vdd", "lo0": "lo0", "iref": "i(vref)"}
+    columns.update((node, f"xdut.{node}") for node in STARTUP_NODES)
+    columns.update((node, node) for node in STARTUP_OUTPUTS)
+    table = read_wrdata(run_folder() / f"startup_{case}.txt", list(columns.values()))
+    return {"scale": table["scale"], **{name: table[column] for name, column in columns.items()}}
+
+
+def startup_signals(table, operating_point, servo):
+    """LO-averaged signals of one case with their targets, settling bands and target tolerances.
+
+    The bias mirrors take their targets from the operating point, where the LO idles, because
+    nothing on them carries a DC current that the LO changes. The servo gates have no such point,
+    so the running case's own final values stand for them, and the summing nodes judged against
+    vsum show that they are right. Each differential IF output is held to its own final value.
+    """
+    t = table["scale"]
+    averaged = {node: lo_average(t, table[node]) for node in STARTUP_NODES}
+    for path in ("i", "q"):
+        positive, negative = table[f"if_{path}p"], table[f"if_{path}n"]
+        averaged[f"if_{path}_cm"] = lo_average(t, 0.5 * (positive + negative))
+        averaged[f"if_{path}"] = lo_average(t, positive - negative)
+
+    def final(name):
+        grid, values = averaged[name]
+        return measure.window_average(grid, values, grid[-1] - STARTUP_FINAL, grid[-1])
+
+    vdd = table["vdd"][-1]
+    targets = {"vocm": VOCM_SHARE * vdd, "vsum": VSUM_SHARE * vdd, **operating_point}
+    targets.update((node, servo[node] if servo else final(node)) for node in STARTUP_SERVO)
+    targets.update((node, final("vsum")) for node in STARTUP_SUMMING)
+    targets.update((f"if_{path}_cm", final("vocm")) for path in ("i", "q"))
+    targets.update((f"if_{path}", final(f"if_{path}")) for path in ("i", "q"))
+
+    def limits(name):
+        return (DAC_STEP, DAC_STEP) if name in ("if_i", "if_q") else (STARTUP_BAND, STARTUP_TARGET)
+
+    return {name: (grid, values, targets[name], *limits(name)) for name, (grid, values) in averaged.items()}
 
 
 def startup(start=None):
-    """Settling from the later of supply valid and LO running, slowest node and slower case first."""
-    settle = []
-    if_settle = []
-    for name in STARTUP_RECORDS:
-        table = read_wrdata(run_folder() / name, STARTUP_NODES + ("vdd", "lo0"))
+    """Settling after the latest of supply valid, reference current valid and LO running.
+
+    Every case must reach its targets and hold still at the end of its record. The figures are
+    the slowest node, the slower differential IF output, the steepest end drift (mV in 100 ns)
+    and the farthest final value from its target, over the three cases.
+    """
+    operating_point = read_operating_point(run_folder() / "startup_op.txt")
+    servo = {}
+    settle, if_settle, drift, off_target = {}, {}, {}, {}
+    for case in STARTUP_CASES:
+        table = read_startup_case(case)
         reference = startup_reference(table)
         t = table["scale"]
-        final_from = t[-1] - 0.1 * (t[-1] - reference)
-        if final_from - reference < 100e-9:
-            raise PostError(f"{name}: the record ends {1e9 * (t[-1] - reference):.0f} ns after the reference")
+        if t[-1] - reference < STARTUP_LEAST_RECORD:
+            raise PostError(f"{case}: the record ends {1e9 * (t[-1] - reference):.0f} ns after the reference")
 
-        for node in STARTUP_NODES:
-            grid, averaged = lo_average(t, table[node])
-            settle.append(measure.settle_time(grid, averaged, 0.01, final_from) - reference)
-        for path in ("i", "q"):
-            grid, averaged = lo_average(t, table[f"if_{path}p"] - table[f"if_{path}n"])
-            if_settle.append(measure.settle_time(grid, averaged, DAC_STEP, final_from) - reference)
+        signals = startup_signals(table, operating_point, servo)
+        for name, (grid, values, target, band, tolerance) in signals.items():
+            final_from = grid[-1] - STARTUP_FINAL
+            try:
+                settled = measure.settle_time(grid, values, band, final_from, target, tolerance)
+                slope = measure.end_drift(grid, values, STARTUP_DRIFT_WINDOW, STARTUP_DRIFT_SPACING)
+            except measure.MeasureError as error:
+                raise PostError(f"{case}, {name}: {error}") from None
+            change = slope * STARTUP_DRIFT_SPACING
+            if abs(change) > STARTUP_DRIFT_LIMIT:
+                raise PostError(
+                    f"{case}, {name}: drifts {1e3 * change:+.2f} mV in {1e9 * STARTUP_DRIFT_SPACING:.0f} ns "
+                    f"at the end of the record, more than {1e3 * STARTUP_DRIFT_LIMIT:.1f} mV"
+                )
+            drift[case, name] = abs(change)
+            if name in ("if_i", "if_q"):
+                if_settle[case, name] = settled - reference
+            else:
+                settle[case, name] = settled - reference
+                off_target[case, name] = abs(measure.window_average(grid, values, final_from, grid[-1]) - target)
+        if case == "running":
+            servo = {node: signals[node][2] for node in STARTUP_SERVO}
 
-    worst_if = max(0.0, max(if_settle))
+    slowest = max(settle, key=settle.get)
+    slowest_if = max(if_settle, key=if_settle.get)
+    steepest = max(drift, key=drift.get)
+    farthest = max(off_target, key=off_target.get)
+    print(
+        f"startup: settle_ns from {slowest[1]} ({slowest[0]}), if_settle_ns from {slowest_if[1]} "
+        f"({slowest_if[0]}), end_drift_mv from {steepest[1]} ({steepest[0]}), "
+        f"target_error_mv from {farthest[1]} ({farthest[0]})",
+        file=sys.stderr,
+    )
+    worst_if = max(0.0, if_settle[slowest_if])
     return {
-        "settle_ns": max(0.0, max(settle)) * 1e9,
+        "settle_ns": max(0.0, settle[slowest]) * 1e9,
         "if_settle_ns": worst_if * 1e9,
         "reset_release_ns": max(0.0, worst_if - RELEASE_TO_STROBE) * 1e9,
+        "end_drift_mv": drift[steepest] * 1e3,
+        "target_error_mv": off_target[farthest] * 1e3,
     }
 
 

@@ -33,9 +33,17 @@ preset.
 
 The trim is a PMOS (xmo, 48/0.5 over about 4 kohm) that pushes current into vbp and so takes current
 away from the preset. It is driven by a degenerated NMOS pair (32/1, 5 kohm each side, about 55 uA
-tail, 32/1 PMOS mirror) that compares the average of the summing nodes with vsum. A 6 pF capacitor
+tail, 32/1 PMOS mirror) that compares the average of the summing nodes with vsum. A 4 pF capacitor
 from the pair's output (first) to von integrates. There are two inversions, so vbp rises with the
 summing-node common mode.
+
+The integrator was 6 pF until the startup bench began to hold the end of each record still. In a
+scratch copy of the startup deck with 6 pF, the servo's last approach after a late LO start at
+ff_hot had a time constant near 35 ns, and the summing nodes still moved 3 mV in 100 ns between 175
+and 275 ns after the LO start. With 4 pF they settle within 75 ns there. The servo margin in the tia
+bench fell from 59 to 80 degrees to 53 to 68 degrees. A 3 pF integrator gave about 41 degrees at
+tt, and halving the trim's degeneration raised the crossover but made the start-up dip deeper, so
+neither was kept.
 
 von is the gate voltage of xmo at 10 uA, so the integrator starts near the trim's turn-on point. It
 comes from five copies of xmo and its resistor at 50 uA. von has to hold still while the first stage
@@ -55,9 +63,15 @@ current. The replica's 400 kohm resistor leaves it only about 0.1 uA at ss_cold,
 With the LO idle the branch current is a few uA, and the trim would have to take the whole preset to
 hold the summing nodes at vsum. It runs to its end instead (42 uA at ss_cold, 61 uA at ss_hot) and
 the summing nodes rest on the PMOS clamps. When the LO then starts, the bleeders are short of the
-branch current until the integrator has come back, and the summing nodes dip to 0.48 to 0.63 V. At
-tt, ss_hot and ss_cold the IF common mode falls below 0.5 V for 24 to 54 ns (the design notes have
-the figures).
+branch current until the integrator has come back, and the common mode of the summing nodes
+(averaged over the LO period) dips to 0.50 V at ss_hot, 0.53 V at tt, 0.58 V at ff_hot and 0.64 V
+at ss_cold. At tt, ss_hot and ss_cold the IF common mode falls below 0.5 V for 26 to 46 ns, and at
+ff_hot it stays above 0.6 V.
+
+At power-up the preset comes up with vbn, before the mixer's branch current, so the summing nodes
+first run up to the PMOS clamps. The servo's pair then has little drive left on first, because the
+average of the summing nodes sits near 1.5 V, and the trim needs 50 to 60 ns to take the excess. That
+episode and the dip after it are most of the 130 to 210 ns that the summing nodes take to settle.
 
 ## Sizes
 
@@ -75,7 +89,7 @@ the figures).
 | C_s | MIM 22.2 x 22.2 um, 1.0 pF | summing-node filter |
 | Servo first stage | averaging 50 kohm each, pair nfet W=32 L=1 with 5 kohm degeneration (w=1 l=15), mirror pfet W=32 L=1, tail nfet W=5 L=1 m=6 (about 55 uA) | tail and pair saturated at every corner |
 | Preset | replica pfet W=60 L=0.5 over res w=3 l=16.5, sink nfet W=9 L=1 m=5 (90 uA) | 1/10 of a bleeder |
-| Trim | pfet W=48 L=0.5 over res w=1 l=12, 6 pF integrator (MIM 54.8 x 54.8 um) | range at ss_cold with the 90 uA preset |
+| Trim | pfet W=48 L=0.5 over res w=1 l=12, 4 pF integrator (MIM 44.7 x 44.7 um) | range at ss_cold with the 90 uA preset |
 | Start point (von) | five copies of the trim at 50 uA (sink nfet W=5 L=1 m=5) | sink near the tail current |
 | Clamps | nfet 20/0.15 from a 1/0.15 replica on vocm, pfet 20/0.15 with gate at 0.35 vdd | off at vsum |
 
@@ -98,20 +112,22 @@ gives about 1.7 uA.
 ## Figures
 
 The tia, startup and system figures below come from `signoff sim signoff/woomix.toml BENCH --corner
-CORNER --samples 0 -j 1` on the sizes above. The compression rows and the system rows at ss_hot,
-ss_cold and ff_hot come from the same command on the earlier servo (80 uA preset, 24/0.5 trim, 4/2
-pair with 10 kohm, 5 pF integrator) and have not been repeated.
+CORNER --samples 0 -j 1`. The tia and startup rows are on the sizes above with the bias block's own
+TIA bias diode. The system row at tt is on the 6 pF integrator, before that diode. The compression
+rows and the system rows at ss_hot, ss_cold and ff_hot come from the same command on the earlier
+servo (80 uA preset, 24/0.5 trim, 4/2 pair with 10 kohm, 5 pF integrator) and have not been repeated.
 
 | Bench | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tia | bw_mhz | 43.8 | 32.7 | 33.9 | 47.9 |
-| tia | pm_dm_deg | 78.7 | 81.1 | 86.3 | 80.8 |
-| tia | pm_cm_deg, CMFB | 57.5 | 60.1 | 60.8 | 56.4 |
-| tia | pm_cm_deg, servo | 63.7 | 65.7 | 59.8 | 81.1 |
+| tia | bw_mhz | 44.1 | 32.9 | 34.2 | 48.4 |
+| tia | pm_dm_deg | 78.1 | 80.3 | 85.0 | 80.1 |
+| tia | pm_cm_deg, CMFB | 58.6 | 61.4 | 62.4 | 56.7 |
+| tia | pm_cm_deg, servo | 52.7 | 56.9 | 54.4 | 68.2 |
 | tia | dac_span_mv | 72.8 | 68.6 | 68.0 | 76.9 |
-| tia | TIA supply current (uA) | 596 | 597 | 578 | 607 |
-| startup | settle_ns | 180.9 | 249.6 | 217.4 | 170.9 |
-| startup | if_settle_ns | 54.7 | 137.2 | 141.7 | 50.5 |
+| tia | TIA supply current (uA) | 584 | 583 | 540 | 617 |
+| startup | settle_ns | 148.3 | 176.5 | 211.2 | 130.9 |
+| startup | if_settle_ns | 102.2 | 121.5 | 124.7 | 69.2 |
+| startup | end_drift_mv | 0.09 | 0.96 | 1.69 | 0.03 |
 | compression | gain_db (earlier servo) | 20.5 | 17.1 | 21.8 | 17.9 |
 | compression | gain_change_db (earlier servo) | 0.13 | 0.17 | 0.24 | 0.05 |
 | system | gain_db | 20.8 | 17.3 (earlier) | 22.0 (earlier) | 18.1 (earlier) |
@@ -124,7 +140,9 @@ earlier servo the residual at tt was 1.40 mV.
 The servo's operating points below come from scratch copies of the decks that these runs wrote. The
 tia columns are the `op` of the tia deck with the stand-in's reference at 52 uA, and the whole-circuit
 columns are the end of the startup deck's late-LO record, with the servo's inner nodes saved. Trim
-currents are read from the drop across xrmo at the corner's nominal sheet resistance.
+currents are read from the drop across xrmo at the corner's nominal sheet resistance. They were taken
+before the bias block gave the TIAs their own bias diode, which moves vbn by -4 mV (ss_cold) to
++1.4 mV (ff_hot) and the preset with it, and have not been repeated.
 
 | Corner | vbp, tia (V) | Trim, tia (uA) | Trim, whole circuit I / Q (uA) | Trim, idle LO (uA) | Summing nodes, idle LO (V) |
 |---|---|---|---|---|---|
@@ -205,7 +223,10 @@ at 40 uA in place of 52 uA left them at 1.1 V, both out of regulation. The trim 
   transconductor's current over corners, would need a new tia port. The whole circuit's trim spans
   9 to 42 uA over the corners, so the trim range and its windup with an idle LO pull against each
   other: the Q path at ss_cold has 76 mV of first above xms2's source, and a late LO start still
-  drops the IF common mode below 0.5 V for up to 54 ns.
+  drops the IF common mode below 0.5 V for up to 46 ns.
+- The summing nodes run up to the PMOS clamps at power-up, and the servo's recovery from there is
+  what keeps the startup records at 400 to 600 ns. At ss_cold the summing nodes still move 1.7 mV in
+  the last 100 ns of the late-LO record, against the bench's limit of 2 mV.
 - The NMOS clamps' replica gets about 0.1 uA at ss_cold through its resistor, so at 1.7 V the clamps
   cannot hold a summing node near vocm.
 - Compression, noise and the system bench at ss_hot, ss_cold and ff_hot have not been run on the
