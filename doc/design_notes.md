@@ -323,6 +323,56 @@ estimate, which leaves out the mismatch of the passives.
 200 ns, the summing-node common mode still moved by 16 to 26 mV over the last 30 ns of the record, so
 the bench gave no settling time there. The cause and the fix are in "TIA servo start-up" below.
 
+**SAR path lowered by ngspice.** `benches/cal_logic.inc` handed d_cosim `$ROOT/build/rtl/woomix_cal.vvp`,
+and ngspice lowers the case of every `.model` line. From a checkout whose path has capitals the SAR did not
+load (`Unable to open input file`, then `mismatched XSPICE/co-simulator input counts: 4/0`), the codes sat at
+000000 and ivlng deadlocked in 5 of 8 runs of the test deck. The include now loads the SAR by its bare name
+from the run folder and copies it there from its own `.control` block, and the co-simulation test runs from a
+copy of the project under a folder with capitals (`tests/test_cal_cosim.py`).
+
+**Injected offset read before it had settled.** With about 21 uA into one summing node (about 50 mV at the
+IF), the inject bench read only +10.4 mV over 140 to 160 ns and the first residual was 4.14 mV. A longer
+diagnostic run showed the servo still pulling the summing nodes back at 150 ns (vbp falling from 1.63 to
+0.54 V) and the IF reaching its offset only near 210 ns, then drifting about 3.7 mV on I during the search.
+The injection is now 20 uA and the offset is read over the 20 ns before each first decision. The residuals of
+`signoff sim signoff/woomix.toml inject --corner tt` were then 2.01 and 1.58 mV at -53.6 and +49.9 mV, with
+the codes at 54 and 9, then 10 and 53. The first code read-out of that deck divided by v(vdd), which is zero
+at time zero, and voided an 18-minute run, so it divides by the supply's maximum.
+
+**strobe timed as a clock.** The first flow run of the SAR gave -16.2 ns of setup slack on `strobe`. strobe
+is clk gated by two registers, so the timer sees the clock reaching a port, and an output delay timed its
+falling-edge launch against the next rising edge. `flow/woomix_cal.sdc` bounds clk to strobe by a plain max
+delay of 5 ns instead.
+
+**Logic bench at time zero and on ties.** rst_n set low in its declaration at time zero gave the registers
+no edge, so the outputs stayed unknown until the first clk edge (3 failures of a correct SAR). The bench
+asserts rst_n at 1 ns and the reset test drives it low with `#0`. With a 4 ns first-order TIA the IF never
+landed exactly on its target, so an offset exactly on a decision threshold was decided by the previous
+trial's residue (18 failures). The behavioural TIA has a 1 ns pole and snaps onto its target within 1 uV, and
+the tie rule (an IF of exactly zero reads 0) is stated in the bench.
+
+## RF during the search
+
+`make rf_during_search` runs the system bench at tt with a second 2.44 GHz tone at the port (10 MHz IF with
+the 1.215 GHz LO doubled), on from the release of reset at 160 ns to 445 ns, 5 ns after the last comparator
+decision. It is off before the residual is read from 465 ns, because a 10 MHz tone would not average out in
+20 ns. The port carried 99.6 and 316 uV of tone during the search at -70 and -60 dBm, and under 5 uV after it.
+
+| Tone during the search | Residual offset |
+|---|---|
+| none | 1.54 mV |
+| -70 dBm | 1.54 mV |
+| -60 dBm | 3.61 mV |
+
+At -70 dBm the IF in the residual window moved by less than 2 uV. At -60 dBm the tone is about 3.5 mV peak at
+the IF, and it flipped the last Q decision, which was taken at -1.45 mV, so Q ended one step (2.07 mV) away. A
+tone of IF amplitude A can flip any decision whose input lies within A of zero, and the search can then end up
+to A plus one step from the right code, about 3.4 mV at -70 dBm and 5.8 mV at -60 dBm at tt before the
+comparator offset, the extra gain at ss_cold and mismatch. One run shows one tone phase only. So the rule
+stands: the port must stay below about -70 dBm from the release of reset until done. These runs were made on
+the circuit before the start-up changes of "Start-up with the reference current" below, with the reference
+current ramping with the supply.
+
 ## Crossed corners
 
 The locked corners pair slow devices with high passives and fast devices with low passives at one supply
