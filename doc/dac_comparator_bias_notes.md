@@ -8,7 +8,7 @@ Bit k sinks 2^k unit currents from sum_p when d_k is 1 and from sum_n when d_k i
 
 Each bit's sink node feeds two NMOS switches of 1/0.3, one to each summing node. The on switch runs saturated and cascodes the sink. Two minimum inverters per bit drive the switches (dn_k to the sum_n switch, dp_k to the sum_p switch), one inverter delay apart, so both switches overlap for a moment at a code change and the sink node never collapses.
 
-The unit current comes from vbdac. With R_ref = 15 R_f segments and a master of 128 units fed eight copies of the reference current, I_unit R_f = (vocm/3)/(15 x 16) = vocm/720, which is 1.25 mV at vocm = 0.9 V. The span is therefore a resistor ratio times vocm, so it follows the supply (vocm = vdd/2) but not the resistor corner.
+The unit current comes from vbdac. With R_ref = 15 R_f segments and a master of 256 units fed sixteen copies of the reference current, I_unit R_f = (vocm/3)/(15 x 16) = vocm/720, which is 1.25 mV at vocm = 0.9 V. The span is therefore a resistor ratio times vocm, so it follows the supply (vocm = vdd/2) but not the resistor corner.
 
 The table below is from the first cut, with R_f of one w=2 l=23.4 segment (4 kohm). R_f and each R_ref
 segment are now w=2 l=14.6 (about 2.5 kohm), so I_unit is about 0.47 uA at tt and the step at the IF is
@@ -105,8 +105,8 @@ doubled gain scales the transconductor's share of the raw offset with it.
 
 | Port | Generator | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| vbn | 5/1 NMOS diode carrying ibias | 0.702 V | 0.751 V | 0.694 V | 0.659 V |
-| vbdac | master of the DAC sinks (16 units when this table was made, now 128 at 8 times the current) | 0.850 V | 0.867 V | 0.843 V | 0.842 V |
+| vbn | 5/1 NMOS diode carrying ibias (since then eight such diodes at 80 uA, below) | 0.702 V | 0.751 V | 0.694 V | 0.659 V |
+| vbdac | master of the DAC sinks (16 units when this table was made, now 256 at 16 times the current) | 0.850 V | 0.867 V | 0.843 V | 0.842 V |
 | vocm | divider, 9/18 of vdd | 0.900 V | 0.850 V | 0.850 V | 0.950 V |
 | vsum | divider, 11/18 of vdd | 1.100 V | 1.039 V | 1.039 V | 1.161 V |
 | vbrf | 16/0.5 NMOS diode, 194 uA | 0.830 V | 0.861 V | 0.839 V | 0.803 V |
@@ -114,20 +114,22 @@ doubled gain scales the transconductor's share of the raw offset with it.
 
 vocm and vsum come from one string of 18 equal res_high_po segments (w=1, l=4) with 1 pF MIM caps on both taps. A third tap at 3/18 of vdd (vfrac = vocm/3) is the servo reference.
 
-The DAC reference is a small servo. A PMOS pair (8/1, 2.4 uA tail) compares vfrac with the top of R_ref and drives a degenerated NMOS (4/2 over 25 kohm), whose current an 8/0.5 PMOS diode mirrors 1:1 into R_ref and, through eight copies, into the 128-unit DAC master. R_ref is 15 segments of w=2, l=14.6, exactly the TIA's R_f segment, so it tracks R_f over the res corners and temperature. We used a PMOS input pair because vfrac sits at 0.28 to 0.32 V. The degeneration lowers the loop gain so that a 0.5 pF compensation cap is enough. The servo holds R_ref within 0.7% of vfrac.
+The DAC reference is a small servo. A PMOS pair (8/1, 2.4 uA tail) compares vfrac with the top of R_ref and drives a degenerated NMOS (4/2 over 25 kohm), whose current an 8/0.5 PMOS diode mirrors 1:1 into R_ref and, through sixteen copies, into the 256-unit DAC master. R_ref is 15 segments of w=2, l=14.6, exactly the TIA's R_f segment, so it tracks R_f over the res corners and temperature. We used a PMOS input pair because vfrac sits at 0.28 to 0.32 V. The degeneration lowers the loop gain so that a 0.25 pF compensation cap is enough. The servo holds R_ref within 0.7% of vfrac.
 
-The tia bench breaks this loop at the pair gate on R_ref (the zero-volt probe `vbreak_ref` in the bias block) and takes the loop gain from a voltage and a current injection there, as for the TIA's own loops. The margins below are from `signoff sim signoff/woomix.toml tia --corner CORNER --samples 0`, with the kick on vgref, the 8/0.5 mirrors and the eight-copy feed of the master in place.
+The tia bench breaks this loop at the pair gate on R_ref (the zero-volt probe `vbreak_ref` in the bias block) and takes the loop gain from a voltage and a current injection there, as for the TIA's own loops. The margins below are from `signoff sim signoff/woomix.toml tia --corner CORNER --samples 0` on the present block (0.25 pF compensation, the kick on vgref, 8/0.5 mirrors, sixteen copies into the master).
 
 | Corner | Loop gain | Crossover | Phase margin |
 |---|---|---|---|
-| tt | 40.2 dB | 4.7 MHz | 79.7 deg |
-| ss_cold | 41.8 dB | 5.3 MHz | 77.8 deg |
-| ss_hot | 39.1 dB | 3.5 MHz | 80.8 deg |
-| ff_hot | 38.6 dB | 4.5 MHz | 80.9 deg |
+| tt | 40.2 dB | 7.9 MHz | 68.2 deg |
+| ss_cold | 41.8 dB | 8.9 MHz | 64.6 deg |
+| ss_hot | 39.1 dB | 6.0 MHz | 69.9 deg |
+| ff_hot | 38.6 dB | 7.5 MHz | 70.5 deg |
 
-The measurement follows the compensation cap. With xccomp cut from 16 by 16 um to 3 by 3 um in a scratch copy, the tt crossover moved to 22.7 MHz and the margin fell to 46.1 deg.
+With the earlier 0.5 pF cap the same bench gave 77.8 to 80.9 deg with crossovers of 3.5 to 5.3 MHz. The cap was halved because its slow tail held vbdac back after power-up. The measurement follows the cap as it should: with the cap cut to 3 by 3 um in a scratch copy of the 0.5 pF design, the tt crossover moved to 22.7 MHz and the margin fell to 46.1 deg.
 
-The servo cannot stick at zero current. With R_ref at 0 V the pair drives vgref up, so it starts whenever the tail has current from ibias. Two start-up circuits speed it up. While no reference current flows, nmir sits near vdd and a 0.42/1 NMOS follower (xmst) pulls vgref up, because the 2.4 uA tail alone slews vgref at only 4 V/us. The two DACs put about 8 pF of sink gates on vbdac, which a 4.9 uA master alone would take 1.5 us to charge, so a charger (xmkick) pulls vbdac up while an 8-unit sense device carries less than a quarter-size copy of the reference current. It turns off 30 to 40 mV short of the final vbdac and sits at 0.11 to 0.14 V in operation, where xmkick is off. With 5 sense units it did not turn off (the copy runs at a higher Vsd than its master), so 8 units keep a margin for mismatch.
+vbn, the OTA tails' bias, no longer comes from the 10 uA reference diode. The two TIAs hang about 3 pF of mirror gates on it, which the reference current alone took 120 to 150 ns to charge once it had arrived, and every other node waited for it. The reference diode now sits on an inner node (vbnr) that feeds the PMOS reference and the vbrf branch, and vbn has its own diode (eight fingers of the 5/1 device) fed 80 uA from the vbrf branch's PMOS diode. It settles in about 20 ns. The PMOS copy sees less Vsd than its diode, so vbn ends 4 mV low at ss_cold and 1.4 mV high at ff_hot, and the OTA currents move by -6.6% and +1.7%.
+
+The servo cannot stick at zero current. With R_ref at 0 V the pair drives vgref up, so it starts whenever the tail has current from ibias. Two start-up circuits speed it up. While no reference current flows, nmir sits near vdd and a 0.42/1 NMOS follower (xmst) pulls vgref up, because the 2.4 uA tail alone slews vgref at only 4 V/us. The two DACs put about 8 pF of sink gates on vbdac, which a 4.9 uA master alone would take 1.5 us to charge, so a charger (xmkick, 4/0.5) pulls vbdac up while an 8-unit sense device carries less than a quarter-size copy of the reference current. At 1.7 V a follower has little gate drive left near the final vbdac, and a 1/0.5 device let go about 100 mV short. It turns off 30 to 40 mV short of the final vbdac and sits at 0.11 to 0.14 V in operation, where xmkick is off. With 5 sense units it did not turn off (the copy runs at a higher Vsd than its master), so 8 units keep a margin for mismatch.
 
 We ramped vdd from 0 to vdd in 1 us with ibias fixed at 10 uA from t = 0 (initial conditions zero), once with a unit sink on vbdac and once with both DACs on vbdac, and took the time after the end of the ramp from which every bias output stays within 10 mV of its final value. vbdac is always the last. We also ran the repository's start-up deck on the whole circuit with the same rule (a copy in a scratch folder with the corner loaded by hand).
 
@@ -171,5 +173,5 @@ The comparator's offset and speed come from `benches/comparator_offset.sp` and `
 - The comparator's kickback is -70 / +97 mV of common mode into 4 kohm || 1 pF at ss_cold. How fast the real TIA recovers has not been simulated here. The TIA bench assumes 100 fF of comparator input, while the first-cut device showed 51 to 230 fF and the present inputs are four times larger.
 - The comparator offset is 0.52 mV sigma over 16 instances at tt only. No mismatch run was made at the other corners, and the whole-circuit mismatch run has not been repeated with the larger comparator.
 - The unit current varies by 3.6% sigma under mismatch. Larger PMOS mirror devices would help but lower the servo's phase margin, and we have not tried them.
-- The start-up figures above were taken with a 16-unit master at 4.9 uA, whose 250 ns time constant on the DACs' 8 pF was too slow for the search. The master now has 128 units fed eight copies of the reference current, and the start-up bench settles 43 ns after a 1 us ramp at tt (`signoff sim signoff/woomix.toml startup --corner tt`).
+- The start-up figures above were taken with a 16-unit master at 4.9 uA, whose 250 ns time constant on the DACs' 8 pF was too slow for the search. The master now has 256 units fed sixteen copies of the reference current, whose last approach has a time constant of 35 ns at ss_hot (53 ns with 128 units), and the startup bench judges every bias node against its operating point (`doc/tia_notes.md` and the design notes, "Start-up with the reference current").
 - The whole-circuit start-up deck was run at tt and ss_cold only.

@@ -666,3 +666,55 @@ replica carries only about 0.1 uA through its resistor, and vcn sits within 50 m
 if_settle_ns of 137 and 142 ns at ss_hot and ss_cold come from a swing of the IF difference of up to
 8 mV while the common mode settles in the running record. The system bench releases reset at 160 ns
 and the first strobe comes at least 60 ns later, after the IF has settled.
+
+## Start-up with the reference current
+
+The startup bench now holds every node to a target and to a still end, not only to its own last few
+nanoseconds, and it has a third case in which the reference current arrives 200 ns after the supply.
+The bias nodes (vbn, vbrf, vbpair, vbdac) are judged against an operating point of the same deck with the
+LO idle, which matched their running steady state within 0.1 mV; vsum and vocm against their divider ratios
+of vdd; the summing nodes against vsum; the IF common mode against vocm; and each differential IF against
+its own mean over the last 100 ns, within one DAC step. A final value more than 20 mV off target fails, as
+does a drift of more than 2 mV between two 50 ns windows 100 ns apart at the end of a record. The time
+reference of each case is the latest of supply valid, reference current valid and the first LO edge.
+
+**The startup row could not fail.** Until now the reference current was an ideal 10 uA from time zero, so
+the operating point at t = 0 already had the reference diode at its running voltage. Fed as a reference on
+the same supply arrives (a current that ramps up with the supply, 10 Mohm across it), the old circuit failed
+the new checks at every corner that was run. vbdac still drifted 22 mV in 100 ns at the end of the running
+case at tt, 78 mV at ss_hot and 74 mV at ss_cold, where it also ended 26 mV below its target, and the summing
+nodes drifted about 12 mV in 100 ns at ss_hot. The late-reference case failed badly at tt and ss_hot. The
+causes were three slow parts in a row. The 10 uA reference diode had to charge about 3 pF of TIA mirror
+gates on vbn, which took 120 to 150 ns after the current arrived. The DAC reference servo's 0.5 pF
+compensation gave it a tail of about 45 ns. The 128-unit DAC master then approached its final vbdac with a
+53 ns time constant at ss_hot, and the vbdac charger (1/0.5) let go about 100 mV short at 1.7 V. The fix
+gives vbn its own diode at 80 uA, halves the servo's compensation (margins 64.6 to 70.5 degrees), doubles
+the master and its feed at the same unit current (35 ns), and makes the charger 4/0.5
+(`doc/dac_comparator_bias_notes.md`). The bias block draws 140 uA more.
+
+**Servo tail after a late LO at ff_hot.** With the 6 pF integrator the summing nodes still moved 3 mV in
+100 ns at 300 ns after a late LO start at ff_hot. With 4 pF they settle within 75 ns, and the servo keeps
+52.7 to 68.2 degrees of margin over the corners (a 3 pF trial gave about 41 degrees at tt).
+
+The records are 400 ns (running), 500 ns (late LO) and 600 ns (late reference). Cut short at 350, 450 and
+550 ns, ss_cold failed on the summing nodes, because the bias restarts when the reference arrives and the
+servo then recovers from the power-up clamp in 130 to 210 ns. The figures below are from `signoff sim
+signoff/woomix.toml startup --corner CORNER --samples 0 -j 1`, each run taking 12 to 15 minutes on a
+shared machine.
+
+| Corner | settle_ns | Slowest node | if_settle_ns | Release after the reference | Worst end drift | Farthest from target |
+|---|---|---|---|---|---|---|
+| tt | 148.3 | sum_ip, running | 102.2 | 42.2 ns | 0.09 mV, vbdac | 5.9 mV, vocm |
+| ss_hot | 176.5 | sum_qp, late reference | 121.5 | 61.5 ns | 0.96 mV, sum_qn | 5.6 mV, IF common mode |
+| ss_cold | 211.2 | sum_qp, late reference | 124.7 | 64.7 ns | 1.69 mV, sum_qn | 3.7 mV, sum_qn |
+| ff_hot | 130.9 | sum_ip, running | 69.2 | 9.2 ns | 0.03 mV, vbdac | 11.5 mV, IF common mode |
+
+The release of reset is needed at most 65 ns after the reference, so the rule of 120 ns after the latest of
+supply valid, reference current valid and LO running keeps its margin. The tightest figure is the late-LO
+drift at ss_cold, 1.69 mV against 2 mV. At ff_hot the OTA's common-mode loop leaves the IF 11.5 mV below
+vocm, a static error that the tia bench showed before these changes and that the 20 mV target tolerance
+allows. With these changes the system bench at tt gave 20.84 dB, a residual of 1.55 mV and 12.76 mW
+(`signoff sim signoff/woomix.toml system --corner tt --samples 0`).
+
+Scratch runs of a deck that signoff wrote must set `ngbehavior=hsa` in a `.spiceinit`, as signoff does.
+Without it vbrf moved by 8 mV and the IF common mode by about 12 mV.
