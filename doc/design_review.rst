@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any design work by reading and hand calculation, and a second set of
 cases came later from another reading of the plan. Each finding below names the case that fails, how
 bad it is, what was done about it, and the bench, test or run that shows the result. Figures come from
-the runs named in the last column (schematic, typical corner unless a corner is given).
+the runs named in the last column (schematic, typical corner unless a corner is given). Rows 27 to 39
+come from a review of the drawn core, by reading every circuit and bench and running the whole check on
+clean clones, and rows 40 and 41 from drawing the core.
 
 .. list-table::
    :header-rows: 1
@@ -239,6 +241,102 @@ there, on the schematic.
      - characterization and noise bench trials in the design notes; the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: compression 0.08 to
        0.16 dB over the four corners.
    * - 27
+     - A clean clone under a folder whose name has capitals. ngspice lowers the case of the SAR's path on
+       the d_cosim ``.model`` line, the SAR does not load, the codes sit at 000000, done never rises, and
+       ivlng can deadlock, so every system, inject and startup figure would be void.
+     - serious
+     - ``benches/cal_logic.inc`` loads the SAR by its bare name from the run folder and copies it there from
+       its own ``.control`` block, and a missing file stops the run. The co-simulation test runs from a
+       copy of the project under a folder with capitals and stops ngspice at the first load error.
+     - ``tests/test_cal_cosim.py`` (3 passed, and 3 failed in 1.8 s on the old include); ``make system``
+       from a copy under ``/tmp/CapsCheck/Woomix``: 20.84 dB, residual 1.54 mV; the ``signoff run`` of ``.ci/run`` on a clean clone of befa5f4 under a folder with capitals: system and inject
+       benches below.
+   * - 28
+     - The startup row cannot fail: a node that never leaves its band reads 0 ns, and final values are
+       the last 30 to 38 ns of short records, so a stuck bias node or a slow tail passes.
+     - serious
+     - Every final value is judged against its target (divider ratios, the deck's own operating point,
+       vsum, vocm, the IF's last 100 ns within one DAC step) with a 20 mV tolerance, and a drift of more
+       than 2 mV in 100 ns at the end of a record fails. The judged circuit failed that at every corner
+       run, so vbn got its own diode and the DAC reference and master were made faster (design notes,
+       "Start-up with the reference current").
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of befa5f4 under a folder with capitals: startup 148, 176, 211 and 131 ns at tt, ss_hot, ss_cold and ff_hot, worst end drift 1.69 mV
+       in 100 ns (ss_cold); pytest cases with a node stuck at zero, a node on a clamp and a slow tail.
+   * - 29
+     - The bias block's reference servo is a feedback amplifier whose stability no bench shows.
+     - serious
+     - The tia bench breaks it at the pair gate on R_ref (``vbreak_ref``) with a voltage and a current
+       injection and prints ``pm_bias_deg`` for the row ``bias_stability``.
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of befa5f4 under a folder with capitals: 64.6 to 70.5 degrees, crossover 6.0 to 8.9 MHz; with the compensation cut to 3 by 3 um in a
+       scratch copy of the earlier design the tt margin fell from 79.7 to 46.1 degrees.
+   * - 30
+     - ``ibias`` is an ideal 10 uA from t = 0 in the system, inject and startup benches, before the
+       supply exists, and the reset rule names only supply valid and LO running.
+     - minor
+     - The reference current ramps up with the supply with 10 Mohm across it, the startup bench also
+       starts it 200 ns late, and the reset rule names reference current valid. Fed so, the old bias
+       block took 120 to 150 ns to charge vbn (row 28).
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of befa5f4 under a folder with capitals: startup late-reference case (release needed 9 to 65 ns after the reference, against the
+       rule's 120 ns); system bench residual 1.02 to 1.82 mV at the four corners.
+   * - 31
+     - The inject bench injects about 25 mV at the IF, so either sign is shown only in the middle of the
+       DAC range.
+     - minor
+     - 20 uA into one summing node of each path, read at mid code just ahead of the first decision, and
+       the final codes printed.
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of befa5f4 under a folder with capitals: -52.7 mV to codes 54 and 9 with 2.06 mV left, +49.9 mV to codes 10 and 53 with 1.58 mV.
+   * - 32
+     - The NF misses at tt too on the extracted core, while gain, compression, IIP3 and power leave room.
+     - serious
+     - Left to the noise work, which trades that room for noise (balun step-up on G_emf, transconductor
+       width, pair and bleeder flicker).
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of befa5f4 under a folder with capitals: 20.73 dB at tt and 24.11 dB at ss_hot, pending in ``signoff/pending``.
+   * - 33
+     - The frozen-phase average counts flicker as if the LO sidebands carried it, which makes the estimate
+       pessimistic and overweights the pairs' flicker in the breakdown.
+     - minor
+     - Left to the noise work: a flicker-coherent figure beside the row's estimate, which stays as specified.
+     - not built yet.
+   * - 34
+     - I/Q phase under mismatch is run at tt only, where the systematic error is smallest.
+     - serious
+     - Left to the noise work: eight samples at the corner with the largest systematic error as a recorded
+       design run.
+     - not run yet; the ``signoff run`` of ``.ci/run`` on a clean clone of befa5f4 under a folder with capitals: 0.19 to 2.48 degrees over the eight tt samples, 0.35 to 1.26 degrees at the four
+       corners without mismatch.
+   * - 35
+     - A compression run at a band edge divides the IF by leakage, because the post step measures fixed
+       tones (70.7 dB at 2.402 GHz).
+     - minor
+     - Each deck prints its RF and LO frequencies and source EMF beside its record, the post step measures
+       those tones, and it fails when the RF tone at the port is below a quarter of the EMF.
+     - pytest cases at both band edges, at 11 MHz IF, with the tone absent and with missing or garbled tone
+       files; ``signoff sim signoff/woomix.toml compression --corner tt --at frf=2.402e9 --at flo=1.196e9``
+       before the start-up changes: 21.06 dB, gain change 0.10 dB.
+   * - 36
+     - The balun step-up was budgeted on the port-referred gain, not on G_emf, which the NF uses.
+     - serious
+     - Left to the noise work (balun bench to print G_emf and S11, retuned at each termination).
+     - not built yet.
+   * - 37
+     - The gate-swing lever is spent and width is dear in power.
+     - serious
+     - Left to the noise work (width near 1.5 times, step-up for ss_hot).
+     - not built yet.
+   * - 38
+     - The residual offset budget exceeds 8 mV once the IF noise is counted, and no bench shows it.
+     - serious
+     - Left to the noise work (half-LSB DAC offset or a smaller R_f, budget from the noise bench's N_dev).
+     - not built yet; the noiseless residual is 0.60 to 2.21 mV over the eight samples in the ``signoff run`` of ``.ci/run`` on a clean clone of befa5f4 under a folder with capitals.
+   * - 39
+     - Judged against their targets, the startup records show the summing-node servo's tail (12 mV in
+       100 ns at ss_hot), and longer records would cost about 20 core-minutes.
+     - minor
+     - The servo integrator is 4 pF instead of 6 pF (52.7 to 68.2 degrees of servo margin), and the bias
+       block settles faster (row 28). The records are 400, 500 and 600 ns, the shortest that pass at
+       ss_cold.
+     - the ``signoff run`` of ``.ci/run`` on a clean clone of befa5f4 under a folder with capitals: worst end drift 0.03 to 1.69 mV in 100 ns; the startup bench took 54 core-minutes there.
+   * - 40
      - The drawn core loses gain and quadrature to its own wiring: the slew-limited last inverters
        see about 30% more load, and coupling between I and Q gate, LO and bias wires skews the LO
        edges of one path against the other.
@@ -250,7 +348,7 @@ there, on the schematic.
      - ``signoff run signoff/woomix.toml`` on the extracted core (compression, system and noise
        benches at the four corners, system bench over 8 seeds); the phase error steps of the design
        notes are ``signoff sim signoff/woomix.toml system --corner tt``.
-   * - 28
+   * - 41
      - A pair drain left off its summing strap while drawing floats half of that pair, so one side of
        the path converts less and the IF offset moves.
      - serious
