@@ -18,7 +18,7 @@ transimpedance amplifier, and a SAR loop trims the IF offset of both paths after
 The mixer core is drawn (`layout/mixer_core.py`) and every bench simulates its extracted netlist; the
 other blocks are schematics with estimated wire loads. All figures below come from the two `signoff
 run`s inside `bash .ci/run` on a clean clone of commit befa5f4 under a folder with capitals (2727 s on 8
-cores, about 285 core-minutes of simulation, the longest run inject at 18.9 minutes), unless the row says
+cores, about 280 core-minutes of simulation, the longest run inject at 18.9 minutes), unless the row says
 otherwise: `signoff/woomix.toml` (verdict SIGNOFF OPEN) and `signoff/mixer_core.toml` (SIGNOFF PASS).
 `signoff sim` runs one bench. The commits after befa5f4 change only documents.
 
@@ -69,7 +69,7 @@ CI, `make crossed`, lowest gain 14.0 dB at ss, 1.7 V, 85 C with low passives) ar
 before the core was drawn and before the start-up changes of the bias block and TIA servo.
 
 The benches take about twice as long on this machine as in the run of 360dbdc quoted before (1290 s and
-about 124 core-minutes). The whole check now takes 2727 s and about 285 core-minutes, over the budget of
+about 124 core-minutes). The whole check now takes 2727 s and about 280 core-minutes, over the budget of
 30 minutes and about 180 core-minutes; `signoff/pending` lists it.
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise bench averages

@@ -489,16 +489,16 @@ unchanged pairs then set a lower x.
 
 ## Simulation time
 
-The clean CI run of befa5f4 (under a folder with capitals) took 2727 s on 8 cores and about 285
+The clean CI run of befa5f4 (under a folder with capitals) took 2727 s on 8 cores and about 280
 core-minutes of simulation: system 147 core-minutes over its 12 runs (12.2 minutes each), startup 54,
-mixer_core's compression 28 and woomix's compression 28, inject 19 (the longest run), noise 6, the flow 2.5.
+woomix's compression 28 and mixer_core's compression 22, inject 19 (the longest run), noise 6, the flow 2.5.
 That is over the budget of 30 minutes and about 180 core-minutes, and it is listed in `signoff/pending`.
 Most of it is the machine. The compression bench at tt took 400 s for the design of 38cfd55 and 400 s for
 the present design, run side by side on an otherwise idle machine (`signoff sim signoff/woomix.toml
 compression --corner tt --samples 0` in two clean clones), against 3.6 minutes in the earlier session, so
-every transient bench runs about 1.85 times longer here. The rest is the startup bench's third record and
-longer records (about 29 core-minutes more at this machine's speed). The benches in `signoff/woomix.toml`
-now start longest first, because in that run inject and startup started 26 to 31 minutes in and set the
+every transient bench runs about 1.85 times longer here. The startup bench's third record and longer
+records add about 21 core-minutes at this speed and the flow 2.5, and the rest is the slowdown of eight
+runs at once against two. The benches in `signoff/woomix.toml` now start longest first, because in that run inject and startup started 26 to 31 minutes in and set the
 end of the run.
 
 With the core drawn and extracted, the clean CI run of e0c5092 took 1540 s on 8 cores, and its run
