@@ -95,7 +95,7 @@ On a fresh machine, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make system` | the main job: the whole circuit at typical (supply ramp, offset search, 2.44 GHz tone), about 6 min on an idle machine |
+| `make system` | the main job: the whole circuit at typical (supply ramp, offset search, 2.44 GHz tone); 13.9 min on this machine from a clone under a folder with capitals, with other runs beside it and the layout rebuilt first |
 | `make test` | the Python tests of the measurement code, the SAR's benches and flow parsing, and the SAR in co-simulation |
 | `make sar` | the SAR's self-checking bench and reset test in Icarus (`benches/sar.py`), seconds |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130hd at its slow and fast corners (`benches/flow.py`, work folder `build/flow`), about 3 min on one thread |
