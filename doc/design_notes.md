@@ -498,8 +498,11 @@ the present design, run side by side on an otherwise idle machine (`signoff sim 
 compression --corner tt --samples 0` in two clean clones), against 3.6 minutes in the earlier session, so
 every transient bench runs about 1.85 times longer here. The startup bench's third record and longer
 records add about 21 core-minutes at this speed and the flow 2.5, and the rest is the slowdown of eight
-runs at once against two. The benches in `signoff/woomix.toml` now start longest first, because in that run inject and startup started 26 to 31 minutes in and set the
-end of the run.
+runs at once against two. In that run inject and startup started 26 to 31 minutes in and set the end
+of the run. Listing them first among the `[[bench]]` entries did not move them: a second run of that
+order still started the system and compression benches first, so signoff appears to start benches in the
+order of the rows of the locked limits file, where inject and startup come late. The entries were put
+back in their earlier order.
 
 With the core drawn and extracted, the clean CI run of e0c5092 took 1540 s on 8 cores, and its run
 folders add up to about 146 core-minutes, the longest run inject at 10.0 minutes. That includes the
