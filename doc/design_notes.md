@@ -502,7 +502,8 @@ runs at once against two. In that run inject and startup started 26 to 31 minute
 of the run. Listing them first among the `[[bench]]` entries did not move them: a second run of that
 order still started the system and compression benches first, so signoff appears to start benches in the
 order of the rows of the locked limits file, where inject and startup come late. The entries were put
-back in their earlier order.
+back in their earlier order. That second run (a clean clone of 1801215) took 3662 s, with every figure of values.csv
+equal to the first.
 
 With the core drawn and extracted, the clean CI run of e0c5092 took 1540 s on 8 cores, and its run
 folders add up to about 146 core-minutes, the longest run inject at 10.0 minutes. That includes the
