@@ -69,30 +69,39 @@ Tones = namedtuple("Tones", "f_rf f_lo f_if emf")
 PORT_TONE_SHARE = 0.25
 
 
-def read_tones(record):
-    """RF and half-rate LO frequencies and the source EMF that a deck printed beside its record."""
-    path = Path(record).with_suffix(".tone")
+def read_printed(path, names):
+    """Finite values that a deck printed as name = value lines, each of names exactly once."""
+    path = Path(path)
     if not path.is_file():
         raise PostError(f"{path}: no such file")
 
     values = {}
     for line in path.read_text().splitlines():
-        name, equals, value = line.partition("=")
-        name = name.strip()
         if not line.strip():
             continue
-        if not equals or name not in ("frf", "flo", "vemf") or name in values:
+        name, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or name not in names or name in values:
             raise PostError(f"{path}: unexpected line {line!r}")
         try:
             values[name] = float(value)
         except ValueError:
             raise PostError(f"{path}: unreadable value in {line!r}") from None
-        if not (np.isfinite(values[name]) and values[name] > 0):
-            raise PostError(f"{path}: {name} must be positive, got {value.strip()}")
+        if not np.isfinite(values[name]):
+            raise PostError(f"{path}: {name} is not finite")
 
-    missing = [name for name in ("frf", "flo", "vemf") if name not in values]
+    missing = [name for name in names if name not in values]
     if missing:
         raise PostError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def read_tones(record):
+    """RF and half-rate LO frequencies and the source EMF that a deck printed beside its record."""
+    path = Path(record).with_suffix(".tone")
+    values = read_printed(path, ("frf", "flo", "vemf"))
+    for name, value in values.items():
+        if not value > 0:
+            raise PostError(f"{path}: {name} must be positive, got {value:g}")
     f_if = abs(values["frf"] - 2 * values["flo"])
     if f_if < 1e-6 * values["frf"]:
         raise PostError(f"{path}: the RF tone lands on the doubled LO, so there is no IF")
@@ -129,13 +138,10 @@ LO_PERIOD = 1 / 1.215e9
 
 def window_mean(t, v, start, length):
     """Mean of v over [start, start + length], linear between samples."""
-    if start < t[0] or start + length > t[-1]:
-        raise PostError(f"window {start:g} to {start + length:g} s lies outside the record")
-    inside = (t > start) & (t < start + length)
-    edges = np.interp([start, start + length], t, v)
-    times = np.concatenate([[start], t[inside], [start + length]])
-    values = np.concatenate([[edges[0]], v[inside], [edges[1]]])
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / length)
+    try:
+        return measure.window_average(t, v, start, start + length)
+    except measure.MeasureError as error:
+        raise PostError(str(error)) from None
 
 
 def first_cycle_drift_mv(table):
@@ -256,27 +262,8 @@ def lo_average(t, v):
 
 
 def read_operating_point(path):
-    """Bias node voltages that the startup deck prints from its operating point, as name = value lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path}: no such file")
-    values = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        name, equals, value = (part.strip() for part in line.partition("="))
-        if not equals or name not in STARTUP_BIAS or name in values:
-            raise PostError(f"{path}: unexpected line {line!r}")
-        try:
-            values[name] = float(value)
-        except ValueError:
-            raise PostError(f"{path}: unreadable value in {line!r}") from None
-        if not np.isfinite(values[name]):
-            raise PostError(f"{path}: {name} is not finite")
-    missing = [name for name in STARTUP_BIAS if name not in values]
-    if missing:
-        raise PostError(f"{path}: no {', '.join(missing)}")
-    return values
+    """Bias node voltages that the startup deck prints from its operating point."""
+    return read_printed(path, STARTUP_BIAS)
 
 
 def valid_time(t, v, share=0.99):
