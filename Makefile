@@ -5,7 +5,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CORNER ?= tt
 
-.PHONY: setup all rtl synth layout floorplan test signoff check system sar flow rf_during_search characterize plots crossed pending clean
+.PHONY: setup all rtl synth layout floorplan test signoff check system model sar flow rf_during_search two_tone datasheet_runs datasheet_plots characterize plots crossed pending clean
 
 all: rtl synth layout
 
@@ -55,6 +55,10 @@ check: setup all test signoff pending
 system: setup rtl layout
 	signoff sim signoff/woomix.toml system --corner $(CORNER) --samples 0
 
+# the model bench alone at one corner: block runs, parameter fit, baseband model, one whole-circuit gain run
+model: setup rtl layout
+	signoff sim signoff/woomix.toml model --corner $(CORNER) --samples 0
+
 # the SAR's self-checking bench and reset test in Icarus
 sar:
 	$(PYTHON) benches/sar.py
@@ -82,6 +86,40 @@ rf_during_search: setup rtl layout
 	        echo "search tone at $$level dBm: no residual offset, see build/rf_during_search_$$level/spec"; status=1; \
 	    fi; \
 	done; exit $$status
+
+# Two tones at the port giving 10 and 11 MHz IF, -25 and -20 dBm each, at tt (design run, outside
+# CI). No row judges the bench, so only a run whose post step printed no IIP3 fails.
+two_tone: setup rtl layout
+	-signoff sim benches/design_runs.toml two_tone --corner tt --samples 0 --at prf_dbm=-25,-20 -j 2 --out build/two_tone
+	@status=0; for level in -25.0 -20.0; do \
+	    run=build/two_tone/spec/two_tone/tt_prf_dbm_$$level; \
+	    if grep -Eq '^iip3_dbm = -?[0-9.]+(e[-+]?[0-9]+)?$$' $$run/post.log 2>/dev/null; then \
+	        echo "two tones at $$level dBm each:"; grep -E '^[a-z0-9_]+ = ' $$run/post.log | sed 's/^/    /'; \
+	    else \
+	        echo "two tones at $$level dBm each: no IIP3, see $$run"; status=1; \
+	    fi; \
+	done; exit $$status
+
+# Design runs of the datasheet, outside CI: the compression bench at both band edges with the LO
+# moved with them, at tt and ss_hot, and the noise bench at the corners that CI leaves out. signoff
+# sim exits 1 when a figure misses its row (the noise figure at ff_hot), which is a result here, so
+# only a run that left no figures fails.
+DESIGN_RUNS = edge_low edge_high noise_extremes
+datasheet_runs: setup rtl layout
+	-signoff sim signoff/woomix.toml compression --corner tt,ss_hot --samples 0 -j 2 \
+	    --at frf=2.402e9 --at flo=1.196e9 --out build/design/edge_low
+	-signoff sim signoff/woomix.toml compression --corner tt,ss_hot --samples 0 -j 2 \
+	    --at frf=2.480e9 --at flo=1.235e9 --out build/design/edge_high
+	-signoff sim signoff/woomix.toml noise --corner ss_cold,ff_hot --samples 0 -j 2 --out build/design/noise_extremes
+	@status=0; for run in $(DESIGN_RUNS); do \
+	    rows=$$(tail -n +2 build/design/$$run/spec/values.csv 2>/dev/null | wc -l); \
+	    echo "$$run: $$rows figures in build/design/$$run/spec/values.csv"; \
+	    [ "$$rows" -gt 0 ] || status=1; \
+	done; exit $$status
+
+# doc/figures/ datasheet figures from the sign-off run and the design runs outside CI
+datasheet_plots:
+	$(PYTHON) -m woomix.plots datasheet build/signoff/woomix --design $(addprefix build/design/,$(DESIGN_RUNS))
 
 characterize: layout
 	$(PYTHON) -m woomix.characterize $(CORNER)

@@ -138,6 +138,8 @@ let logic_high = v(vdd)
 set logic_high = "$&logic_high"
 let mid = v(if_p) - v(if_n)
 set mid = "$&mid"
+let offset_mid_mv = 1000*mid
+echo "offset_mid_mv = $&offset_mid_mv"
 alter @vd5[dc] = 0
 op
 let low = v(if_p) - v(if_n)
@@ -172,6 +174,13 @@ ac dec 40 1k 10g
 alter @isig_p[acmag] = 0
 alter @isig_n[acmag] = 0
 let zt_db = db(v(if_p) - v(if_n))
+
+* transimpedance record for the model bench
+let zt_re = real(v(if_p) - v(if_n))
+let zt_im = imag(v(if_p) - v(if_n))
+set wr_singlescale
+set wr_vecnames
+wrdata tia_zt.txt zt_re zt_im
 let zt_edge = zt_db[0] - 3
 let f_mhz = real(frequency)/1e6
 meas ac bw_mhz find f_mhz when zt_db = zt_edge fall=1

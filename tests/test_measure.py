@@ -179,13 +179,14 @@ def test_dbm_of_a_sine_in_50_ohm():
     assert measure.dbm(np.sqrt(0.1)) == pytest.approx(0.0, abs=1e-9)
 
 
+@pytest.mark.parametrize("f1, f2, stop", [(10e6, 11e6, 2e-6), (10.3e6, 11.2e6, 1.37e-6)])
 @pytest.mark.parametrize("a3", [-0.5, 0.5, -0.05])
-def test_two_tone_iip3_of_a_cubic(a3):
+def test_two_tone_iip3_of_a_cubic(a3, f1, f2, stop):
     amplitude = iip3_amplitude(a3) / 30
-    t = uneven_time(2e-6, 0.2e-9)
-    x = cosine(t, amplitude, 10e6) + cosine(t, amplitude, 11e6, 30.0)
+    t = uneven_time(stop, 0.2e-9)
+    x = cosine(t, amplitude, f1) + cosine(t, amplitude, f2, 30.0)
 
-    result = measure.two_tone_iip3_dbm(t, cubic(x, a3), 10e6, 11e6, measure.dbm(amplitude))
+    result = measure.two_tone_iip3_dbm(t, cubic(x, a3), f1, f2, measure.dbm(amplitude))
 
     # exact for the tones given, then the small-signal intercept within the fundamental's own compression
     fundamental = A1 * amplitude + 9 / 4 * a3 * amplitude**3
@@ -194,12 +195,33 @@ def test_two_tone_iip3_of_a_cubic(a3):
     assert result == pytest.approx(measure.dbm(iip3_amplitude(a3)), abs=0.02)
 
 
-def test_two_tone_rejects_tones_off_the_spacing_grid():
+def test_two_tone_rejects_bad_records():
     t = uneven_time(2e-6, 1e-9)
-    with pytest.raises(MeasureError, match="multiple"):
-        measure.two_tone_iip3_dbm(t, np.sin(t), 10.3e6, 11e6, -30.0)
+    x = cosine(t, 0.1, 10e6) + cosine(t, 0.1, 11e6)
     with pytest.raises(MeasureError, match="order"):
-        measure.two_tone_iip3_dbm(t, np.sin(t), 11e6, 10e6, -30.0)
+        measure.two_tone_iip3_dbm(t, cubic(x, -0.5), 11e6, 10e6, -30.0)
+
+    # shorter than one period of the 1 MHz spacing
+    with pytest.raises(MeasureError, match="no whole period"):
+        measure.two_tone_iip3_dbm(t[t < 0.9e-6], cubic(x, -0.5)[t < 0.9e-6], 10e6, 11e6, -30.0)
+
+    # 10.1 and 15.1 MHz put 2f1-f2 100 kHz from f2-f1, which 2 us cannot resolve
+    x = cosine(t, 0.1, 10.1e6) + cosine(t, 0.1, 15.1e6)
+    with pytest.raises(MeasureError, match="resolve"):
+        measure.two_tone_iip3_dbm(t, cubic(x, -0.5), 10.1e6, 15.1e6, -30.0)
+
+    # at f1 = 2 (f2 - f1) each IM3 product lies on a second-order one
+    x = cosine(t, 0.1, 10e6) + cosine(t, 0.1, 15e6)
+    with pytest.raises(MeasureError, match="falls on"):
+        measure.two_tone_iip3_dbm(t, cubic(x, -0.5), 10e6, 15e6, -30.0)
+
+    # a linear output has no IM3, and a silent one no fundamental
+    t = np.linspace(0.0, 2e-6, 20001)
+    x = cosine(t, 0.1, 10e6) + cosine(t, 0.1, 11e6)
+    with pytest.raises(MeasureError, match="no component at 9e"):
+        measure.two_tone_iip3_dbm(t, A1 * x, 10e6, 11e6, -30.0)
+    with pytest.raises(MeasureError, match="no component at 1e"):
+        measure.two_tone_iip3_dbm(t, 0 * x, 10e6, 11e6, -30.0)
 
 
 @pytest.mark.parametrize("a3", [-0.5, 0.2])

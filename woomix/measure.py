@@ -121,30 +121,89 @@ def iip3_dbm(pin_dbm, p_fund_dbm, p_im3_dbm):
     return float(pin_dbm + (p_fund_dbm - p_im3_dbm) / 2.0)
 
 
+# The least-squares grid is capped well below tone's, because each of its points carries a row of the basis
+LEAST_SQUARES_POINTS = 1 << 18
+
+
+def sinusoids(t, v, frequencies, start, length):
+    """Mean and phasors at the given frequencies by a least-squares fit over [start, start + length].
+
+    A phasor is the complex peak amplitude of a cosine at absolute time. The record is resampled
+    linearly onto a uniform grid at least as fine as its own steps, so a uniform record whose window
+    starts on a sample is fitted on its own samples. The frequencies must be distinct and positive.
+    """
+    t, v = check_waveform(t, v)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or not frequencies.size or not np.all(frequencies > 0):
+        raise MeasureError(f"frequencies must be positive, got {frequencies.tolist()}")
+
+    inside = (t >= start) & (t <= start + length)
+    step = np.median(np.diff(t[inside])) if np.count_nonzero(inside) > 1 else np.median(np.diff(t))
+    points = max(int(np.ceil(length / step - 1e-6)), int(np.ceil(16 * frequencies.max() * length)))
+    points = min(points, LEAST_SQUARES_POINTS)
+    if points < 4 * frequencies.size + 2 or points < 4 * frequencies.max() * length:
+        raise MeasureError(
+            f"a window of {length:.4g} s cannot hold {frequencies.size} tones up to {frequencies.max():.6g} Hz"
+        )
+
+    grid = start + length * np.arange(points) / points
+    angles = 2 * np.pi * np.outer(grid, frequencies)
+    basis = np.hstack([np.ones((points, 1)), np.cos(angles), np.sin(angles)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, np.interp(grid, t, v), rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasureError("the fitted tones cannot be told apart in the window")
+
+    # v = mean + sum(c cos + s sin), and c cos + s sin = Re((c - js) exp(j 2 pi f t))
+    count = frequencies.size
+    return float(coefficients[0]), coefficients[1:count + 1] - 1j * coefficients[count + 1:]
+
+
 def two_tone_iip3_dbm(t, v_out, f1, f2, pin_dbm, start=None, periods=None):
     """IIP3 from an output with tones at f1 and f2 of pin_dbm each.
 
-    Fundamentals and the IM3 products at 2f1-f2 and 2f2-f1 are averaged in dB. Both tones must be
-    whole multiples of the spacing f2 - f1, so that one window of whole spacing periods holds whole
-    periods of all four components.
+    The window holds whole periods of the spacing f2 - f1, the last ones of the record unless start
+    is given. The mean and every product up to third order are fitted over it together, so the result
+    is exact for a cubic whether or not the tones are whole multiples of the spacing. Fundamentals and
+    the IM3 products at 2f1-f2 and 2f2-f1 are averaged in dB.
+
+    The window must hold at least one period of the smallest difference between two fitted
+    frequencies, which is the spacing unless f1 lies near twice the spacing. At exactly twice the
+    spacing each IM3 product falls on a second-order one, and the record fails. A product below 1e-9
+    of the fundamentals, under the numerical floor of the fit, counts as absent and fails too.
     """
     if not 0 < f1 < f2 < 2 * f1:
         raise MeasureError(f"two-tone frequencies out of order: {f1} and {f2}")
     spacing = f2 - f1
-    if abs(f1 / spacing - round(f1 / spacing)) > 1e-6:
-        raise MeasureError(f"{f1} Hz is not a whole multiple of the tone spacing {spacing} Hz")
     t, v_out = check_waveform(t, v_out)
     start, length = window(t, spacing, start, periods)
-    periods = int(round(length * spacing))
 
-    def level(f):
-        amplitude, _ = tone(t, v_out, f, start, int(round(periods * f / spacing)))
-        if amplitude <= 0:
+    # products up to third order, those that coincide taken once
+    measured = (f1, f2, 2 * f1 - f2, 2 * f2 - f1)
+    others = (f2 - f1, 2 * f1, 2 * f2, f1 + f2, 3 * f1, 3 * f2, 2 * f1 + f2, 2 * f2 + f1)
+    same = 1e-6 / length
+    for f in measured:
+        if any(abs(f - other) < same for other in others):
+            raise MeasureError(f"the product at {f:.6g} Hz falls on another product of {f1:.6g} and {f2:.6g} Hz")
+    frequencies = list(measured)
+    for f in others:
+        if all(abs(f - kept) >= same for kept in frequencies):
+            frequencies.append(f)
+
+    closest = np.min(np.diff(np.sort([0.0] + frequencies)))
+    if closest * length < 1 - 1e-9:
+        raise MeasureError(
+            f"a window of {length:.4g} s does not resolve products {closest:.6g} Hz apart, it needs {1 / closest:.4g} s"
+        )
+
+    _, phasors = sinusoids(t, v_out, frequencies, start, length)
+    levels = np.abs(phasors[:4])
+    floor = 1e-9 * max(levels[:2])
+    for f, level in zip(measured, levels):
+        if not level > floor:
             raise MeasureError(f"no component at {f:.6g} Hz")
-        return db20(amplitude)
 
-    fund = (level(f1) + level(f2)) / 2.0
-    im3 = (level(2 * f1 - f2) + level(2 * f2 - f1)) / 2.0
+    fund = (db20(levels[0]) + db20(levels[1])) / 2.0
+    im3 = (db20(levels[2]) + db20(levels[3])) / 2.0
     return iip3_dbm(pin_dbm, fund, im3)
 
 

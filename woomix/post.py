@@ -218,6 +218,68 @@ def compression(start=None):
     }
 
 
+def read_two_tones(record):
+    """Both RF frequencies, the half-rate LO and the EMF of each tone, ordered by IF."""
+    path = Path(record).with_suffix(".tone")
+    values = read_printed(path, ("frf", "frf2", "flo", "vemf"))
+    for name, value in values.items():
+        if not value > 0:
+            raise PostError(f"{path}: {name} must be positive, got {value:g}")
+
+    f_rf = sorted((values["frf"], values["frf2"]), key=lambda f: abs(f - 2 * values["flo"]))
+    f_if = [abs(f - 2 * values["flo"]) for f in f_rf]
+    if f_if[0] < 1e-6 * f_rf[0]:
+        raise PostError(f"{path}: an RF tone lands on the doubled LO, so there is no IF")
+    if f_if[1] - f_if[0] < 1e-6 * f_if[1]:
+        raise PostError(f"{path}: both tones give the same IF of {f_if[0] / 1e6:.6g} MHz")
+    return f_rf, f_if, values["vemf"]
+
+
+def two_tone(start=None):
+    """IIP3 of both paths from two port tones, over whole periods of their spacing at the record's end."""
+    record = run_folder() / "two_tone.txt"
+    f_rf, f_if, emf = read_two_tones(record)
+    table = from_time(read_wrdata(record, TONE_COLUMNS), start)
+    t = table["scale"]
+
+    spacing = f_if[1] - f_if[0]
+    periods = int(np.floor((t[-1] - t[0]) * spacing * (1 + 1e-9)))
+    if periods < 1:
+        raise PostError(f"the record holds no whole period of the {spacing / 1e6:.6g} MHz tone spacing")
+    begin = t[-1] - periods / spacing
+
+    def amplitude(v, f):
+        return measure.tone(t, v, f, begin, int(np.floor(periods * f / spacing + 1e-6)))[0]
+
+    # both tones at the port
+    port = [amplitude(table["rf"], f) for f in f_rf]
+    for f, level in zip(f_rf, port):
+        if level < PORT_TONE_SHARE * emf:
+            raise PostError(
+                f"no RF tone at {f / 1e9:.6g} GHz at the port: {1e3 * level:.3g} mV "
+                f"against an EMF of {1e3 * emf:.3g} mV"
+            )
+    pin_dbm = float(np.mean([measure.dbm(level) for level in port]))
+
+    gains, iip3, im3 = {}, {}, {}
+    for path in ("i", "q"):
+        v_if = table[f"if_{path}p"] - table[f"if_{path}n"]
+        gains[path] = float(np.mean([measure.db20(amplitude(v_if, f) / level) for f, level in zip(f_if, port)]))
+        iip3[path] = measure.two_tone_iip3_dbm(t, v_if, f_if[0], f_if[1], pin_dbm, start=begin, periods=periods)
+        # IM3 against the fundamentals, from the intercept's own definition
+        im3[path] = 2.0 * (pin_dbm - iip3[path])
+
+    return {
+        "iip3_dbm": measure.lowest(list(iip3.values())),
+        "iip3_i_dbm": iip3["i"],
+        "iip3_q_dbm": iip3["q"],
+        "im3_dbc": max(im3.values()),
+        "pin_dbm": pin_dbm,
+        "gain_i_db": gains["i"],
+        "gain_q_db": gains["q"],
+    }
+
+
 STARTUP_CASES = ("running", "late_lo", "late_reference")
 STARTUP_BIAS = ("vbn", "vbrf", "vbpair", "vbdac")
 STARTUP_SERVO = ("vbp_i", "vbp_q")
@@ -521,7 +583,7 @@ def noise(start=None):
     return figures
 
 
-BENCHES = {"system": system, "compression": compression, "startup": startup, "noise": noise}
+BENCHES = {"system": system, "compression": compression, "two_tone": two_tone, "startup": startup, "noise": noise}
 
 
 def main(argv=None):
