@@ -9,7 +9,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -108,7 +107,7 @@ def run(corner, device, offset, phase, folder):
     where = folder / f"{device or 'nominal'}_{phase}"
     where.mkdir(parents=True, exist_ok=True)
     (where / "run.sp").write_text(deck(corner, device, offset, phase))
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, capture_output=True, text=True)
+    done = corners.ngspice(where)
     (where / "run.log").write_text(done.stdout + done.stderr)
     found = characterize.parse_output(done.stdout)
     if done.returncode or "isp" not in found:

@@ -1,9 +1,9 @@
 """woomix model bench: block simulations at the corner, the parameter fit, the baseband model and one transistor gain run."""
 
 import json
+import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import baseband, fit  # noqa: E402
-from woomix import measure, post  # noqa: E402
+from woomix import corners, measure, post  # noqa: E402
 
 # library cells come from signoff's netlist, the levels above them from circuits/
 LIBRARY = ("balun", "lo_driver", "mixer_core", "ota", "dac", "comparator", "bias")
@@ -64,7 +64,7 @@ def simulate(folder, name, text):
     """Run one deck in its own folder; any ngspice error fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    done = corners.ngspice(folder)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
@@ -78,9 +78,12 @@ def printed(log, name):
     if len(found) != 1:
         raise BenchError(f"expected one {name} in the log, found {found}")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise BenchError(f"unreadable {name} = {found[0]}") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = {found[0]} is not finite")
+    return value
 
 
 def schedule():

@@ -87,7 +87,7 @@ def test_missing_measure_fails(tmp_path, monkeypatch):
 
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
     monkeypatch.setattr(characterize.corners, "header", lambda corner, root: "* stub\n")
-    monkeypatch.setattr(characterize.subprocess, "run", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(characterize.corners.subprocess, "run", lambda *args, **kwargs: Done())
     with pytest.raises(CharacterizeError, match="measures missing"):
         characterize.run_phase("tt", 0, {}, tmp_path, CORE)
 
@@ -101,7 +101,7 @@ def test_run_phase_simulates_the_extracted_core(tmp_path, monkeypatch):
 
     monkeypatch.setenv("PDK_ROOT", "/nonexistent")
     monkeypatch.setattr(characterize.corners, "header", lambda corner, root: "* stub\n")
-    monkeypatch.setattr(characterize.subprocess, "run", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(characterize.corners.subprocess, "run", lambda *args, **kwargs: Done())
     found = characterize.run_phase("tt", 0, {}, tmp_path, CORE)
 
     deck = (tmp_path / "tt_0" / "run.sp").read_text()
@@ -109,6 +109,7 @@ def test_run_phase_simulates_the_extracted_core(tmp_path, monkeypatch):
     assert "circuits/mixer_core.spice" not in deck
     assert "print @m.xm.x2.msky130_fd_pr__nfet_01v8[vdsat]" in deck
     assert found["vdsat"] == pytest.approx(0.18)
+    assert (tmp_path / "tt_0" / ".spiceinit").read_text() == "set ngbehavior=hsa\n"
 
 
 def test_transconductor_finger_in_extracted_and_schematic_cores():

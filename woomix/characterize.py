@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -101,7 +100,7 @@ def run_phase(corner, phase, params, folder, core, balun=False):
     deck = deck.replace(".control", f".param {extra}\n.control", 1)
     title, body = deck.split("\n", 1)
     (run / "run.sp").write_text(f"{title}\n{header}{body}")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
+    done = corners.ngspice(run)
     (run / "run.log").write_text(done.stdout + done.stderr)
     found = parse_output(done.stdout)
     missing = [name for name in MEASURES + ("vdsat",) if name not in found]

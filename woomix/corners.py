@@ -1,6 +1,7 @@
 """Model headers for the sign-off corners, for decks run outside signoff (characterization, model)."""
 
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -36,6 +37,12 @@ def _section(path, name):
             yield f".include {path.parent / words[1]}"
         elif line.startswith("."):
             yield line
+
+
+def ngspice(folder):
+    """Run folder/run.sp in batch mode with the kit's compatibility mode, as signoff runs every deck."""
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
 
 
 def header(corner, pdk_root):
