@@ -101,15 +101,18 @@ two_tone: setup rtl layout
 	done; exit $$status
 
 # Design runs of the datasheet, outside CI: the compression bench at both band edges with the LO
-# moved with them, at tt and ss_hot, and the noise bench at the corners that CI leaves out. signoff
+# moved with them, at tt and ss_hot, its first tone at -14 and -10 dBm at tt (the whole circuit's
+# large-signal gain), and the noise bench at the corners that CI leaves out. signoff
 # sim exits 1 when a figure misses its row (the noise figure at ff_hot), which is a result here, so
 # only a run that left no figures fails.
-DESIGN_RUNS = edge_low edge_high noise_extremes
+DESIGN_RUNS = edge_low edge_high large_signal noise_extremes
 datasheet_runs: setup rtl layout
 	-signoff sim signoff/woomix.toml compression --corner tt,ss_hot --samples 0 -j 2 \
 	    --at frf=2.402e9 --at flo=1.196e9 --out build/design/edge_low
 	-signoff sim signoff/woomix.toml compression --corner tt,ss_hot --samples 0 -j 2 \
 	    --at frf=2.480e9 --at flo=1.235e9 --out build/design/edge_high
+	-signoff sim signoff/woomix.toml compression --corner tt --samples 0 -j 2 --at prf_dbm=-14,-10 \
+	    --out build/design/large_signal
 	-signoff sim signoff/woomix.toml noise --corner ss_cold,ff_hot --samples 0 -j 2 --out build/design/noise_extremes
 	@status=0; for run in $(DESIGN_RUNS); do \
 	    rows=$$(tail -n +2 build/design/$$run/spec/values.csv 2>/dev/null | wc -l); \

@@ -322,3 +322,25 @@ def test_corner_arguments_still_draw_x_waveform(monkeypatch):
     plots.main(["tt", "ss_hot"])
     plots.main(["x_waveform", "ff_hot"])
     assert calls == [(), (("tt", "ss_hot"),), (("ff_hot",),)]
+
+
+def test_large_signal_design_runs_join_the_if_output_and_leave_the_band_edges(tmp_path, main_folder):
+    write_sweep(main_folder, gain_i=20.0, gain_q=19.5)
+    large = design(tmp_path, "large_signal", [("conversion_gain", "tt prf_dbm=-10.0", 18.9, "dB")])
+    run = large / "spec" / "compression" / "tt_prf_dbm_-10.0"
+    write_run(run)
+    write_record(run / "compression_small.txt", 100e-3, 18.9, 19.0)
+    write_record(run / "compression_large.txt", LARGE, 20.9, 20.4)
+
+    drawn = plots.if_output(main_folder, tmp_path / "if.png", designs=[large], corners=CORNERS)
+
+    added = [point for point in drawn["transistors"] if point["source"] == "compression_design"]
+    assert len(added) == 1
+    assert added[0]["port_dbm"] == pytest.approx(measure.dbm(100e-3), abs=0.01)
+    assert added[0]["gain_db"] == pytest.approx({"i": 18.9, "q": 19.0}, abs=0.01)
+
+    # at the main frequency and another level, it is not a band edge
+    high = design(tmp_path, "edge_high", [("conversion_gain", "tt flo=2e7 frf=5.4e7", 19.2, "dB")])
+    write_compression(high, "tt_flo_2e7_frf_5.4e7", ((20.0, 19.2), (19.9, 19.1)), f_rf=54e6)
+    drawn = plots.band_edges(main_folder, [large, high], tmp_path / "edges.png", LIMITS)
+    assert drawn["gain_db"]["tt"] == pytest.approx({F_RF: 20.6, 54e6: 19.2}, abs=0.01)

@@ -282,8 +282,12 @@ def limit_line(axis, value, text):
 
 
 # figure 1
-def if_output(folder, out, corner="tt"):
-    """Differential IF peak against port power: the model's sweep and the transistor runs at one corner."""
+def if_output(folder, out, corner="tt", designs=(), corners=()):
+    """Differential IF peak against port power: the model's sweep and the transistor runs at one corner.
+
+    Design runs of the compression bench at the same corner and RF frequency whose first tone has
+    another level (make datasheet_runs, --at prf_dbm) add their transistor points.
+    """
     folder = Path(folder)
     compression = folder / "spec" / "compression" / corner
     model = folder / "spec" / "model" / corner
@@ -299,6 +303,12 @@ def if_output(folder, out, corner="tt"):
     model_record = model / "whole" / "model_gain.txt"
     model_start = post_start(model) if (model / "post.log.cmd").is_file() else start
     points.append({"source": "model_gain", **measure_record(model_record, model_start)})
+    for design in designs:
+        for run_at, run in compression_runs(design, corners):
+            measured = measure_record(run / "compression_small.txt", post_start(run))
+            if run_at == corner and measured["f_rf"] == points[0]["f_rf"] \
+                    and abs(measured["available_dbm"] - points[0]["available_dbm"]) > 0.5:
+                points.append({"source": "compression_design", **measured})
 
     cores = {core_netlist(compression)}
     if (model / "cells.spice").is_file():
@@ -317,6 +327,9 @@ def if_output(folder, out, corner="tt"):
             for point in points:
                 # open squares, drawn larger, so that the circles inside them stay visible
                 filled = point["source"].startswith("compression")
+                if point["source"] == "compression_design":
+                    axis.plot(point["port_dbm"], point["if_dbv"][path], "^", markersize=7, color=PATH_COLORS[path])
+                    continue
                 axis.plot(point["port_dbm"], point["if_dbv"][path], "o" if filled else "s",
                           markersize=6 if filled else 11, color=PATH_COLORS[path],
                           markerfacecolor=PATH_COLORS[path] if filled else "none", markeredgewidth=1.4)
@@ -328,6 +341,8 @@ def if_output(folder, out, corner="tt"):
             Line2D([], [], color="0.2", marker="o", linestyle="none", label="transistors, compression bench"),
             Line2D([], [], color="0.2", marker="s", markerfacecolor="none", linestyle="none",
                    label="transistors, model bench"),
+            *([Line2D([], [], color="0.2", marker="^", linestyle="none", label="transistors, design runs")]
+              if any(point["source"] == "compression_design" for point in points) else []),
             Line2D([], [], color="0.35", linestyle="--", label=f"small-signal gain {small_gain:.1f} dB"),
         ]
         axis.legend(handles=handles, loc="upper left")
@@ -489,11 +504,16 @@ def band_edges(folder, designs, out, limits):
 
     gain = {corner: {} for corner in corners}
     levels = set()
+    main_level = None
     for corner, run in main_runs + edge_runs:
         record = run / "compression_small.txt"
         if not record.is_file():
             raise Skipped(f"{record} is missing")
         measured = measure_record(record, post_start(run))
+        # large-signal design runs at the main frequency belong to the IF output figure
+        main_level = measured["available_dbm"] if main_level is None else main_level
+        if abs(measured["available_dbm"] - main_level) > 0.5:
+            continue
         lower = measure.lowest(list(measured["gain_db"].values()))
         frequency = measured["f_rf"]
         levels.add(round(measured["available_dbm"], 1))
@@ -542,7 +562,7 @@ def datasheet(folder, designs=(), out=FIGURES, limits_path=LIMITS):
         print(note)
 
     figures = {
-        "if_output_tt.png": lambda path: if_output(folder, path),
+        "if_output_tt.png": lambda path: if_output(folder, path, designs=designs, corners=limits["corners"]),
         "gain_nf_corners.png": lambda path: gain_nf_corners(folder, designs, path, limits),
         "offset_mismatch.png": lambda path: offset_mismatch(folder, path, limits),
         "band_edges.png": lambda path: band_edges(folder, designs, path, limits),

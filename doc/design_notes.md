@@ -477,6 +477,83 @@ its own strap's span.
 the compression bench at tt took 6.8 minutes on it against 3.6 minutes with the fingers merged, with
 the same gain within 0.01 dB. Every bench runs on the merged netlist.
 
+## The baseband model
+
+The IIP3 row and the model agreement row are judged on a Python model of one path and its TIA
+(`model/`), fitted at each corner by the model bench (`benches/model.py`, a command bench in
+`signoff/woomix.toml`). The model is the textbook one. The balun multiplies the port voltage by A_b.
+The IF current is Re{exp(j theta) (g1 + g3 |v|^2 + g5 |v|^4) v}, where v is the complex envelope of the
+differential gate voltage about twice the LO, so one tone of gate amplitude A converts with
+G_c(A) = g1 + g3 A^2 + g5 A^4 and two equal tones make IM3 of |g3| A^3. The TIA is
+R_t / (1 + j f/f_p), and a DC offset is added at the output. The model simulates its own records
+(two tones giving 10 and 11 MHz IF for the IIP3, one tone at -40 and -20 dBm for the gain and its
+change) and measures them with the same code as the benches.
+
+Its parameters come from three runs at the corner, through signoff's header and netlists, so the
+mixer core is the extracted one:
+
+- `benches/model_core.sp` drives the 50 ohm port through the balun into the core with its LO chains
+  and bias block, RF at exactly twice the LO, so the IF is DC and follows the RF phase. The summing
+  nodes are held at 11/18 vdd and the bleeders are off, as in the characterization. After 70 LO
+  periods with the RF off (the offset level), the port steps through -40, -24, -18, -12 and -6 dBm,
+  16 LO periods a level. Three runs at RF phases of 0, 120 and 240 degrees give, for each level, the
+  part of the gate voltage, port voltage and differential summing-node current that follows the
+  source phase, hence A_b, G_c and the conversion angle with the LO's own leakage removed. Two windows
+  of 5 LO periods per level must agree within 1% on G_c and A_b. The level runs then fit g1, g3 and g5.
+- `benches/tia.sp`, the tia bench's own deck, writes the closed-loop transimpedance and prints the
+  differential offset at mid DAC code. R_t is the low-frequency value and f_p is fitted to the
+  magnitude down to the -3 dB point.
+- `benches/model_gain.sp` is the whole circuit at mid code with one -40 dBm tone, as the compression
+  bench's first run. Its gain is the transistor figure that model.gain_error_db compares with.
+
+At tt (`signoff sim signoff/woomix.toml model --corner tt --samples 0` on the tree of 3d5aefc) the bench
+took 5 minutes on a quiet machine: 2 for the three core runs, 3 s for the TIA and 2.8 for the whole
+circuit. It fitted A_b = 2.41, g1 = 1.852 and 1.819 mS (I and Q), g3 = -3.29 and -3.54 mS/V^2,
+R_t = 2564 ohm and f_p = 46.1 MHz (0.02 dB from the deck's own Z_t at 10 MHz). The model gives 20.97 and
+20.81 dB against 20.93 and 20.77 dB from the transistors (gain_error_db 0.04 dB), an IIP3 of -0.13 and
+-0.53 dBm, a gain change of 0.097 dB at -20 dBm (0.099 dB from the compression bench at tt in CI), an I/Q
+phase error of 1.26 degrees and an input at 1 dB compression of -9.6 dBm.
+
+**Against a transistor two-tone run.** `make two_tone` runs the whole circuit at tt with two tones
+giving 10 and 11 MHz IF for one whole 1 us period of their spacing after 155 ns of settling
+(`benches/two_tone.sp`, outside CI, 15 minutes for both levels side by side). At -25 dBm a tone it gives
+an IIP3 of -0.30 dBm (I) and -0.29 dBm (Q) with IM3 at -49.4 dBc, and at -20 dBm a tone -0.05 and
+-0.08 dBm at -39.8 dBc (build/two_tone). The model's -0.13 and -0.53 dBm lie within 0.25 dB of the -25 dBm
+run. IM3 rose 9.6 dB for the 5 dB step, a little under the 10 dB of a pure cubic, and the fifth-order
+products at 8 and 13 MHz were at -86 and -73 dBc, so a small higher-order term shows at -20 dBm.
+
+**Failures on the way.**
+
+- *TIA pole fitted to the phase too.* The first fit matched the complex Z_t, and the closed loop has
+  more phase than one pole (19 degrees at 10 MHz at tt against 13 for its 44 MHz corner). The fit put
+  the pole at 30 MHz and the model's gain 0.27 dB under the transistors'. The fit now takes the
+  magnitude only, which is all that the figures need, because both paths share the same TIA.
+- *The model extrapolated past its levels.* With levels up to -12 dBm, a positive g5 made the model's
+  IF grow without bound above about -5 dBm, and the sweep for the datasheet ran to 0 dBm. A level at
+  -6 dBm was added, so the input at 1 dB compression (about -9.6 dBm at tt) lies inside the fitted range,
+  and the sweep stops at the highest level.
+- *Design runs without the kit's compatibility mode.* signoff runs ngspice with `set ngbehavior=hsa`
+  (through SPICE_USERINIT_DIR), and `woomix.characterize` and `benches/iq_sensitivity.py` did not. The
+  same core deck gave G_c of 1.830 against 1.853 mS and A_b of 2.386 against 2.410, and the same
+  whole-circuit deck 20.58 against 20.77 dB. Both tools now run ngspice through `woomix.corners.ngspice`,
+  which sets the mode. The characterization tables earlier in these notes were made without it, so
+  their G_c is about 1% low.
+
+**What the model does not hold.** The TIA deck carries the nominal branch current of its stand-in for
+the core, and the TIA is linear in the model, so the model cannot see a core current that the bleeders
+and the servo cannot supply, nor the OTA's output swing. The planted fault of the model bench
+(`tests/faults/bias_replica_width.patch`) is the first case: the transconductors' bias replica drawn at
+a quarter of its width raises vbrf from 0.84 to 1.10 V, the model follows with G_c of 0.90 mS and
+15.2 dB, the whole circuit's IF sits at the low rail at -33 dB, and model_agreement fails by 48 dB at tt
+and 1.2 dB at ss_hot (`signoff sim` of the model bench on a patched copy). The second is large signals.
+The compression bench with its first tone at -14 and -10 dBm (`make datasheet_runs`, build/design/
+large_signal, tt) gives 0.37 dB of compression at -14 dBm, where the model gives 0.35 (I) and 0.38 dB
+(Q), but 2.0 and 1.8 dB at -10 dBm against the model's 0.85 and 0.92 dB. At -10 dBm the IF is about
+1 V peak differential and the OTAs' class-A outputs clip, which the model does not hold. So the whole
+circuit reaches 1 dB of compression near -12.4 dBm at tt (interpolated in dB between the two runs)
+against the model's -9.6 dBm, and the datasheet's dynamic range, taken from the model's compression
+point as the specification asks, gives the mixer's figure with the whole circuit's beside it.
+
 ## Open failures
 
 **Noise figure.** With the core drawn and extracted, 24.1 dB at ss_hot and 20.7 dB at tt against 20 dB
