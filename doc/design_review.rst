@@ -6,7 +6,8 @@ cases came later from another reading of the plan. Each finding below names the 
 bad it is, what was done about it, and the bench, test or run that shows the result. Figures come from
 the runs named in the last column (schematic, typical corner unless a corner is given). Rows 27 to 39
 come from a review of the drawn core, by reading every circuit and bench and running the whole check on
-clean clones, and rows 40 and 41 from drawing the core.
+clean clones, and rows 40 and 41 from drawing the core. Rows 9, 11, 13 and 21 name the runs that cover
+the baseband model.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +82,11 @@ clean clones, and rows 40 and 41 from drawing the core.
    * - 9
      - Planted faults rerun rows at every corner and push the check past its CPU budget.
      - minor
-     - The circuit fault is aimed at the tia bench, which runs in seconds.
-     - CI time in the README.
+     - The first circuit fault is aimed at the tia bench, which runs in seconds. The fault that must
+       move a model figure reruns the model bench (block runs and one whole-circuit gain run) at the
+       four corners.
+     - CI time in the README; ``tests/faults/bias_replica_width.patch`` in the ``signoff run`` of ``.ci/run`` on a clean clone of f23814f (caught by model_agreement at 1.2 to
+       64 dB over the four corners, 537 s for the three faults).
    * - 10
      - At ss_hot an MSB step is not settled 20 ns later.
      - minor
@@ -92,8 +96,10 @@ clean clones, and rows 40 and 41 from drawing the core.
      - The IIP3 and compression extraction had no test against known answers.
      - minor
      - Measurement code is product code with pytest tests on synthetic signals, cubic ones
-       included.
-     - ``tests/test_measure.py``.
+       included. The two-tone extraction is a least-squares fit of every product up to third order,
+       so tones off the window's grid give the same answer.
+     - ``tests/test_measure.py`` and ``tests/test_model.py`` (tones on and off the grid, both signs of
+       the cubic term, a gain change of exactly 1 dB, the fit recovering known block parameters).
 
 Second reading of the plan
 --------------------------
@@ -122,9 +128,10 @@ Second reading of the plan
        a pass, and the worst of I and Q picks the less compressed path.
      - serious
      - Gain change, residual offset, phase error and injected residual are magnitudes taken before
-       the worst path or sign is chosen. The model's gain error will be a magnitude too.
+       the worst path or sign is chosen. The model's gain error is a magnitude too.
      - ``tests/test_measure.py`` (expansion in one path and compression in the other, both
-       orders; phase errors of both signs); system and inject decks.
+       orders; phase errors of both signs); system and inject decks; the model bench's
+       ``gain_error_db`` (``benches/model.py``, ``tests/test_model.py``).
    * - 14
      - An RF signal in the IF band during the offset search moves the codes as the offset does.
        At -45 dBm the search can settle 20 mV away, at -20 dBm anywhere.
@@ -208,7 +215,9 @@ there, on the schematic.
      - Termination 466 ohm differential, later 532 ohm (1.2 dB over 400 ohm) for the noise figure, and the transconductor's overdrive at ss_cold unchanged
        (same density as the first cut, Vdsat 0.139 V).
      - the ``signoff run`` of ``.ci/run`` on a clean clone of 672972f: compression bench at ss_cold 0.16 dB at 22.8 dB of gain (termination now 532 ohm);
-       the IIP3 row waits for the model.
+       the model bench's IIP3 in the ``signoff run`` of ``.ci/run`` on a clean clone of f23814f: -2.4 to
+       +0.3 dBm over the four corners; the transistor two-tone
+       run at tt (``make two_tone``) -0.30 dBm at -25 dBm a tone (design notes, "The baseband model").
    * - 22
      - NF at ss_hot needs G_c of about 0.85 mS or more, and flicker needs area at L of 0.5 um or less.
      - serious

@@ -13,14 +13,19 @@ transimpedance amplifier, and a SAR loop trims the IF offset of both paths after
  SAR (rtl/woomix_cal.sv, 25 MHz): cmp_i, cmp_q ─► dac_i, dac_q, strobe, done     ibias ─► bias ─► every block
 ```
 
+The datasheet, `doc/datasheet.md`, gives the ports and timing, the operating conditions, every result
+with its run and source, the gain across the band, the dynamic range at each corner and the main curves.
+
 ## Results
 
 The mixer core is drawn (`layout/mixer_core.py`) and every bench simulates its extracted netlist; the
 other blocks are schematics with estimated wire loads. All figures below come from the two `signoff
-run`s inside `bash .ci/run` on a clean clone of commit befa5f4 under a folder with capitals (2727 s on 8
-cores, about 280 core-minutes of simulation, the longest run inject at 18.9 minutes), unless the row says
-otherwise: `signoff/woomix.toml` (verdict SIGNOFF OPEN) and `signoff/mixer_core.toml` (SIGNOFF PASS).
-`signoff sim` runs one bench. The commits after befa5f4 change only documents.
+run`s inside `bash .ci/run` on a clean clone of commit f23814f under a folder with capitals (make check
+exit 0), unless the row says otherwise: `signoff/woomix.toml` (verdict SIGNOFF OPEN, with only the noise
+figure failing) and `signoff/mixer_core.toml` (SIGNOFF PASS). Every figure of the rows that the run of
+befa5f4 also had came out the same to its last printed digit. `signoff sim` runs one bench. The IIP3 and
+model agreement rows are judged on the baseband model, which the model bench fits at each corner; all
+other rows are transistor figures.
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -35,6 +40,8 @@ otherwise: `signoff/woomix.toml` (verdict SIGNOFF OPEN) and `signoff/mixer_core.
 | I/Q phase error under mismatch (iq_phase) | at most 3 deg | 0.19 to 2.48 deg over the 8 samples; 0.35 to 1.26 deg with no mismatch | tt, 8 seeds; all four | system bench |
 | Residual offset after searches of either sign (calibration_either_sign) | at most 8 mV | 2.06 mV at -52.7 mV injected (codes 54 and 9), 1.58 mV at +49.9 mV (codes 10 and 53) | tt | inject bench |
 | Power (power) | at most 18 mW | 12.8 mW | tt | system bench |
+| IIP3, tones giving 10 and 11 MHz IF (iip3, iip3_stretch) | at least -10 dBm (stretch -5 dBm) | -2.4 dBm (ss_cold) to +0.3 dBm (ff_hot); -0.53 dBm at tt against -0.30 dBm from a transistor two-tone run | all four | model bench (model) |
+| Model gain against the transistors (model_agreement) | at most 1 dB | 0.006 (ff_hot) to 0.20 dB (ss_hot) | all four | model bench |
 | DSB noise figure, estimate (nf) | at most 20 dB | 20.7 dB at tt, 24.1 dB at ss_hot (not met) | tt, ss_hot | noise bench |
 | TIA closed-loop bandwidth | at least 20 MHz | 32.9 to 48.4 MHz | all four | tia bench |
 | TIA phase margin, differential loop | at least 45 deg | 78.1 to 85.0 deg | all four | tia bench |
@@ -61,8 +68,10 @@ the summing-node wiring read from the extraction at tt. The drawn core's own fig
 
 The planted TIA fault (Miller nulling resistors ten times too long) gives a differential phase margin
 of 11.7 to 25.7 deg in the same run and is caught, and the planted logic fault (the comparator's sense
-inverted) gives 254 failures of the SAR bench and is caught. The IIP3 and model agreement rows have no
-bench yet. The drawing, its matching plan and what it cost in gain and I/Q phase are in
+inverted) gives 254 failures of the SAR bench and is caught. The planted model fault (the
+transconductors' bias replica drawn at a quarter of its width) leaves the model predicting a working
+mixer while the whole circuit's IF sits at the rail, and model_agreement catches it at 1.2 to 64 dB. The
+drawing, its matching plan and what it cost in gain and I/Q phase are in
 `doc/design_notes.md` ("The drawn core"). The conversion figures of the schematic core (G_c 1.20 mS at
 ss_hot to 2.19 mS at ss_cold, from `python3 -m woomix.characterize`) and the crossed corners (outside
 CI, `make crossed`, lowest gain 14.0 dB at ss, 1.7 V, 85 C with low passives) are schematic results from
@@ -99,6 +108,7 @@ On a fresh machine, from the repository root:
 | `make test` | the Python tests of the measurement code, the SAR's benches and flow parsing, and the SAR in co-simulation |
 | `make sar` | the SAR's self-checking bench and reset test in Icarus (`benches/sar.py`), seconds |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130hd at its slow and fast corners (`benches/flow.py`, work folder `build/flow`), about 3 min on one thread |
+| `make model` | the model bench alone at `CORNER` (default tt): block runs of the balun and extracted core and of the TIA, the parameter fit, the baseband model and one whole-circuit gain run, about 5 min on a quiet machine |
 | `make layout` | draws the mixer core (`build/gds/mixer_core.gds`) and extracts it (`build/extracted/`) |
 | `make check` | the README's test command and CI's: build and layout, tests, `signoff run` on every configuration in `signoff/` (`woomix.toml` and `mixer_core.toml`), then the pending list |
 
@@ -106,8 +116,11 @@ On a fresh machine, from the repository root:
 `make characterize CORNER=tt` measures one mixer path of the extracted core in steady state (design run),
 `make plots` redraws `doc/figures/x_waveform.png`, `make floorplan` redraws
 `doc/figures/mixer_core_floorplan.png` from the GDS, `make crossed` runs the tia, startup and compression benches at the
-crossed corners of `benches/crossed_corners.toml`, and `make rf_during_search` runs the system search at tt with a
-2.44 GHz tone at the port at -70 and -60 dBm (design runs, outside CI).
+crossed corners of `benches/crossed_corners.toml`, `make rf_during_search` runs the system search at tt with a
+2.44 GHz tone at the port at -70 and -60 dBm, `make two_tone` runs the whole circuit at tt with two tones
+giving 10 and 11 MHz IF at -25 and -20 dBm a tone, and `make datasheet_runs` runs the compression bench at
+both band edges and the noise bench at ss_cold and ff_hot (design runs, outside CI). `make datasheet_plots`
+draws the datasheet's figures from those runs and the last `signoff run`.
 
 ## Ports
 
@@ -143,9 +156,10 @@ left 3.61 mV (`make rf_during_search`, design notes, "RF during the search").
 |---|---|
 | circuits/ | one SPICE subcircuit a block; `woomix.spice` is the top level |
 | layout/ | the mixer core's layout script, the finger merge of its extraction, the floor plan figure's script |
-| benches/ | ngspice decks of the sign-off benches, the SAR's bench and flow commands (`sar.py`, `flow.py`); design runs outside CI: `path_char.sp` (characterization), `balun_ac.sp`, `comparator_offset.sp`, `comparator_speed.sp`, `iq_sensitivity.py` and `crossed_corners.toml` (`make crossed`) |
+| benches/ | ngspice decks of the sign-off benches (the whole-circuit decks share `whole_circuit.inc`), the model bench (`model.py` with `model_core.sp` and `model_gain.sp`), the SAR's bench and flow commands (`sar.py`, `flow.py`); design runs outside CI: `path_char.sp` (characterization), `balun_ac.sp`, `comparator_offset.sp`, `comparator_speed.sp`, `iq_sensitivity.py`, `crossed_corners.toml` (`make crossed`) and `design_runs.toml` with `two_tone.sp` (`make two_tone`) |
 | rtl/ | the SAR, its d_cosim wrapper, its self-checking testbench and reset test, and their Makefile |
 | flow/ | the SAR's configuration, constraints and timing scripts for the stock OpenROAD flow |
+| model/ | the baseband model of a mixer path and its TIA (`baseband.py`) and its parameter fit from the model bench's block runs (`fit.py`) |
 | woomix/ | measurement code that the benches call as their post step, corner headers, characterization, plots |
 | signoff/ | the configuration, the locked limits (an exact copy) and the pending list |
 | tests/ | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |

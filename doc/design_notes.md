@@ -537,7 +537,10 @@ products at 8 and 13 MHz were at -86 and -73 dBc, so a small higher-order term s
   same core deck gave G_c of 1.830 against 1.853 mS and A_b of 2.386 against 2.410, and the same
   whole-circuit deck 20.58 against 20.77 dB. Both tools now run ngspice through `woomix.corners.ngspice`,
   which sets the mode. The characterization tables earlier in these notes were made without it, so
-  their G_c is about 1% low.
+  their G_c is about 1% low. `make plots` on 3500369, with the mode and the extracted core, gives G_c of
+  1.910 and 1.881 mS (I and Q) at tt, 1.042 and 1.012 at ss_hot, 1.964 and 1.921 at ss_cold and 1.736
+  and 1.694 at ff_hot, with x from 0.007 to 0.482 V, and `doc/figures/x_waveform.png` is redrawn from
+  those runs.
 
 **What the model does not hold.** The TIA deck carries the nominal branch current of its stand-in for
 the core, and the TIA is linear in the model, so the model cannot see a core current that the bleeders
@@ -549,8 +552,9 @@ and 1.2 dB at ss_hot (`signoff sim` of the model bench on a patched copy). The s
 The compression bench with its first tone at -14 and -10 dBm (`make datasheet_runs`, build/design/
 large_signal, tt) gives 0.37 dB of compression at -14 dBm, where the model gives 0.35 (I) and 0.38 dB
 (Q), but 2.0 and 1.8 dB at -10 dBm against the model's 0.85 and 0.92 dB. At -10 dBm the IF is about
-1 V peak differential and the OTAs' class-A outputs clip, which the model does not hold. So the whole
-circuit reaches 1 dB of compression near -12.4 dBm at tt (interpolated in dB between the two runs)
+1 V peak differential, and the extra compression comes after the core, where the model's TIA is linear.
+The OTAs' class-A output stages are the likely limit, which no run has separated yet. So the whole
+circuit reaches 1 dB of compression near -12.5 dBm at tt (I, and -12.3 dBm for Q, interpolated in dB between the two runs)
 against the model's -9.6 dBm, and the datasheet's dynamic range, taken from the model's compression
 point as the specification asks, gives the mixer's figure with the whole circuit's beside it.
 
