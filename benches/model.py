@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import baseband, fit  # noqa: E402
-from woomix import corners, measure, post  # noqa: E402
+from woomix import measure, post  # noqa: E402
 
 # library cells come from signoff's netlist, the levels above them from circuits/
 LIBRARY = ("balun", "lo_driver", "mixer_core", "ota", "dac", "comparator", "bias")
@@ -64,7 +65,10 @@ def simulate(folder, name, text):
     """Run one deck in its own folder; any ngspice error fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
-    done = corners.ngspice(folder)
+
+    # ngspice takes signoff's start-up file (SPICE_USERINIT_DIR: the kit's compatibility mode, 10
+    # digits in wrdata) only when the run folder has none of its own, so none is written here
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]

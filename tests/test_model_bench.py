@@ -72,3 +72,21 @@ def test_bench_fails_outside_signoff():
                           env={"PATH": "/usr/bin:/bin"})
     assert done.returncode == 1
     assert "is not set" in done.stderr
+
+
+def test_simulate_leaves_signoff_start_up_file_in_charge(tmp_path, monkeypatch):
+    # a .spiceinit in the run folder would replace the one that signoff points SPICE_USERINIT_DIR at
+    class Done:
+        returncode = 0
+        stdout = "offset_mid_mv = 1.0\n"
+        stderr = ""
+
+    monkeypatch.setattr(bench.subprocess, "run", lambda *args, **kwargs: Done())
+    log = bench.simulate(tmp_path / "run", "deck", "title\n.end\n")
+
+    assert bench.printed(log, "offset_mid_mv") == 1.0
+    assert not (tmp_path / "run" / ".spiceinit").exists()
+
+    Done.stdout = "Error: unknown subckt: mixer_core\n"
+    with pytest.raises(bench.BenchError, match="unknown subckt"):
+        bench.simulate(tmp_path / "run", "deck", "title\n.end\n")

@@ -77,9 +77,12 @@ ss_hot to 2.19 mS at ss_cold, from `python3 -m woomix.characterize`) and the cro
 CI, `make crossed`, lowest gain 14.0 dB at ss, 1.7 V, 85 C with low passives) are schematic results from
 before the core was drawn and before the start-up changes of the bias block and TIA servo.
 
-The benches take about twice as long on this machine as in the run of 360dbdc quoted before (1290 s and
-about 124 core-minutes). The whole check now takes 2727 s and about 280 core-minutes, over the budget of
-30 minutes and about 180 core-minutes; `signoff/pending` lists it.
+The whole check took 4204 s on 8 cores and about 385 core-minutes of simulation in the clean run of
+c66f005 (4234 s for f23814f), over the budget of 30 minutes and about 180 core-minutes, and
+`signoff/pending` lists it. The twelve system runs take 187 core-minutes, the startup bench 60, the
+compression runs of both configurations 68, inject 19, the model bench 22 and its planted fault 19
+(`doc/design_notes.md`, "Simulation time"). The benches run about 1.85 times slower on this machine than
+in the run of 360dbdc (1290 s and about 124 core-minutes).
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise bench averages
 `.noise` at 32 frozen LO phases and refers it to the source with the gain of a tone in the same deck

@@ -62,8 +62,8 @@ carrier.
 
 The bias and common-mode loops settle within 131 to 211 ns of a 20 ns supply ramp, of the LO starting
 200 ns late or of the reference current starting 200 ns late (startup bench, every node at its target and
-drifting at most 1.7 mV per 100 ns at the end). The search needs only 9 to 65 ns of that after the
-reference, so the 120 ns rule leaves margin. Each comparator decision samples the IF output, so a signal
+drifting at most 1.7 mV per 100 ns at the end). At those corners the search needs reset released only 9 to
+65 ns after the reference current is valid, so the 120 ns rule leaves margin. Each comparator decision samples the IF output, so a signal
 in the IF band during the search moves the codes as the offset does. At tt a 2.44 GHz tone at -70 dBm
 during the search left 1.54 mV of residual offset, and at -60 dBm it flipped the last Q decision and left
 3.61 mV (`make rf_during_search`, a design run on the design before the start-up changes of the bias

@@ -540,7 +540,11 @@ products at 8 and 13 MHz were at -86 and -73 dBc, so a small higher-order term s
   their G_c is about 1% low. `make plots` on 3500369, with the mode and the extracted core, gives G_c of
   1.910 and 1.881 mS (I and Q) at tt, 1.042 and 1.012 at ss_hot, 1.964 and 1.921 at ss_cold and 1.736
   and 1.694 at ff_hot, with x from 0.007 to 0.482 V, and `doc/figures/x_waveform.png` is redrawn from
-  those runs.
+  those runs. The model bench itself ran through that runner in one CI run (c66f005), and its
+  `.spiceinit` in the run folder replaced the one that signoff points SPICE_USERINIT_DIR at, which also
+  sets 10 digits for wrdata. The core records then held 9 digits, and the IIP3 at ff_hot moved from
+  0.3131 to 0.3055 dBm (gain error 0.0064 to 0.0067 dB), every other figure unchanged. The bench now
+  runs ngspice in signoff's environment as it is and writes no start-up file.
 
 **What the model does not hold.** The TIA deck carries the nominal branch current of its stand-in for
 the core, and the TIA is linear in the model, so the model cannot see a core current that the bleeders
@@ -569,6 +573,13 @@ trials in "Choosing the sizes" above. G_emf at ss_hot is about 0.65 of that at t
 unchanged pairs then set a lower x.
 
 ## Simulation time
+
+With the model bench and its planted fault, the clean CI run of c66f005 took 4204 s on 8 cores and about
+385 core-minutes by the times of its run folders: system 187 core-minutes over 12 runs (up to 17.7
+minutes each), startup 60, woomix's compression 32 and mixer_core's 35, inject 19, the model bench 22
+over its four corners (5.5 minutes at most), the model fault's four reruns 19, noise 8 and the flow 3.
+The run of f23814f took 4234 s with design runs beside it. The woomix configuration's rows took 2915 s
+and its three faults 563 s after them.
 
 The clean CI run of befa5f4 (under a folder with capitals) took 2727 s on 8 cores and about 280
 core-minutes of simulation: system 147 core-minutes over its 12 runs (12.2 minutes each), startup 54,
