@@ -179,9 +179,10 @@ the likely limit (no run separates them). Its input at 1 dB compression is about
 
 ## Figures
 
-The figures are drawn by `make datasheet_plots` (`python3 -m woomix.plots datasheet`) from the output
-of the sign-off run and the design runs named above, except the last two, which `make plots` and `make
-floorplan` draw from the characterization runs and the layout script's GDS.
+The first four figures are drawn by `make datasheet_plots` (`python3 -m woomix.plots datasheet`) from
+the output of the sign-off run of f23814f and the design runs named above. The node x figure comes from
+`make plots` on 3500369 (the characterization at the four corners with the extracted core, RF held at
+the gates), and the floor plan from `make floorplan` on the GDS that `layout/mixer_core.py` draws today.
 
 ![IF output against input power at tt](figures/if_output_tt.png)
 
@@ -201,8 +202,8 @@ ngspice has no periodic noise analysis, so the noise figure is an estimate. The 
 LO at 32 phases over one half-rate period, runs `.noise` at each, averages the output noise density at
 10 MHz over the phases and refers it to the source with the gain of a tone in the same deck:
 F = 1 + T/T0 + N_dev/N_src. The average counts each device's flicker noise as if the LO sidebands carried
-it too, so the estimate is pessimistic by roughly 0.5 to 1.4 dB (design review, finding 33). The row is
-judged on this estimate.
+it too, so the estimate is pessimistic by roughly 0.5 to 1.4 dB (`doc/design_review.rst`, row 33). The
+row is judged on this estimate.
 
 The row is not met. The estimate is 20.7 dB at tt and 24.1 dB at ss_hot in the sign-off run against
 20 dB, and 19.8 dB at ss_cold and 22.5 dB at ff_hot in design runs (`make datasheet_runs`), all with
