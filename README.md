@@ -23,7 +23,8 @@ other blocks are schematics with estimated wire loads. All figures below come fr
 run`s inside `bash .ci/run` on a clean clone of commit f23814f under a folder with capitals (make check
 exit 0), unless the row says otherwise: `signoff/woomix.toml` (verdict SIGNOFF OPEN, with only the noise
 figure failing) and `signoff/mixer_core.toml` (SIGNOFF PASS). Every figure of the rows that the run of
-befa5f4 also had came out the same to its last printed digit. `signoff sim` runs one bench. The IIP3 and
+befa5f4 also had came out the same to its last printed digit, and so did every figure of the clean run
+of 0e0fae9 (make check exit 0 in 4278 s), whose model bench is the one in this tree. `signoff sim` runs one bench. The IIP3 and
 model agreement rows are judged on the baseband model, which the model bench fits at each corner; all
 other rows are transistor figures.
 

@@ -92,8 +92,8 @@ transistors with the mixer core's extracted netlist and the other blocks as sche
 wire loads. "Model" means the baseband model fitted at that corner by the model bench from block runs on
 the same netlists. A clean run of c66f005 gave the same figures except the IIP3 at ff_hot (0.3055 dBm)
 and the model's gain error there (0.0067 dB), because its model bench wrote a start-up file of its own
-in the run folders (design notes, "The baseband model"), and the model bench of 0e0fae9 gives 0.3131 dBm
-and 0.0064 dB again (`signoff sim signoff/woomix.toml model --corner ff_hot --samples 0`).
+in the run folders (design notes, "The baseband model"), and the clean run of 0e0fae9 (make check exit 0 in 4278 s), whose
+model bench is the one in this tree, gave every figure of the f23814f run again.
 
 | Row | Limit | Figure | Corners | Source |
 |---|---|---|---|---|
