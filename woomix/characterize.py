@@ -1,6 +1,7 @@
 """G_c, node x swing and branch current of one mixer path at a corner, on the extracted core (design run, not a sign-off bench)."""
 
 import argparse
+import cmath
 import math
 import os
 import re
@@ -8,6 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from model import fit
 from woomix import corners
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,12 +120,12 @@ def conversion(results, arf, suffix=""):
     rows = {}
     count = len(PHASES)
     for path, (plus, minus) in (("I", ("isp", "isn")), ("Q", ("iqp", "iqn"))):
-        diff = {phase: results[phase][plus + suffix] - results[phase][minus + suffix] for phase in PHASES}
-        inphase = 2 / count * sum(diff[phase] * math.cos(math.radians(phase)) for phase in PHASES)
-        quadrature = 2 / count * sum(diff[phase] * math.sin(math.radians(phase)) for phase in PHASES)
+        # phase_fourier gives (G_c arf) exp(-j angle) for a current that follows cos(phase - angle)
+        turning = fit.phase_fourier(PHASES, [results[phase][plus + suffix] - results[phase][minus + suffix]
+                                             for phase in PHASES])
         rows[path] = {
-            "gc_ms": math.hypot(inphase, quadrature) / arf * 1e3,
-            "angle_deg": math.degrees(math.atan2(quadrature, inphase)),
+            "gc_ms": abs(turning) / arf * 1e3,
+            "angle_deg": -math.degrees(cmath.phase(turning)),
             "branch_ma": -sum(results[phase][plus + suffix] + results[phase][minus + suffix] for phase in PHASES) / (2 * count) * 1e3,
         }
     return rows
