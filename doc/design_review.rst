@@ -365,3 +365,8 @@ there, on the schematic.
        as ``tests/faults/pair_drain_unstrapped.patch``.
      - ``signoff run signoff/mixer_core.toml``: the planted fault is caught by LVS (a floating drain
        net, 17 pair devices in the layout against 16).
+   * - 42
+     - No IF output load named; 2 pF each drops the CMFB margin to 44.2 deg at tt.
+     - minor
+     - At most 1 pF each beside the comparator.
+     - Top-level loop-probe design run, not kept: every loop at least 49 deg at 1 pF.

@@ -44,9 +44,9 @@ other rows are transistor figures.
 | IIP3, tones giving 10 and 11 MHz IF (iip3, iip3_stretch) | at least -10 dBm (stretch -5 dBm) | -2.4 dBm (ss_cold) to +0.3 dBm (ff_hot); -0.53 dBm at tt against -0.30 dBm from a transistor two-tone run | all four | model bench (model) |
 | Model gain against the transistors (model_agreement) | at most 1 dB | 0.006 (ff_hot) to 0.20 dB (ss_hot) | all four | model bench |
 | DSB noise figure, estimate (nf) | at most 20 dB | 20.7 dB at tt, 24.1 dB at ss_hot (not met) | tt, ss_hot | noise bench |
-| TIA closed-loop bandwidth | at least 20 MHz | 32.9 to 48.4 MHz | all four | tia bench |
-| TIA phase margin, differential loop | at least 45 deg | 78.1 to 85.0 deg | all four | tia bench |
-| TIA phase margin, CMFB and servo loops | at least 45 deg | 52.7 to 68.2 deg | all four | tia bench |
+| TIA closed-loop bandwidth, comparator and 20 fF of wiring on each IF output | at least 20 MHz | 32.9 to 48.4 MHz | all four | tia bench |
+| TIA phase margin, differential loop, same load | at least 45 deg | 78.1 to 85.0 deg | all four | tia bench |
+| TIA phase margin, CMFB and servo loops, same load | at least 45 deg | 52.7 to 68.2 deg | all four | tia bench |
 | Phase margin of the bias block's reference servo (bias_stability) | at least 45 deg | 64.6 to 70.5 deg | all four | tia bench |
 | DAC span, smaller side | at least 64 mV | 68.0 to 76.9 mV | all four | tia bench |
 | Settling after a 20 ns supply ramp with the LO running, the LO started 200 ns late, or the reference current started 200 ns late (startup) | at most 2000 ns | 131 to 211 ns, every node at its target and drifting at most 1.7 mV in the last 100 ns; IF within one DAC step after 69 to 125 ns | all four | startup bench |
@@ -135,7 +135,7 @@ draws the datasheet's figures from those runs and the last `signoff run`.
 | ibias | in | 10 uA reference current into the chip |
 | dac_i0..dac_i5, dac_q0..dac_q5 | in | offset DAC codes, offset binary, from the SAR |
 | strobe | in | comparator clock from the SAR |
-| if_ip, if_in, if_qp, if_qn | out | differential IF outputs at vocm (0.5 vdd) |
+| if_ip, if_in, if_qp, if_qn | out | differential IF outputs at vocm (0.5 vdd), for at most 1 pF on each output beside the comparator |
 | cmp_i, cmp_q | out | 1 when the IF output of that path is positive |
 | vdd, vss | supply | 1.7 to 1.9 V |
 

@@ -39,7 +39,7 @@ carrier.
 | ibias | in | 10 uA reference current into the chip |
 | dac_i0..dac_i5, dac_q0..dac_q5 | in | offset DAC codes, offset binary, from the SAR |
 | strobe | in | comparator clock from the SAR |
-| if_ip, if_in, if_qp, if_qn | out | differential IF outputs at vocm (0.5 vdd) |
+| if_ip, if_in, if_qp, if_qn | out | differential IF outputs at vocm (0.5 vdd), for at most 1 pF on each output beside the comparator |
 | cmp_i, cmp_q | out | 1 when the IF output of that path is positive |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
@@ -79,6 +79,7 @@ block and TIA servo).
 | LO frequency (half rate) | | 1.215 GHz | |
 | IF | | 10 MHz | |
 | Reference current ibias | | 10 uA | |
+| Load on each IF output (beside the comparator) | | | 1 pF |
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_hot (ss, 1.7 V, 85 C, resistors and capacitors high),
 ss_cold (ss, 1.7 V, -40 C, high) and ff_hot (ff, 1.9 V, 85 C, low).
@@ -110,9 +111,9 @@ model bench is the one in this tree, gave every figure of the f23814f run again.
 | Residual after searches of either sign (calibration_either_sign) | at most 8 mV | 2.06 mV at -52.7 mV injected, 1.58 mV at +49.9 mV | tt | extracted, inject bench |
 | I/Q phase error under mismatch (iq_phase) | at most 3 deg | 0.19 to 2.48 deg | tt, 8 seeds | extracted, system bench |
 | Supply power after calibration, LO running (power) | at most 18 mW | 12.8 mW | tt | extracted, system bench |
-| TIA closed-loop bandwidth (tia_bandwidth) | at least 20 MHz | 33.0 (ss_hot) to 48.4 MHz (ff_hot) | all four | schematic, tia bench |
-| TIA differential phase margin (tia_stability_dm) | at least 45 deg | 78.1 to 85.0 deg | all four | schematic, tia bench |
-| TIA CMFB and servo phase margins (tia_stability_cm) | at least 45 deg | 52.7 to 68.2 deg | all four | schematic, tia bench |
+| TIA closed-loop bandwidth, comparator and 20 fF of wiring on each IF output (tia_bandwidth) | at least 20 MHz | 33.0 (ss_hot) to 48.4 MHz (ff_hot) | all four | schematic, tia bench |
+| TIA differential phase margin, same load (tia_stability_dm) | at least 45 deg | 78.1 to 85.0 deg | all four | schematic, tia bench |
+| TIA CMFB and servo phase margins, same load (tia_stability_cm) | at least 45 deg | 52.7 to 68.2 deg | all four | schematic, tia bench |
 | Bias reference servo phase margin (bias_stability) | at least 45 deg | 64.6 to 70.5 deg | all four | schematic, tia bench |
 | DAC span at the IF, smaller side (dac_span) | at least 64 mV | 68.0 to 76.9 mV | all four | schematic, tia bench |
 | Settling after power-up, late LO or late reference (startup) | at most 2000 ns | 131 (ff_hot) to 211 ns (ss_cold) | all four | extracted, startup bench |
@@ -122,6 +123,9 @@ model bench is the one in this tree, gave every figure of the f23814f run again.
 | SAR routing and antenna violations (flow_routing) | 0 | 0 | sky130hd | OpenROAD flow |
 | SAR setup slack at 25 MHz, 5% derate (flow_setup) | at least 0 ns | 2.198 ns | slow and fast | OpenROAD flow |
 | SAR hold slack, 5% derate (flow_hold) | at least 0 ns | 0.113 ns | slow and fast | OpenROAD flow |
+
+Capacitance on the IF outputs lowers these margins, and 2 pF on each output takes the CMFB loop below
+45 degrees at tt and ff_hot.
 
 The model and the compression bench give the gain change at -20 dBm independently, the first from the
 nonlinearity fitted to the core's block runs and the second from the whole circuit:
